@@ -1,0 +1,129 @@
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .errors import ClassquareError
+
+# device name: (kind, role)
+CELLS = {
+    "memory_cell": {
+        "devices": {
+            "mm": ("nmos", "memory transistor"),
+            "mc": ("nmos", "cascode"),
+            "ma": ("nmos", "cascode amplifier"),
+            "mal": ("pmos", "amplifier load"),
+            "mrn": ("nmos", "sink reference"),
+            "mrp": ("pmos", "source reference"),
+            "mrc": ("pmos", "source reference cascode"),
+            "mra": ("pmos", "source reference amplifier"),
+            "mrl": ("nmos", "source reference amplifier load"),
+            "s1": ("nmos", "switch S1"),
+            "s2": ("nmos", "dummy switch S2"),
+        },
+        "capacitors": {"c1": "C1 on the gate", "c2": "C2 on the dummy switch"},
+        "bias": ("iref_p_ua", "iref_n_ua", "iamp_ua", "vout"),
+    },
+}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    w: float
+    l: float
+    role: str = ""
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    w: float
+    l: float
+    role: str = ""
+
+
+class Sizing:
+    def __init__(self, kit, cell, devices, capacitors, bias, header="", path=None):
+        self.kit, self.cell, self.header, self.path = kit, cell, header, path
+        self.devices, self.capacitors, self.bias = devices, capacitors, bias
+
+    def __getitem__(self, name):
+        return self.devices.get(name) or self.capacitors[name]
+
+    def to_toml(self):
+        lines = [f"# {line}" if line else "#" for line in self.header.split("\n")] if self.header else []
+        lines += [f'kit = "{self.kit}"', f'cell = "{self.cell}"', ""]
+        for device in self.devices.values():
+            lines += [f"[devices.{device.name}]", f'kind = "{device.kind}"', f'role = "{device.role}"',
+                      f"w = {device.w:g}", f"l = {device.l:g}", ""]
+        for capacitor in self.capacitors.values():
+            lines += [f"[capacitors.{capacitor.name}]", f'role = "{capacitor.role}"', f"w = {capacitor.w:g}", f"l = {capacitor.l:g}", ""]
+        lines += ["[bias]", *(f"{key} = {value:g}" for key, value in self.bias.items())]
+        return "\n".join(lines) + "\n"
+
+    def write(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(self.to_toml())
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise ClassquareError(f"{where} must be a positive number, not {value!r}")
+    return float(value)
+
+
+def parse(text, kit, path="<text>"):
+    """A Sizing from TOML text, checked against the cell's device list and the kit's least sizes."""
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise ClassquareError(f"sizing file {path} is not valid TOML: {error}") from None
+    cell = data.get("cell")
+    if cell not in CELLS:
+        raise ClassquareError(f"sizing file {path}: cell {cell!r} is not one of {', '.join(CELLS)}")
+    if data.get("kit") != kit.name:
+        raise ClassquareError(f"sizing file {path} is for kit {data.get('kit')!r}, not {kit.name}")
+    wanted = CELLS[cell]
+    devices, capacitors = {}, {}
+    given = data.get("devices", {})
+    if not isinstance(given, dict) or set(given) != set(wanted["devices"]):
+        missing = sorted(set(wanted["devices"]) - set(given if isinstance(given, dict) else ()))
+        extra = sorted(set(given if isinstance(given, dict) else ()) - set(wanted["devices"]))
+        raise ClassquareError(f"sizing file {path}: devices missing {missing or 'none'}, unknown {extra or 'none'}")
+    for name, (kind, role) in wanted["devices"].items():
+        entry = given[name]
+        if not isinstance(entry, dict) or entry.get("kind") != kind:
+            raise ClassquareError(f"sizing file {path}: device {name} must have kind = \"{kind}\"")
+        w, l = (_number(entry.get(key), f"sizing file {path}: devices.{name}.{key}") for key in ("w", "l"))
+        rule = kit.devices[kind]
+        if w < rule["min_w"] - 1e-9 or l < rule["min_l"] - 1e-9:
+            raise ClassquareError(f"sizing file {path}: device {name} is {w:g}/{l:g} um, under the kit's least {rule['min_w']:g}/{rule['min_l']:g} um")
+        devices[name] = Device(name, kind, w, l, role)
+    given = data.get("capacitors", {})
+    for name, role in wanted["capacitors"].items():
+        entry = given.get(name) if isinstance(given, dict) else None
+        if not isinstance(entry, dict):
+            raise ClassquareError(f"sizing file {path}: capacitor {name} is missing")
+        w, l = (_number(entry.get(key), f"sizing file {path}: capacitors.{name}.{key}") for key in ("w", "l"))
+        mim = kit.devices["mim"]
+        if not mim["min_side"] <= min(w, l) <= max(w, l) <= mim["max_side"]:
+            raise ClassquareError(f"sizing file {path}: capacitor {name} sides must lie within {mim['min_side']:g} to {mim['max_side']:g} um")
+        capacitors[name] = Capacitor(name, w, l, role)
+    bias = data.get("bias", {})
+    if not isinstance(bias, dict) or set(bias) != set(wanted["bias"]):
+        raise ClassquareError(f"sizing file {path}: [bias] must hold exactly {', '.join(wanted['bias'])}")
+    bias = {key: _number(bias[key], f"sizing file {path}: bias.{key}") for key in wanted["bias"]}
+    if (devices["s1"].w, devices["s1"].l) != (devices["s2"].w, devices["s2"].l):
+        raise ClassquareError(f"sizing file {path}: the dummy switch s2 must equal s1")
+    header = "\n".join(line[1:].strip() for line in text.split("\n") if line.startswith("#"))
+    return Sizing(kit.name, cell, devices, capacitors, bias, header, path)
+
+
+def load(path, kit):
+    path = Path(path)
+    if not path.is_file():
+        raise ClassquareError(f"sizing file {path} does not exist; run `classquare size --kit {kit.name}` to make it")
+    return parse(path.read_text(), kit, path)
