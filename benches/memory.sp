@@ -1,7 +1,7 @@
 memory_cell writes +2 uA and -2 uA at the 400 kHz timing and reads each in the next phase
 .include $ROOT/build/sky130/netlist/memory_cell.spice
 .include $ROOT/build/sky130/netlist/memory_bias.spice
-.option reltol=1e-5 abstol=1e-15 chgtol=1e-18 vntol=1e-7
+.option reltol=1e-5 abstol=1e-15 vntol=1e-7
 .param vdd=3.3 iwrite=2u
 
 vdd vdd 0 {vdd}
@@ -13,6 +13,11 @@ xdut io vdd 0 ph1 ph2 biasn biasp refn refp memory_cell
 vph1 ph1 0 pwl(0 {vdd} 2.2u {vdd} 2.21u 0 5u 0 5.01u {vdd} 7.2u {vdd} 7.21u 0)
 vph2 ph2 0 pwl(0 {vdd} 1.7u {vdd} 1.71u 0 2.3u 0 2.31u {vdd} 6.7u {vdd} 6.71u 0 7.3u 0 7.31u {vdd})
 iwrite 0 io pwl(0 {iwrite} 2.5u {iwrite} 2.51u 0 5u 0 5.01u {-iwrite} 7.5u {-iwrite} 7.51u 0)
+
+* compliance of the write source, so that a cell that can't take the current clamps near the rails
+dlow 0 io dclamp
+dhigh io vdd dclamp
+.model dclamp d is=1e-18
 
 * read load held at vout through a 1 mS conductance that turns on in the read phases
 vread rd 0 pwl(0 0 2.5u 0 2.51u 1 5u 1 5.01u 0 7.5u 0 7.51u 1)

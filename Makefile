@@ -1,0 +1,43 @@
+KIT ?= sky130
+PYTHON ?= python3
+VENV := .venv
+CLASSQUARE := $(VENV)/bin/classquare
+SIZING := designs/$(KIT)/memory_cell.toml
+
+.PHONY: all netlists layout signoff test size characterise report clean
+
+all: signoff
+
+$(CLASSQUARE): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+build/$(KIT)/netlist/memory_cell.spice: $(CLASSQUARE) $(SIZING) $(wildcard templates/$(KIT)/*.j2)
+	$(CLASSQUARE) render --kit $(KIT)
+
+build/$(KIT)/gds/memory_cell.gds: $(CLASSQUARE) $(SIZING) $(wildcard classquare/layout/*.py)
+	$(CLASSQUARE) draw --kit $(KIT)
+
+netlists: build/$(KIT)/netlist/memory_cell.spice
+
+layout: build/$(KIT)/gds/memory_cell.gds
+
+signoff: netlists layout
+	signoff run signoff/multiplier_$(KIT).toml
+
+test: $(CLASSQUARE) netlists
+	$(VENV)/bin/pytest -q
+
+size: $(CLASSQUARE)
+	$(CLASSQUARE) size --kit $(KIT)
+
+characterise: $(CLASSQUARE)
+	$(CLASSQUARE) characterise --kit $(KIT)
+
+report: $(CLASSQUARE)
+	$(CLASSQUARE) report --kit $(KIT)
+
+clean:
+	rm -rf build

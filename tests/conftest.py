@@ -1,0 +1,37 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from classquare import kit as kits
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="session")
+def sky130():
+    return kits.load("sky130")
+
+
+@pytest.fixture(scope="session")
+def netlists(tmp_path_factory, sky130):
+    """The memory cell's netlists rendered from the committed sizing into a folder of the test's own."""
+    from classquare import render, sizing
+
+    out = tmp_path_factory.mktemp("build")
+    render.render(sky130, sizing.load(ROOT / "designs/sky130/memory_cell.toml", sky130), ROOT / "templates", out)
+    return out / "sky130" / "netlist"
+
+
+def bench_deck(kit, corner, netlist_folder, stand_in=None):
+    """benches/memory.sp with the models added and its includes pointed at the given netlists, as signoff runs it."""
+    lines = (ROOT / "benches/memory.sp").read_text().split("\n")
+    body = "\n".join(lines[1:]).replace("$ROOT/build/sky130/netlist", str(netlist_folder))
+    if stand_in:
+        body = body.replace(f".include {netlist_folder}/memory_cell.spice", stand_in)
+    return f"{lines[0]}\n{kit.library(corner)}\n.temp {corner.temp}\n{body}"
+
+
+def require(tool):
+    if not shutil.which(tool):
+        pytest.fail(f"{tool} is not on PATH")

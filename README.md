@@ -1,0 +1,47 @@
+# classquare
+
+classquare sizes switched-current (SI) circuits from hand equations, renders their netlists from Jinja2 templates, checks them in ngspice and draws them as Magic Tcl. Its proof is the four-phase quarter-square SI multiplier on SKY130 and SG13G2 at 3.3 V and microwatt bias, and a compute-in-memory column read through the same memory cell. The first cell built is the SI memory cell on SKY130 (doc/memory_cell.md).
+
+## On a fresh machine
+
+    make          # builds the SKY130 netlists and layout and signs them off
+    make test     # runs the tests
+
+`make` creates a virtual environment in `.venv` with the Python libraries and runs `signoff run signoff/multiplier_sky130.toml` on what it has just built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed, with its reason, in signoff/pending, which also lists every part of the specification that is not built yet.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction and the benches over corners and mismatch |
+| ngspice 45 | simulation, run in batch through spicelib |
+| Magic 8.3 with the kit's magicrc | layout from the generated Tcl, GDS output |
+| Netgen, KLayout | called by signoff for LVS and DRC |
+| Python 3.11 | numpy, scipy, optuna, jinja2 and spicelib, all installed from PyPI into `.venv` |
+
+The process kits are found through `$PDK_ROOT` (sky130A, ihp-sg13g2).
+
+## Commands
+
+| Command | Output |
+|---|---|
+| `classquare characterise --kit sky130` | designs/sky130/devices.toml, the fitted device model |
+| `classquare size --kit sky130` | designs/sky130/memory_cell.toml and doc/sky130/memory_cell_report.md |
+| `classquare render --kit sky130` (`make netlists`) | build/sky130/netlist/memory_cell.spice and the bench's bias stand-in |
+| `classquare draw --kit sky130` (`make layout`) | build/sky130/layout/memory_cell.tcl and .mag, build/sky130/gds/memory_cell.gds |
+| `make signoff` | build/signoff/multiplier_sky130/report.json |
+
+A wrong kit name, a garbled or missing sizing file and a missing tool stop a command with an error that names them, and leave what was built before in place.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| classquare/ | the Python package; classquare/kits holds the kit data |
+| classquare/layout/ | the layout generator that writes Magic Tcl |
+| templates/KIT/ | netlist templates, one a cell |
+| designs/KIT/ | generated sizing files and fitted device data, committed |
+| benches/ | ngspice decks that signoff runs on extracted netlists |
+| signoff/ | sign-off configurations, the locked limits and the list of open items |
+| doc/ | cell descriptions, the design review table and CI times |
+| tests/ | pytest tests; test inputs written here are in tests/cases |

@@ -1,0 +1,42 @@
+# SI memory cell (SKY130)
+
+The memory cell stores a current on the gate of an NMOS memory transistor and gives it back in a later phase. It follows the accurate memory cell of the thesis (Accurate Switched-Current Multiplier, section 3.4.3) with the internal reference of its section 6.4 and the second memory cell of appendix VIII. On SKY130 the squarer is NMOS, so the memory transistor is NMOS as well. The cell is used twice in the multiplier and again in the compute-in-memory column.
+
+## Circuit
+
+The memory transistor mm sinks the current at IO through the cascode mc. The amplifier ma holds mm's drain (net d) at its own VGS and drives the cascode's gate (net fb), so the output resistance is raised by the loop gain and mm stays saturated over the whole range. A PMOS source reference mrp feeds IO through its own regulated cascode (mrc, mra), so the cell can store a current of either sign. An NMOS sink reference mrn beside mm takes a constant share of the current, so that mm carries less of it.
+
+In a write phase switch S1 connects IO to mm's gate (net g), and the cell settles to the written current plus the references. The dummy switch S2, of the same size as S1, connects C2 to the gate. S2 opens first, S1 opens after the gate has settled again, and S2 then closes. The charge that S1 leaves on the gate is taken back by S2's channel as it forms, half from C1 and half from C2. In the read phase the gate is held on C1 and C2 in parallel, and the cell gives back the written current at IO.
+
+Every transistor is a thick-oxide device (nfet_g5v0d10v5, pfet_g5v0d10v5), and C1 and C2 are MIM capacitors (cap_mim_m3_1). Sizes are in designs/sky130/memory_cell.toml, and the predicted operating point of every device at every corner is in doc/sky130/memory_cell_report.md.
+
+## Ports
+
+| Port | Direction | Use |
+|---|---|---|
+| IO | current | written current in, read current out; positive into the cell |
+| VDD, VSS | supply | 3.3 V (3.0 to 3.6 V) |
+| PH1 | input | gate of S1, 3.3 V logic, high while writing |
+| PH2 | input | gate of the dummy switch S2, 3.3 V logic, low from just before S1 opens until just after |
+| BIASP | input | gate voltage of the PMOS load of the cascode amplifier (0.15 uA) |
+| BIASN | input | gate voltage of the NMOS load of the reference's cascode amplifier (0.15 uA) |
+| REFP | input | gate voltage of the source reference |
+| REFN | input | gate voltage of the sink reference |
+
+Each reference has its own port so that each instance can be given its own current. The memory bench sets the source reference to 4 uA and the sink reference to 0.25 uA, so the memory transistor carries 1.75 to 5.75 uA for written currents of +2 and -2 uA. In the multiplier the two instances get other currents (classquare:reference_budget in signoff/pending).
+
+## Timing
+
+A write phase is 2.5 us at the 400 kHz clock. S2 opens 1.7 us into the phase, S1 opens 0.5 us later, and S2 closes 0.1 us after S1. The 0.5 us gap must be at least five time constants C1/gm at the smallest memory current at every corner, which the design report checks. Edges are 10 ns.
+
+## Bench
+
+benches/memory.sp writes +2 uA, reads it at the end of the next phase, writes -2 uA and reads that. The read load is held at 1.3 V through a switched conductance. It prints read_pos, read_neg and error_pct, the larger of the two errors over 2 uA in percent, offset included. The bias lines come from diodes of the size of the devices that they feed, fed by ideal currents (build/sky130/netlist/memory_bias.spice, rendered from templates/sky130/memory_bias.spice.j2).
+
+## Results
+
+| Run | tt | ss at 125 C | ff at -40 C | 30 samples at tt |
+|---|---|---|---|---|
+| `signoff sim signoff/multiplier_sky130.toml memory --schematic`, schematic | 0.114 % | 0.053 % | 0.177 % | 0.098 to 0.129 % |
+
+The limit of the memory_error rows is 0.5 %.
