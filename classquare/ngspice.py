@@ -25,7 +25,7 @@ def run(kit, deck, folder, name="run"):
     (folder / ".spiceinit").write_text(kit.spiceinit())
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
-    code = simulator().run(path.name, cwd=folder)
+    code = simulator().run(path.name, cwd=folder, exe_log=True)
     log_path = path.with_suffix(".log")
     text = log_path.read_text(errors="replace") if log_path.exists() else ""
     found = [line.strip() for line in text.split("\n") if ERROR.search(line)]

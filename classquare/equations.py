@@ -1,0 +1,72 @@
+import math
+
+VACUUM_PERMITTIVITY = 8.8541878128e-12
+OXIDE_PERMITTIVITY = 3.9
+
+
+def oxide_capacitance(tox_nm):
+    """Gate oxide capacitance per area (F/um^2)."""
+    return OXIDE_PERMITTIVITY * VACUUM_PERMITTIVITY / (tox_nm * 1e-9) * 1e-12
+
+
+def gate_capacitance(w, l, tox_nm, overlap_per_um):
+    """Gate to source capacitance of a saturated device (F): two thirds of the channel plus one overlap."""
+    return 2 / 3 * w * l * oxide_capacitance(tox_nm) + overlap_per_um * w
+
+
+def loop_gain(gm_amplifier, gds_amplifier, gds_load):
+    return gm_amplifier / (gds_amplifier + gds_load)
+
+
+def regulated_output_resistance(gm_cascode, gmb_cascode, gds_cascode, gds_below, gain):
+    """Resistance looking into the cascode's drain, with the amplifier of gain 'gain' driving its gate."""
+    ro_cascode, ro_below = 1 / gds_cascode, 1 / gds_below
+    return ro_cascode + ro_below + (gm_cascode * (1 + gain) + gmb_cascode) * ro_cascode * ro_below
+
+
+def channel_charge(w, l, cox, gate_high, node, vt):
+    """Inversion charge of a closed switch (C), zero when the gate does not reach the node plus VT."""
+    return w * l * cox * max(gate_high - node - vt, 0.0)
+
+
+def injected_charge(w, l, cox, overlap_per_um, gate_high, gate_low, node, vt):
+    """Charge a switch leaves on its held node as it opens: half the channel charge plus the overlap over the whole swing.
+
+    The overlap term takes the whole gate swing because that matches the ngspice transient in tests/test_equations.py,
+    where the part of the swing after the channel is gone falls about a fifth short.
+    """
+    return 0.5 * channel_charge(w, l, cox, gate_high, node, vt) + overlap_per_um * w * (gate_high - gate_low)
+
+
+def settling_tau(capacitance, gm):
+    return capacitance / gm
+
+
+def held_step(charge, capacitance):
+    return charge / capacitance
+
+
+def error_current(gm, step):
+    """Change of the held current for a step of the held gate voltage."""
+    return gm * step
+
+
+def check_margin(margins, limit):
+    """(passes, worst key, worst margin) over a dict of VDS - VDSAT margins; passes when the worst is at least limit."""
+    if not margins:
+        raise ValueError("no margins to check")
+    key = min(margins, key=lambda name: margins[name] if math.isfinite(margins[name]) else -math.inf)
+    return margins[key] >= limit, key, margins[key]
+
+
+def check_settling(taus, gap, count=5):
+    """(passes, worst key, worst count * tau) over a dict of time constants; passes when count * tau fits in gap."""
+    if not taus:
+        raise ValueError("no time constants to check")
+    key = max(taus, key=lambda name: taus[name] if math.isfinite(taus[name]) else math.inf)
+    return count * taus[key] <= gap, key, count * taus[key]
+
+
+def settled_error(time, tau):
+    """Fraction of a step still unsettled after time."""
+    return math.exp(-time / tau)
