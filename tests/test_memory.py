@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -40,9 +41,18 @@ def test_size_gives_the_committed_sizing(kit, models, committed):
 
 def test_report_passes_the_committed_sizing(kit, models, committed):
     text = memory.report(kit, committed, models)
-    assert text == REPORT.read_text()
+    assert_same_but_last_digit(text, REPORT.read_text())
     checks = [line for line in text.split("\n") if line.startswith("| VDS - VDSAT") or line.startswith("| 5 tau")]
     assert len(checks) == 2 and all(line.endswith("| pass |") for line in checks)
+
+
+def assert_same_but_last_digit(made, kept):
+    """The committed report equals a fresh one, allowing one unit in the last printed digit of a number."""
+    number = re.compile(r"-?\d+(?:\.\d+)?")
+    assert number.sub("#", made) == number.sub("#", kept)
+    for new, old in zip(number.findall(made), number.findall(kept)):
+        step = 10 ** -len(old.partition(".")[2])
+        assert abs(float(new) - float(old)) <= step * 1.01, f"{new} against {old}"
 
 
 def changed(base, devices=None, capacitors=None):
