@@ -35,8 +35,13 @@ benches/memory.sp writes +2 uA, reads it at the end of the next phase, writes -2
 
 ## Results
 
-| Run | tt | ss at 125 C | ff at -40 C | 30 samples at tt |
-|---|---|---|---|---|
-| `signoff sim signoff/multiplier_sky130.toml memory --schematic`, schematic | 0.114 % | 0.053 % | 0.177 % | 0.098 to 0.129 % |
+The figures below are error_pct, the memory error in percent, against the limit of 0.5 %. They were made at commit 96d998a in a clean clone, by `.ci/run` (extracted layout) and by `signoff sim signoff/multiplier_sky130.toml memory` with the options shown.
 
-The limit of the memory_error rows is 0.5 %.
+| Run | Netlist | tt | ss at 125 C | ff at -40 C | 30 samples at tt |
+|---|---|---|---|---|---|
+| `signoff run` in `.ci/run` | extracted | 0.130 % | 0.082 % | 0.195 % | 0.122 to 0.141 % |
+| `signoff sim ... --schematic` | schematic | 0.102 % | 0.104 % | 0.160 % | 0.083 to 0.116 % |
+
+Outside the locked corners, `--samples 0 --at vdd=3.0,3.6` on the extracted cell gave 0.084 to 0.249 %, the worst at ff, -40 C and 3.6 V, and `--corner ss_hot,ff_cold --at temp=-40,125` gave 0.082 to 0.195 % (ss at -40 C: 0.121 %). These are a first look at the crossings, which stay open in signoff/pending until the whole multiplier is run.
+
+The cell is 47.06 um wide and 35.38 um high (1,665 um2, the figure memory_cell.area_um2 of the same signoff run). Its layout has the NMOS row above a routing channel and the PMOS row below it, with C1 and C2 above the NMOS row. The held gate g and the node x are routed outside the channel, and a VSS shield runs along its top, because the phase lines coupled into g when they shared it.

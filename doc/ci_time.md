@@ -1,0 +1,29 @@
+# CI time
+
+.ci/run installs the Python libraries into a virtual environment, runs the tests and runs `signoff run signoff/multiplier_sky130.toml` on the netlists and layout that it has just built. The table gives what it measured in a clean clone with an empty HOME, held to two cores with `taskset -c 0,1` (commit 96d998a).
+
+| Step | Runs | Seconds |
+|---|---|---|
+| venv, netlists and pytest (71 tests, of them 16 ngspice runs and 8 Magic runs) | | 50 |
+| layout (`classquare draw`, one Magic run) | 1 | under 2 |
+| signoff: lock, drc, lvs and pex of memory_cell | | 3 |
+| signoff: memory bench, 3 corners and 30 samples on the extracted cell | 33 | 12 |
+| whole of .ci/run | | 62 |
+
+One memory bench run on the extracted cell takes 0.54 s of one core, because signoff loads only the model sections that the netlist uses.
+
+## Extrapolation to the full table
+
+The locked rows need about 280 bench runs (design review, finding 7). The grid targets are the plan's and are not measured yet: 12 s a grid run on SKY130 and 18 s on SG13G2, four times that at the 100 kHz clock of grid_slow, and 5 s for each column bench run.
+
+| Configuration | Runs | Seconds a run | CPU seconds |
+|---|---|---|---|
+| multiplier_sky130: grid (3 corners, 30 samples) | 33 | 12 | 396 |
+| multiplier_sky130: grid_slow (3 corners) | 3 | 48 | 144 |
+| multiplier_sky130: memory | 33 | 0.54 | 18 |
+| multiplier_sky130: supply fault rerun | 3 | 12 | 36 |
+| multiplier_sg13g2: grid, grid_slow, memory, fault | 72 | 18, 72, 1, 18 | 890 |
+| cim_column_sky130 and cim_column_sg13g2: column, pattern, product | 144 | 5 | 720 |
+| total | 288 | | 2,204 |
+
+On two cores that is about 19 minutes of simulation, to which DRC, LVS and extraction of the multiplier and the tests add an estimated 10 minutes, within the 60 minutes of CI. This table is renewed whenever a bench changes.
