@@ -14,6 +14,18 @@ def sky130():
 
 
 @pytest.fixture(scope="session")
+def kit(sky130):
+    return sky130
+
+
+@pytest.fixture(scope="session")
+def models(sky130):
+    from classquare import device
+
+    return device.load(sky130, ROOT / "designs" / "sky130" / "devices.toml")
+
+
+@pytest.fixture(scope="session")
 def netlists(tmp_path_factory, sky130):
     """The memory cell's netlists rendered from the committed sizing into a folder of the test's own."""
     from classquare import render, sizing

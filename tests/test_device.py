@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,18 +7,9 @@ from classquare import characterise, cli, device
 from classquare import kit as kits
 from classquare.errors import ClassquareError
 
-ROOT = Path(__file__).resolve().parents[1]
+from .conftest import ROOT
+
 DEVICES = ROOT / "designs" / "sky130" / "devices.toml"
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return kits.load("sky130")
-
-
-@pytest.fixture(scope="module")
-def models(kit):
-    return device.load(kit, DEVICES)
 
 
 def test_devices_file_names_its_generator():

@@ -1,27 +1,16 @@
 import dataclasses
 import math
 import re
-from pathlib import Path
 
 import pytest
 
 from classquare import device, memory, ngspice, render, sizing
-from classquare import kit as kits
 from classquare.errors import ClassquareError
 
-ROOT = Path(__file__).resolve().parents[1]
+from .conftest import ROOT
+
 SIZING = ROOT / "designs" / "sky130" / "memory_cell.toml"
 REPORT = ROOT / "doc" / "sky130" / "memory_cell_report.md"
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return kits.load("sky130")
-
-
-@pytest.fixture(scope="module")
-def models(kit):
-    return device.load(kit, ROOT / "designs" / "sky130" / "devices.toml")
 
 
 @pytest.fixture(scope="module")
