@@ -14,7 +14,7 @@ def render(kit, sizing, template_root="templates", out_root="build"):
     values = {"d": sizing.devices, "c": sizing.capacitors, "bias": sizing.bias, "sizing_file": str(sizing.path),
               "nmos": kit.model("nmos"), "pmos": kit.model("pmos"), "mim": kit.model("mim")}
     folder = Path(out_root) / kit.name / "netlist"
-    written = []
+    texts = {}
     for name in VIEWS[sizing.cell]:
         try:
             text = environment.get_template(f"{name}.spice.j2").render(values)
@@ -22,8 +22,8 @@ def render(kit, sizing, template_root="templates", out_root="build"):
             raise ClassquareError(f"no template {Path(template_root) / kit.name / (name + '.spice.j2')}") from None
         except jinja2.UndefinedError as error:
             raise ClassquareError(f"template {name}.spice.j2 for {kit.name}: {error}") from None
-        folder.mkdir(parents=True, exist_ok=True)
-        path = folder / f"{name}.spice"
+        texts[folder / f"{name}.spice"] = text
+    folder.mkdir(parents=True, exist_ok=True)
+    for path, text in texts.items():
         path.write_text(text)
-        written.append(path)
-    return written
+    return list(texts)

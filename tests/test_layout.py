@@ -66,6 +66,20 @@ def test_failing_magic_run_is_named(tmp_path, monkeypatch, sky130, committed, sp
         draw.draw(broken, committed, out_root=tmp_path)
 
 
+@pytest.mark.magic
+def test_failed_run_keeps_the_last_layout(tmp_path, sky130, committed):
+    require("magic")
+    draw.draw(sky130, committed, out_root=tmp_path)
+    gds = tmp_path / "sky130/gds/memory_cell.gds"
+    before = gds.read_bytes()
+    broken = kits.Kit(copy.deepcopy(sky130.data))
+    broken.data["magic"]["nmos"] = "sky130::no_such_device_draw"
+    with pytest.raises(ClassquareError):
+        draw.draw(broken, committed, out_root=tmp_path)
+    assert gds.read_bytes() == before
+    assert (tmp_path / "sky130/layout/memory_cell.mag").is_file()
+
+
 def test_missing_magic_is_named(tmp_path, monkeypatch, sky130, committed):
     monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
     with pytest.raises(ClassquareError, match="magic is not on PATH"):

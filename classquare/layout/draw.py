@@ -1,5 +1,6 @@
 import math
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -641,19 +642,23 @@ def draw(kit, sizing, out_root="build"):
     layout = plan(kit, sizing)
     folder = Path(out_root) / kit.name / "layout"
     gds = Path(out_root) / kit.name / "gds" / f"{CELL}.gds"
-    folder.mkdir(parents=True, exist_ok=True)
-    gds.parent.mkdir(parents=True, exist_ok=True)
 
-    # stale cells would be loaded in place of new ones
-    for old in folder.glob(f"{CELL}*.mag"):
-        old.unlink()
-    gds.unlink(missing_ok=True)
-
-    script = folder / f"{CELL}.tcl"
-    script.write_text(tcl(kit, layout, Path("..") / "gds" / gds.name))
-    run_magic(kit, folder, script)
-    mag = folder / f"{CELL}.mag"
-    for path in (mag, gds):
+    # magic works in a folder of its own, so a failed run leaves the last good layout in place
+    staging = folder.with_name("layout.new")
+    shutil.rmtree(staging, ignore_errors=True)
+    staging.mkdir(parents=True)
+    script = staging / f"{CELL}.tcl"
+    script.write_text(tcl(kit, layout, Path(gds.name)))
+    run_magic(kit, staging, script)
+    for path in (staging / f"{CELL}.mag", staging / gds.name):
         if not path.is_file():
             raise ClassquareError(f"magic ran but did not write {path}")
-    return [script, *sorted(folder.glob(f"{CELL}*.mag")), gds]
+
+    folder.mkdir(parents=True, exist_ok=True)
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob(f"{CELL}*.mag"):
+        old.unlink()
+    for path in staging.iterdir():
+        path.replace((gds if path.name == gds.name else folder / path.name))
+    staging.rmdir()
+    return [folder / script.name, *sorted(folder.glob(f"{CELL}*.mag")), gds]
