@@ -1,24 +1,18 @@
 import math
-from pathlib import Path
 
 import pytest
 
-from classquare import device, equations, ngspice
-from classquare import kit as kits
+from classquare import equations, ngspice
 
-ROOT = Path(__file__).resolve().parents[1]
+from .conftest import require
+
 NODES = (1.2, 1.4, 1.6)
 HOLD = 0.5e-12
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return kits.load("sky130")
-
-
 @pytest.mark.ngspice
-def test_injected_charge_against_a_switch_transient(kit, tmp_path):
-    models = device.load(kit, ROOT / "designs" / "sky130" / "devices.toml")
+def test_injected_charge_against_a_switch_transient(kit, models, tmp_path):
+    require("ngspice")
     corner = kit.corner("tt")
     rule = kit.devices["nmos"]
     w, l = rule["min_w"], rule["min_l"]

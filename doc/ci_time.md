@@ -14,7 +14,7 @@ One memory bench run on the extracted cell takes 0.54 s of one core, because sig
 
 ## Extrapolation to the full table
 
-The locked rows need about 280 bench runs (design review, finding 7). The grid targets are the plan's and are not measured yet: 12 s a grid run on SKY130 and 18 s on SG13G2, four times that at the 100 kHz clock of grid_slow, and 5 s for each column bench run.
+The locked rows need about 280 bench runs (design review, finding 7). The grid targets are the plan's and are not measured yet: 12 s a grid run on SKY130 and 18 s on SG13G2, four times that at the 100 kHz clock of grid_slow, and 5 s for each column bench run. The 1 s for a memory run on SG13G2 is an estimate from SKY130's 0.54 s.
 
 | Configuration | Runs | Seconds a run | CPU seconds |
 |---|---|---|---|
@@ -22,8 +22,8 @@ The locked rows need about 280 bench runs (design review, finding 7). The grid t
 | multiplier_sky130: grid_slow (3 corners) | 3 | 48 | 144 |
 | multiplier_sky130: memory | 33 | 0.54 | 18 |
 | multiplier_sky130: supply fault rerun | 3 | 12 | 36 |
-| multiplier_sg13g2: grid, grid_slow, memory, fault | 72 | 18, 72, 1, 18 | 890 |
+| multiplier_sg13g2: grid, grid_slow, memory, fault | 72 | 18, 72, 1, 18 | 897 |
 | cim_column_sky130 and cim_column_sg13g2: column, pattern, product | 144 | 5 | 720 |
-| total | 288 | | 2,204 |
+| total | 288 | | 2,211 |
 
 On two cores that is about 19 minutes of simulation, to which DRC, LVS and extraction of the multiplier and the tests add an estimated 10 minutes, within the 60 minutes of CI. This table is renewed whenever a bench changes.
