@@ -23,6 +23,29 @@ CELLS = {
         },
         "capacitors": {"c1": "C1 on the gate", "c2": "C2 on the dummy switch"},
         "bias": ("iref_p_ua", "iref_n_ua", "iamp_ua", "vout"),
+        "equal": (("s1", "s2"),),
+    },
+    "squarer": {
+        "devices": {
+            "m1": ("nmos", "squarer M1, diode on the input node"),
+            "m2": ("nmos", "squarer M2, bulk on its source in an isolated p-well"),
+            "m3": ("nmos", "squarer M3, the parabola's shift"),
+            "ra": ("nmos", "V2 replica of one unit of M1"),
+            "rb": ("nmos", "V2 replica of one unit of M2, in an isolated p-well"),
+            "mb": ("pmos", "squarer bias device, the source that feeds the replica"),
+            "mi": ("pmos", "mirror input"),
+            "mhs": ("pmos", "mirror input holder, sense"),
+            "mhl": ("nmos", "mirror input holder, load"),
+            "mo": ("pmos", "ratio-k mirror output"),
+            "mc": ("pmos", "output cascode"),
+            "ma": ("pmos", "output cascode amplifier"),
+            "ml": ("nmos", "output cascode amplifier load"),
+        },
+        "capacitors": {"cg": "compensation of the holder's loop on the mirror gate"},
+        "bias": ("io_ua", "iamp_ua", "vhold", "vload"),
+        # M3, the replica and the k output are built from the units of M1, M2 and the mirror input, so that
+        # r3 and k are ratios of counts; the holder's load equals the amplifier's load on BIASN
+        "equal": (("m1", "ra"), ("m1", "m3"), ("m2", "rb"), ("mi", "mo"), ("ml", "mhl")),
     },
 }
 
@@ -34,6 +57,7 @@ class Device:
     w: float
     l: float
     role: str = ""
+    count: int = 1
 
 
 @dataclass(frozen=True)
@@ -57,7 +81,8 @@ class Sizing:
         lines += [f'kit = "{self.kit}"', f'cell = "{self.cell}"', ""]
         for device in self.devices.values():
             lines += [f"[devices.{device.name}]", f'kind = "{device.kind}"', f'role = "{device.role}"',
-                      f"w = {device.w:g}", f"l = {device.l:g}", ""]
+                      f"w = {device.w:g}", f"l = {device.l:g}"]
+            lines += [f"count = {device.count}", ""] if device.count != 1 else [""]
         for capacitor in self.capacitors.values():
             lines += [f"[capacitors.{capacitor.name}]", f'role = "{capacitor.role}"', f"w = {capacitor.w:g}", f"l = {capacitor.l:g}", ""]
         lines += ["[bias]", *(f"{key} = {value:g}" for key, value in self.bias.items())]
@@ -101,7 +126,10 @@ def parse(text, kit, path="<text>"):
         rule = kit.devices[kind]
         if w < rule["min_w"] - 1e-9 or l < rule["min_l"] - 1e-9:
             raise ClassquareError(f"sizing file {path}: device {name} is {w:g}/{l:g} um, under the kit's least {rule['min_w']:g}/{rule['min_l']:g} um")
-        devices[name] = Device(name, kind, w, l, role)
+        count = entry.get("count", 1)
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise ClassquareError(f"sizing file {path}: devices.{name}.count must be a whole number of at least 1, not {count!r}")
+        devices[name] = Device(name, kind, w, l, role, count)
     given = data.get("capacitors", {})
     for name, role in wanted["capacitors"].items():
         entry = given.get(name) if isinstance(given, dict) else None
@@ -116,8 +144,9 @@ def parse(text, kit, path="<text>"):
     if not isinstance(bias, dict) or set(bias) != set(wanted["bias"]):
         raise ClassquareError(f"sizing file {path}: [bias] must hold exactly {', '.join(wanted['bias'])}")
     bias = {key: _number(bias[key], f"sizing file {path}: bias.{key}") for key in wanted["bias"]}
-    if (devices["s1"].w, devices["s1"].l) != (devices["s2"].w, devices["s2"].l):
-        raise ClassquareError(f"sizing file {path}: the dummy switch s2 must equal s1")
+    for one, other in wanted.get("equal", ()):
+        if (devices[one].w, devices[one].l) != (devices[other].w, devices[other].l):
+            raise ClassquareError(f"sizing file {path}: {other} must equal {one} in W and L")
     header = "\n".join(line[1:].strip() for line in text.split("\n") if line.startswith("#"))
     return Sizing(kit.name, cell, devices, capacitors, bias, header, path)
 
