@@ -7,7 +7,7 @@ import pytest
 from classquare import kit as kits
 from classquare import sizing
 from classquare.errors import ClassquareError
-from classquare.layout import draw
+from classquare.layout import draw, memory_cell
 
 from .conftest import ROOT, require
 
@@ -47,8 +47,8 @@ def test_every_port_is_labelled_on_metal(drawn):
     out, _ = drawn
     text = (out / "sky130/layout/memory_cell.mag").read_text()
     found = {name: (layer, int(index)) for layer, name, index in re.findall(r"^[rf]label (\S+) .* (\S+)\nport (\d+) ", text, re.M)}
-    assert set(found) == set(draw.PORTS)
-    for index, name in enumerate(draw.PORTS, start=1):
+    assert set(found) == set(memory_cell.PORTS)
+    for index, name in enumerate(memory_cell.PORTS, start=1):
         layer, number = found[name]
         assert number == index and layer in ("metal1", "metal2"), name
 
@@ -61,7 +61,7 @@ def test_failing_magic_run_is_named(tmp_path, monkeypatch, sky130, committed, sp
     if spoilt == "generator":
         broken.data["magic"]["nmos"] = "sky130::no_such_device_draw"
     else:
-        monkeypatch.setattr(draw.rules, "NWELL", "no_such_well")
+        monkeypatch.setattr(memory_cell.rules, "NWELL", "no_such_well")
     with pytest.raises(ClassquareError, match=f"magic failed.*{named}"):
         draw.draw(broken, committed, out_root=tmp_path)
 
@@ -96,7 +96,7 @@ def test_garbled_sizing_is_refused(tmp_path, sky130, committed):
 
 def test_every_size_comes_from_the_sizing(sky130, committed):
     for chosen in (committed, changed(committed, mm=(3, 6), mc=(5, 1.5), s1=(0.6, 0.6), s2=(0.6, 0.6))):
-        script = draw.tcl(sky130, draw.plan(sky130, chosen), "memory_cell.gds")
+        script = memory_cell.tcl(sky130, memory_cell.plan(sky130, chosen), "memory_cell.gds")
         for name, device in chosen.devices.items():
             w, l, fingers = re.search(rf"^ *device memory_cell_{name} \S+ {{w (\S+) l (\S+) nf (\d+) ", script, re.M).groups()
             assert float(w) * int(fingers) == pytest.approx(device.w, rel=0.01) and float(l) == pytest.approx(device.l), name
@@ -105,6 +105,6 @@ def test_every_size_comes_from_the_sizing(sky130, committed):
 
 
 def test_held_gate_stays_out_of_the_channel(sky130, committed):
-    layout = draw.plan(sky130, committed)
-    assert not draw.QUIET & set(layout.tracks)
+    layout = memory_cell.plan(sky130, committed)
+    assert not memory_cell.QUIET & set(layout.tracks)
     assert {"fb", "IO", "PH1", "PH2"} <= set(layout.tracks)

@@ -37,6 +37,7 @@ CAPM_TO_METAL3 = 1.34
 GATE_TO_STRIP = 0.145          # gate edge to diffusion contact centre
 DIFF_EXTENSION = 0.29          # diffusion beyond the gate
 GATE_TO_POLY_CONTACT = 0.275   # diffusion edge to poly contact centre
+PFET_GATE_TO_POLY_CONTACT = 0.32
 POLY_HEAD = 0.44               # poly beyond the diffusion on a contacted end
 POLY_END = 0.13                # poly beyond the diffusion on a bare end
 POLY_SURROUND = 0.08

@@ -1,0 +1,289 @@
+import math
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..errors import ClassquareError
+from . import sky130 as rules
+from .sky130 import snap
+
+VIAGATE = 50
+TAP_HEIGHT = 0.5
+STUB_WIDTH = 0.17
+TRACK_WIDTH = 0.28
+VIA_MERGE = 0.3
+VIA1_PAD = rules.VIA_SIZE[1] / 2 + sum(rules.VIA_ABOVE[1])
+VIA2_PAD = rules.VIA_SIZE[2] / 2 + sum(rules.VIA_BELOW[2])
+
+MAGIC_TIMEOUT = 300
+MAGIC_COMPLAINTS = re.compile(r"^(?:Unrecognized layer.*|.*couldn't be read|Must specify name.*|Error.*)$", re.M)
+
+
+def size(value):
+    # sizes go to 0.01 um, so that their halves lie on the grid
+    return round(value / 0.01) * 0.01
+
+
+def check_least(kit, name, device):
+    least = kit.devices[device.kind]
+    if device.w < least["min_w"] - 1e-9 or device.l < least["min_l"] - 1e-9:
+        raise ClassquareError(f"device {name} is {device.w:g}/{device.l:g} um, under the kit's least {least['min_w']:g}/{least['min_l']:g} um")
+
+
+def check_mim(kit, name, capacitor):
+    mim = kit.devices["mim"]
+    if not mim["min_side"] <= min(capacitor.w, capacitor.l) <= max(capacitor.w, capacitor.l) <= mim["max_side"]:
+        raise ClassquareError(f"capacitor {name} is {capacitor.w:g} x {capacitor.l:g} um, outside the kit's {mim['min_side']:g} to {mim['max_side']:g} um")
+
+
+@dataclass
+class Transistor:
+    """A device from the kit's generator, centred on (x, y), with its gate contacts along one edge."""
+    name: str
+    kind: str
+    w: float
+    l: float
+    fingers: int
+    drain: str
+    gate: str
+    source: str
+    x: float = 0.0
+    y: float = 0.0
+    contact_on_top: bool = True
+
+    @property
+    def pitch(self):
+        return self.l + 2 * rules.GATE_TO_STRIP
+
+    @property
+    def half_width(self):
+        return self.fingers * self.pitch / 2 + rules.DIFF_EXTENSION - rules.GATE_TO_STRIP
+
+    @property
+    def poly_contact(self):
+        """Diffusion edge to the centre of the gate contact, which the pfet generator sets further out."""
+        return rules.PFET_GATE_TO_POLY_CONTACT if self.kind == "pmos" else rules.GATE_TO_POLY_CONTACT
+
+    @property
+    def top(self):
+        return self.y + self.w / 2
+
+    @property
+    def bottom(self):
+        return self.y - self.w / 2
+
+    @property
+    def gate_pad(self):
+        reach = self.w / 2 + self.poly_contact
+        return self.y + reach if self.contact_on_top else self.y - reach
+
+    @property
+    def gate_pad_half(self):
+        mcon = max(rules.CONTACT, (self.l - 2 * rules.POLY_SURROUND) * VIAGATE / 100)
+        return mcon / 2 + rules.GATE_M1_OVERHANG
+
+    @property
+    def poly_reach(self):
+        """Top and bottom of the poly, the contacted end included."""
+        head = self.poly_contact + rules.POLY_HEAD - rules.GATE_TO_POLY_CONTACT
+        if self.contact_on_top:
+            return self.bottom - rules.POLY_END, self.top + head
+        return self.bottom - head, self.top + rules.POLY_END
+
+    @property
+    def origin(self):
+        # the generator centres the bounding box, which reaches further on the contacted end of the gate
+        low, high = self.poly_reach
+        return self.x, (low + high) / 2
+
+    def strips(self):
+        return [(self.x + (j - self.fingers / 2) * self.pitch, self.drain if j % 2 == 0 else self.source)
+                for j in range(self.fingers + 1)]
+
+    def gates(self):
+        return [self.x + (j + 0.5 - self.fingers / 2) * self.pitch for j in range(self.fingers)]
+
+    def parameters(self):
+        # gate contacts on one side only, with a short mcon so that the strips' stubs pass beside it
+        top = self.contact_on_top
+        return {"w": self.w, "l": self.l, "nf": self.fingers, "guard": 0, "topc": int(top), "botc": int(not top),
+                "viagate": VIAGATE}
+
+
+@dataclass
+class Capacitor:
+    name: str
+    w: float
+    l: float
+    net: str
+    x: float = 0.0
+    y: float = 0.0
+
+    @property
+    def left(self):
+        return self.x - self.w / 2
+
+    @property
+    def right(self):
+        return self.x + self.w / 2
+
+    @property
+    def bottom(self):
+        return self.y - self.l / 2
+
+    @property
+    def top(self):
+        return self.y + self.l / 2
+
+    @property
+    def origin(self):
+        # the generator centres the cell with its bottom plate contact on the right
+        return self.x + (rules.CAP_CONTACT_REACH - rules.CAP_PLATE_MARGIN) / 2, self.y
+
+    @property
+    def reach(self):
+        """Left and right ends of the bottom plate with its contact."""
+        return self.left - rules.CAP_PLATE_MARGIN, self.right + rules.CAP_CONTACT_REACH
+
+
+class Script:
+    def __init__(self):
+        self.lines = []
+
+    def add(self, line):
+        self.lines.append(line)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.add(f"rect {layer} {snap(min(x0, x1))} {snap(min(y0, y1))} {snap(max(x0, x1))} {snap(max(y0, y1))}")
+
+    def around(self, layer, x, y, half_x, half_y):
+        x, y = snap(x), snap(y)
+        self.rect(layer, x - half_x, y - half_y, x + half_x, y + half_y)
+
+    def via(self, level, x, y, reach=0.0):
+        """A via at (x, y), or a row of them out to x + reach, with its metals stretched along x."""
+        x, y, reach = snap(x), snap(y), snap(reach)
+        half = rules.VIA_SIZE[level] / 2
+        self.rect(rules.VIA[level], x - half, y - half, x + reach + half, y + half)
+        for metal, (every, axis) in ((level, rules.VIA_BELOW[level]), (level + 1, rules.VIA_ABOVE[level])):
+            self.rect(rules.METAL[metal], x - half - every - axis, y - half - every, x + reach + half + every + axis, y + half + every)
+
+    def vias(self, xs, y):
+        """Vias from metal1 to metal2 along y; those that would stand closer than their spacing become one row."""
+        xs = sorted(xs)
+        first = xs[0]
+        for x, following in zip(xs, xs[1:] + [math.inf]):
+            if following - x > rules.VIA_SIZE[1] + VIA_MERGE:
+                self.via(1, first, y, x - first)
+                first = following
+
+
+def tap(script, diffusion, contact, left, right, bottom, rail, height=TAP_HEIGHT):
+    """A tap strip with its contacts and local interconnect, under a metal1 rail from rail[0] to rail[1]."""
+    middle = bottom + height / 2
+    half = rules.CONTACT / 2
+    inset = rules.TAP_ENCLOSES_CONTACT + 0.03
+    script.rect(diffusion, left, bottom, right, bottom + height)
+    script.rect(contact, left + inset, middle - half, right - inset, middle + half)
+    script.rect(rules.LI, left + inset - rules.LI_ENCLOSES_CONTACT, middle - half, right - inset + rules.LI_ENCLOSES_CONTACT, middle + half)
+    script.rect(rules.MCON, left + inset, middle - half, right - inset, middle + half)
+    script.rect(rules.METAL[1], rail[0], bottom, rail[1], bottom + height)
+
+
+def tcl_dict(values):
+    return " ".join(f"{key} {value:g}" if isinstance(value, float) else f"{key} {value}" for key, value in values.items())
+
+
+def generators(kit):
+    """The kit's Magic generator of each device kind, by the name that the device proc takes."""
+    return {kind: proc.removesuffix("_draw") for kind, proc in kit.data["magic"].items() if proc.endswith("_draw")}
+
+
+PROCS = """\
+proc rect {layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc device {cell generator parameters} {
+    set parameters [dict merge [${generator}_defaults] $parameters]
+    cellname create $cell
+    load $cell
+    if {[catch {${generator}_draw $parameters} problem]} { error "$cell: $problem" }
+    property library [namespace qualifiers $generator]
+    property gencell [namespace tail $generator]
+    property parameters $parameters
+}
+
+proc place {cell instance x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    identify $instance
+}
+
+proc pin {name index layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name c $layer
+    port make $index
+}
+"""
+
+
+def program(script, gds, procs=""):
+    """The Magic Tcl that draws the script's lines into one cell, writes every .mag and the GDS, and quits."""
+    body = "\n".join(f"    {line}" for line in script.lines)
+    return (f"drc off\ncrashbackups stop\n\n{PROCS}{procs}\nproc build {{}} {{\n{body}\n"
+            f"    select top cell\n    writeall force\n    gds write {gds}\n}}\n\n"
+            'if {[catch build problem]} { puts "classquare: $problem" } else { puts "classquare: layout written" }\n'
+            "quit -noprompt\n")
+
+
+def run_magic(kit, folder, script, cell):
+    rc = Path(kit.expand(kit.data["magic"]["rc"]))
+    if not rc.is_file():
+        raise ClassquareError(f"kit {kit.name} has no Magic start-up file at {rc}")
+    log = folder / f"{cell}.log"
+    try:
+        done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name], cwd=folder,
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=MAGIC_TIMEOUT)
+    except FileNotFoundError:
+        raise ClassquareError("magic is not on PATH; it is needed to draw the layout") from None
+    except subprocess.TimeoutExpired:
+        raise ClassquareError(f"magic did not finish {script} within {MAGIC_TIMEOUT} s") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+
+    # Magic reports a bad layer or a missing cell and goes on, so its output is read as well as its ending
+    complaints = [line for line in text.splitlines() if line.startswith("classquare:") and "layout written" not in line]
+    complaints += MAGIC_COMPLAINTS.findall(text)
+    if done.returncode != 0 or complaints or "classquare: layout written" not in done.stdout:
+        reason = complaints[0].removeprefix("classquare: ") if complaints else f"exit status {done.returncode}"
+        raise ClassquareError(f"magic failed on {script}: {reason}; see {log}")
+
+
+def make(kit, cell, text, out_root):
+    """Run the cell's Magic script and return the paths of the script, the .mag files and the GDS."""
+    folder = Path(out_root) / kit.name / "layout"
+    gds = Path(out_root) / kit.name / "gds" / f"{cell}.gds"
+
+    # magic works in a folder of its own, so a failed run leaves the last good layout in place
+    staging = folder.with_name(f"layout.{cell}.new")
+    shutil.rmtree(staging, ignore_errors=True)
+    staging.mkdir(parents=True)
+    script = staging / f"{cell}.tcl"
+    script.write_text(text)
+    run_magic(kit, staging, script, cell)
+    for path in (staging / f"{cell}.mag", staging / gds.name):
+        if not path.is_file():
+            raise ClassquareError(f"magic ran but did not write {path}")
+
+    folder.mkdir(parents=True, exist_ok=True)
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob(f"{cell}_*.mag"):
+        old.unlink()
+    for path in staging.iterdir():
+        path.replace((gds if path.name == gds.name else folder / path.name))
+    staging.rmdir()
+    return [folder / script.name, folder / f"{cell}.mag", *sorted(folder.glob(f"{cell}_*.mag")), gds]
