@@ -1,5 +1,7 @@
 import math
 
+import numpy as np
+
 VACUUM_PERMITTIVITY = 8.8541878128e-12
 OXIDE_PERMITTIVITY = 3.9
 
@@ -70,3 +72,22 @@ def check_settling(taus, gap, count=5):
 def settled_error(time, tau):
     """Fraction of a step still unsettled after time."""
     return math.exp(-time / tau)
+
+
+def squarer_law(io, r3, current):
+    """Square-law output of the Bult squarer: M1 and M2 at io each for no input, M3 at r3 times M1.
+
+    Im = (1 + r3) io + (r3 - 1) Ii/2 + (1 + r3) Ii^2/16 io, the paper's Io + Ii^2/4 Io only at r3 = 1.
+    """
+    return (1 + r3) * io + (r3 - 1) * current / 2 + (1 + r3) * current**2 / (16 * io)
+
+
+def squarer_coefficients(io, r3):
+    """(c0, c1, c2) of the square-law output."""
+    return (1 + r3) * io, (r3 - 1) / 2, (1 + r3) / (16 * io)
+
+
+def quadratic_fit(currents, outputs):
+    """(c0, c1, c2) of the least-squares parabola through the outputs."""
+    c2, c1, c0 = np.polyfit(currents, outputs, 2)
+    return float(c0), float(c1), float(c2)

@@ -1,8 +1,8 @@
 import math
-from dataclasses import dataclass
 
 from . import device, equations
 from .errors import ClassquareError
+from .points import Point, diode, place
 from .sizing import CELLS, Capacitor, Device, Sizing
 
 CELL = "memory_cell"
@@ -23,38 +23,6 @@ WIDTH_STEP = 0.5
 WIDTHS = [WIDTH_STEP * step for step in range(2, 33)]
 SETTLE_LIMIT = 200
 SETTLE_TOLERANCE = 1e-7
-
-
-@dataclass(frozen=True)
-class Point:
-    current: float
-    gm: float
-    gds: float
-    gmb: float
-    vgs: float
-    vsb: float
-    vds: float
-    vdsat: float
-    switch: bool = False
-
-    @property
-    def margin(self):
-        return math.nan if self.switch else self.vds - self.vdsat
-
-
-def place(transistor, vgs, vsb, vds, switch=False):
-    current = 0.0 if switch else transistor.current(vgs, vsb, vds)
-    gm = transistor.gds(vgs, vsb, 0.0) if switch else transistor.gm(vgs, vsb, vds)
-    return Point(current, gm, transistor.gds(vgs, vsb, vds), transistor.gmb(vgs, vsb, vds), vgs, vsb, vds,
-                 transistor.vdsat(vgs, vsb, vds), switch)
-
-
-def diode(transistor, current):
-    """VGS of a diode-connected device carrying current."""
-    vgs = transistor.vgs(current, 0.0, 1.0)
-    for _ in range(10):
-        vgs = transistor.vgs(current, 0.0, vgs)
-    return vgs
 
 
 class Corner:

@@ -1,12 +1,13 @@
 import math
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import ngspice, refit, render
+from . import equations, ngspice, refit, render
 from .errors import ClassquareError
+from .points import diode, place
 from .sizing import CELLS, Capacitor, Device, Sizing
 
 CELL = "squarer"
@@ -104,3 +105,356 @@ def evaluate(kit, sizings, folder, cases=CASES, workers=len(CASES)):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         runs = {case.name: pool.submit(simulate, kit, sizings, case, folder / case.name) for case in cases}
         return {name: figures(run.result()) for name, run in runs.items()}
+
+
+MARGIN = 0.1
+SETTLE_LIMIT = 60
+# bulks of the squarer's devices where they do not sit on VSS or VDD
+BULKS = {"m2": "in", "rb": "a"}
+
+
+class Corner:
+    """The squarer's devices at one case, biased as in its testbench, solved by the fitted device model."""
+
+    def __init__(self, kit, models, chosen, case):
+        self.kit, self.chosen, self.case = kit, chosen, case
+        corner = kit.corner(case.corner)
+        d = chosen.devices
+        self.units = {name: models.transistor(entry.kind, entry.w, entry.l, corner) for name, entry in d.items()}
+        self.counts = {name: entry.count for name, entry in d.items()}
+        self.vdd = case.vdd
+        bias = chosen.bias
+        self.io, self.amplifier = bias["io_ua"] * 1e-6, bias["iamp_ua"] * 1e-6
+        self.vhold, self.vload = bias["vhold"], bias["vload"]
+        self.k = derived(chosen)["k"]
+        self.replica = self.io / self.counts["m1"]
+        self.va = diode(self.units["ra"], self.replica)
+        self.v2 = self.va + self.body_diode("rb", self.replica, self.va)
+        self.biasq = diode(self.units["mb"], self.replica)
+        self.biasn = diode(self.units["ml"], self.amplifier)
+
+    def body_diode(self, name, current, source):
+        """VGS of a diode-connected device whose bulk sits on the node named in BULKS."""
+        vsb = source - self.node_of(BULKS[name], source)
+        unit = self.units[name]
+        vgs = unit.vgs(current, vsb, 1.0)
+        for _ in range(10):
+            vgs = unit.vgs(current, vsb, vgs)
+        return vgs
+
+    def node_of(self, name, source):
+        # an isolated p-well is tied to its device's source
+        return source
+
+    def m2_vsb(self, vin):
+        return vin - self.node_of(BULKS["m2"], vin)
+
+    def input_node(self, current):
+        n1 = self.counts["m1"]
+        return diode(self.units["m1"], current / n1)
+
+    def solve(self, current):
+        """Currents, nodes and device points of the squarer for an input current into IN."""
+        from scipy.optimize import brentq
+
+        units, counts = self.units, self.counts
+        n1 = counts["m1"]
+
+        def excess(i2):
+            vin = self.input_node(i2 + current)
+            return vin + units["m2"].vgs(i2 / n1, self.m2_vsb(vin), self.vhold - vin) - self.v2
+
+        low = max(0.0, -current) + 1e-9
+        high = 3 * self.io + abs(current)
+        try:
+            i2 = brentq(excess, low, high, xtol=1e-13)
+        except ValueError:
+            raise ClassquareError(f"{CELL} at {self.case.name}: no operating point for {current * 1e6:+g} uA at the input") from None
+        vin = self.input_node(i2 + current)
+        i3 = counts["m3"] * units["m3"].current(vin, 0.0, self.vhold)
+        squared = i2 + i3
+        mirrored = squared + self.amplifier
+
+        # mirror input, holder and k output
+        vdd = self.vdd
+        vsg = units["mi"].vgs(mirrored / counts["mi"], 0.0, vdd - self.vhold)
+        vsg_amplifier = diode(units["ma"], self.amplifier)
+        dp = vdd - vsg_amplifier
+        output = counts["mo"] * units["mo"].current(vsg, 0.0, vsg_amplifier)
+        vsg_sense = units["mhs"].vgs(self.amplifier, vdd - self.vhold, 1.0)
+        gate = vdd - vsg
+        vsg_sense = units["mhs"].vgs(self.amplifier, vdd - self.vhold, max(self.vhold - gate, 1e-3))
+        fb = dp - units["mc"].vgs(output, vdd - dp, max(dp - self.vload, 1e-3))
+
+        nodes = {"in": vin, "o": self.vhold, "v2": self.v2, "a": self.va, "g": gate, "dp": dp, "fb": fb,
+                 "vref": self.vhold - vsg_sense, "biasq": vdd - self.biasq, "biasn": self.biasn}
+        points = {
+            "m1": place(units["m1"], vin, 0.0, vin),
+            "m2": place(units["m2"], self.v2 - vin, self.m2_vsb(vin), self.vhold - vin),
+            "m3": place(units["m3"], vin, 0.0, self.vhold),
+            "ra": place(units["ra"], self.va, 0.0, self.va),
+            "rb": place(units["rb"], self.v2 - self.va, 0.0, self.v2 - self.va),
+            "mb": place(units["mb"], self.biasq, 0.0, vdd - self.v2),
+            "mi": place(units["mi"], vsg, 0.0, vdd - self.vhold),
+            "mhs": place(units["mhs"], vsg_sense, vdd - self.vhold, self.vhold - gate),
+            "mhl": place(units["mhl"], self.biasn, 0.0, gate),
+            "mo": place(units["mo"], vsg, 0.0, vsg_amplifier),
+            "mc": place(units["mc"], dp - fb, vdd - dp, dp - self.vload),
+            "ma": place(units["ma"], vsg_amplifier, 0.0, vdd - fb),
+            "ml": place(units["ml"], self.biasn, 0.0, fb),
+        }
+        return {"squared": squared, "i1": i2 + current, "i2": i2, "i3": i3, "mirrored": mirrored, "output": output,
+                "nodes": nodes, "points": points}
+
+    def law(self, currents=SWEEP_UA):
+        """The k output (A) at the given input currents (uA)."""
+        return np.array([self.solve(current * 1e-6)["output"] for current in currents])
+
+    def supply(self, current):
+        """VDD current of the squarer cell (A) for one input current, by branch."""
+        solution = self.solve(current)
+        return {"mirror_input": solution["mirrored"], "k_output": solution["output"], "replica": self.replica,
+                "amplifier": self.amplifier}
+
+
+# the supply table: the squarer's branches come from the equations, the rest from the architecture's table
+SUPPLY_CASE = Case("ff_cold", 3.6)
+SUPPLY_CAP_UA = 14.5
+NOT_BUILT_UA = {
+    "memory cell 2 standing reference": 1.5,
+    # the architecture's 1.45 uA less its V2 replica at io/4 (0.625 uA), which the squarer now holds
+    "bias less the V2 replica": 0.825,
+    "regulated-cascode amplifiers, four at 0.15 uA": 0.6,
+    "dump node holder and the unused input's mean": 2.5,
+    "phase generator at 400 kHz": 0.2,
+    "output path": 0.0,
+}
+# default order Ix, 0, Iy, Ix+Iy: the squarer sees each of these once in a multiplication
+PHASES = ("x", "0", "y", "x+y")
+
+
+def phase_inputs(x, y):
+    return {"x": x, "0": 0, "y": y, "x+y": x + y}
+
+
+def supply_table(kit, models, chosen, case=SUPPLY_CASE):
+    """The whole multiplier's supply at the worst grid point (uA by branch), averaged over the four phases."""
+    cell = Corner(kit, models, chosen, case)
+    branches = {total: cell.supply(total * 1e-6) for total in SUMS}
+    worst = None
+    for x in refit.GRID:
+        for y in refit.GRID:
+            inputs = phase_inputs(x, y)
+            mean = {key: sum(branches[inputs[phase]][key] for phase in PHASES) / len(PHASES) * 1e6
+                    for key in branches[0]}
+            total = sum(mean.values())
+            if worst is None or total > worst[0]:
+                worst = (total, (x, y), mean)
+    _, point, mean = worst
+    rows = {"squarer and its mirror input, with the holder": mean["mirror_input"],
+            "memory branch at k": mean["k_output"],
+            "V2 replica": mean["replica"],
+            "squarer output cascode amplifier": mean["amplifier"],
+            **NOT_BUILT_UA}
+    return point, rows
+
+
+def supply_total(rows):
+    return sum(rows.values())
+
+
+def within_cap(rows, cap=SUPPLY_CAP_UA):
+    return supply_total(rows) <= cap
+
+
+SUMS = refit.SUMS
+
+
+def margins(kit, models, chosen, cases=CASES):
+    """{(device, case, input uA): VDS - VDSAT} over the cases and the nine input sums."""
+    found = {}
+    for case in cases:
+        cell = Corner(kit, models, chosen, case)
+        for total in SUMS:
+            for name, point in cell.solve(total * 1e-6)["points"].items():
+                found[(name, case.name, total)] = point.margin
+    return found
+
+
+# optuna sizing
+SEED = 7
+TRIALS = 240
+BATCH = 40
+UNITS = 4
+LENGTHS = (4, 8, 12, 16)
+MIRROR_LENGTHS = (2, 4, 8)
+BIAS_LENGTHS = (2, 4, 8)
+# (mirror input units, k output units)
+RATIOS = {"1/3": (3, 1), "1/2": (2, 1), "2/3": (3, 2)}
+FIXED = {"mhs": (2, 4), "mhl": (1, 8), "ma": (2, 4), "ml": (1, 8)}
+CAPACITOR_SIDE = 12
+BIAS = {"iamp_ua": 0.15, "vload": 1.3}
+HOLD_RANGE = (1.9, 2.7)
+WEAKER_SHARE = 0.15
+IO_RANGE = (2.0, 3.0)
+# a trial that breaks a constraint scores above every trial that keeps them
+PENALTY = 10.0
+
+
+def weakest_io(largest_input=4.0, share=WEAKER_SHARE):
+    """Least io (uA) at which the square law leaves the weaker device share of io at the largest input."""
+    # io - Ii/2 + Ii^2/16 io >= share io, a quadratic in io
+    a, b, c = 1 - share, -largest_input / 2, largest_input**2 / 16
+    return (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
+
+
+def build(kit, values):
+    """A squarer sizing from one set of sizing values."""
+    rules = CELLS[CELL]["devices"]
+    inputs, outputs = RATIOS[values["ratio"]]
+    w1, l1 = values["w1"], values["l1"]
+    w2 = round(w1 * values["r2"], 2)
+    sizes = {"m1": (w1, l1, UNITS), "m2": (w2, l1, UNITS), "m3": (w1, l1, values["n3"]), "ra": (w1, l1, 1),
+             "rb": (w2, l1, 1), "mb": (values["wb"], values["lb"], 1), "mi": (values["wi"], values["li"], inputs),
+             "mo": (values["wi"], values["li"], outputs), "mc": (values["wc"], 1, 1),
+             **{name: (*size, 1) for name, size in FIXED.items()}}
+    devices = {name: Device(name, kind, *sizes[name][:2], role, sizes[name][2]) for name, (kind, role) in rules.items()}
+    capacitors = {"cg": Capacitor("cg", CAPACITOR_SIDE, CAPACITOR_SIDE, CELLS[CELL]["capacitors"]["cg"])}
+    bias = {"io_ua": values["io_ua"], "iamp_ua": BIAS["iamp_ua"], "vhold": values["vhold"], "vload": BIAS["vload"]}
+    return Sizing(kit.name, CELL, devices, capacitors, bias)
+
+
+def suggest(trial, fixed, io_range):
+    values = {}
+
+    def pick(name, make):
+        values[name] = fixed[name] if name in fixed else make()
+
+    pick("l1", lambda: trial.suggest_categorical("l1", LENGTHS))
+    pick("w1", lambda: trial.suggest_float("w1", 0.5, 4.0, step=0.05))
+    pick("r2", lambda: trial.suggest_float("r2", 1.0, 1.3, step=0.05))
+    pick("n3", lambda: trial.suggest_int("n3", 2, 6))
+    pick("io_ua", lambda: trial.suggest_float("io_ua", *io_range, step=0.05))
+    pick("vhold", lambda: trial.suggest_float("vhold", *HOLD_RANGE, step=0.02))
+    pick("ratio", lambda: trial.suggest_categorical("ratio", tuple(RATIOS)))
+    pick("wi", lambda: trial.suggest_float("wi", 1.0, 8.0, step=0.25))
+    pick("li", lambda: trial.suggest_categorical("li", MIRROR_LENGTHS))
+    pick("wb", lambda: trial.suggest_float("wb", 0.5, 4.0, step=0.05))
+    pick("lb", lambda: trial.suggest_categorical("lb", BIAS_LENGTHS))
+    pick("wc", lambda: trial.suggest_float("wc", 4.0, 24.0, step=0.5))
+    return values
+
+
+def screen(kit, models, chosen):
+    """(passes, penalty, figures) of the hand equations: the supply cap and the VDS margins at the extreme inputs."""
+    try:
+        _, rows = supply_table(kit, models, chosen)
+        total = supply_total(rows)
+        worst = min(margins_at(kit, models, chosen, (-4, 0, 4)).values())
+    except (ClassquareError, ValueError):
+        return False, 10 * PENALTY, {}
+    figures = {"supply_ua": total, "margin_v": worst}
+    excess = max(total - SUPPLY_CAP_UA, 0.0) + max(MARGIN - worst, 0.0)
+    return excess == 0, PENALTY + excess, figures
+
+
+def margins_at(kit, models, chosen, sums, cases=CASES):
+    found = {}
+    for case in cases:
+        cell = Corner(kit, models, chosen, case)
+        for total in sums:
+            for name, point in cell.solve(total * 1e-6)["points"].items():
+                found[(name, case.name, total)] = point.margin
+    return found
+
+
+def score(per_case):
+    """Worst non-linearity over the cases, with the full-scale floor as a penalty."""
+    worst = max(figures["nl_pct"] for figures in per_case.values())
+    least = min(figures["full_scale_na"] for figures in per_case.values())
+    if not (math.isfinite(worst) and math.isfinite(least)):
+        return 10 * PENALTY
+    if least < FULL_SCALE_NA:
+        return PENALTY + worst + (FULL_SCALE_NA - least) / FULL_SCALE_NA
+    return worst
+
+
+def law_supply_ua(io, r3, k, amplifier=BIAS["iamp_ua"]):
+    """The supply table's total (uA) at the worst grid point by the square law, for io in uA."""
+    worst = 0.0
+    for x in refit.GRID:
+        for y in refit.GRID:
+            inputs = phase_inputs(x, y)
+            squared = sum(equations.squarer_law(io, r3, inputs[phase]) for phase in PHASES) / len(PHASES)
+            worst = max(worst, (1 + k) * (squared + amplifier))
+    return worst + io / UNITS + amplifier + sum(NOT_BUILT_UA.values())
+
+
+def law_full_scale_na(io, r3, k):
+    c2 = equations.squarer_coefficients(io, r3)[2]
+    return 1e3 * k * 2 * c2 * 4
+
+
+def start_values():
+    """The hand-equation starting point: r3 = 1, k = 1/2 and the largest io on the grid that the square law keeps
+    under the supply cap with a tenth of margin on the full scale."""
+    values = {"l1": 8, "w1": 2.0, "r2": 1.0, "n3": UNITS, "vhold": 2.3, "ratio": "1/2", "wi": 4.0, "li": 4,
+              "wb": 2.0, "lb": 4, "wc": 16.0}
+    inputs, outputs = RATIOS[values["ratio"]]
+    k, r3 = outputs / inputs, values["n3"] / UNITS
+    steps = round((IO_RANGE[1] - IO_RANGE[0]) / 0.05)
+    for step in range(steps, -1, -1):
+        io = round(IO_RANGE[0] + 0.05 * step, 2)
+        if law_supply_ua(io, r3, k) <= SUPPLY_CAP_UA and law_full_scale_na(io, r3, k) >= 1.1 * FULL_SCALE_NA:
+            return {**values, "io_ua": io}
+    return {**values, "io_ua": IO_RANGE[0]}
+
+
+def optimise(kit, models, folder, trials=TRIALS, seed=SEED, batch=BATCH, sampler="tpe", fixed=None, log=None,
+             workers=len(CASES)):
+    """Run the optuna study; returns the study, whose trials carry their figures as user attributes."""
+    import optuna
+
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    fixed = dict(fixed or {})
+    if sampler == "tpe":
+        chosen_sampler = optuna.samplers.TPESampler(seed=seed, constant_liar=True, n_startup_trials=min(batch, trials))
+    elif sampler == "random":
+        chosen_sampler = optuna.samplers.RandomSampler(seed=seed)
+    else:
+        raise ClassquareError(f"unknown sampler {sampler!r}; use tpe or random")
+    study = optuna.create_study(direction="minimize", sampler=chosen_sampler)
+    io_range = (max(IO_RANGE[0], math.ceil(weakest_io() / 0.05) * 0.05), IO_RANGE[1])
+    if sampler == "tpe":
+        study.enqueue_trial({key: value for key, value in start_values().items() if key not in fixed})
+
+    done = 0
+    while done < trials:
+        size = min(batch, trials - done)
+        asked = [study.ask() for _ in range(size)]
+        sizings = []
+        for trial in asked:
+            values = suggest(trial, fixed, io_range)
+            trial.set_user_attr("values", values)
+            sizings.append(build(kit, values))
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            screened = list(pool.map(screen, [kit] * size, [models] * size, sizings))
+        candidates = []
+        for trial, chosen, (passes, penalty, figures) in zip(asked, sizings, screened):
+            for key, value in figures.items():
+                trial.set_user_attr(key, value)
+            candidates.append((trial, chosen, passes, penalty))
+        simulated = [(trial, chosen) for trial, chosen, passes, _ in candidates if passes]
+        results = evaluate(kit, [chosen for _, chosen in simulated], Path(folder) / f"batch{done // batch}",
+                           workers=workers) if simulated else {}
+        for index, (trial, _) in enumerate(simulated):
+            per_case = {name: {key: float(figures[key][index]) for key in ("nl_pct", "full_scale_na", "v2", "node")}
+                        for name, figures in results.items()}
+            trial.set_user_attr("cases", per_case)
+        for trial, chosen, passes, penalty in candidates:
+            value = score(trial.user_attrs["cases"]) if passes else penalty
+            study.tell(trial, value)
+        done += size
+        if log:
+            log(f"{done} of {trials} trials, best {study.best_value:.4f}")
+    return study
