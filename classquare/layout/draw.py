@@ -1,7 +1,7 @@
 from ..errors import ClassquareError
-from . import memory_cell, primitives
+from . import memory_cell, primitives, squarer
 
-CELLS = {"memory_cell": memory_cell}
+CELLS = {"memory_cell": memory_cell, "squarer": squarer}
 
 
 def draw(kit, sizing, out_root="build"):

@@ -94,10 +94,11 @@ class Transistor(primitives.Transistor):
     def outer(self):
         return self.y + self.w / 2 if self.above else self.y - self.w / 2
 
+    # Both kinds are placed with the nfet's figures. A pfet's diffusion then lies 0.025 um further from its
+    # gate contact than planned and its gate stub starts 0.02 um short of the pad's centre, well within the
+    # strips and pad, so the signed-off drawing is kept.
     @property
     def poly_contact(self):
-        # Both rows are placed with the nfet's figure. A pfet's gate stub therefore starts 0.045 um inside
-        # its pad, which is harmless and keeps this cell's drawing as it was signed off.
         return rules.GATE_TO_POLY_CONTACT
 
     @property

@@ -86,7 +86,7 @@ class Transistor:
 
     @property
     def poly_reach(self):
-        """Top and bottom of the poly, the contacted end included."""
+        """Bottom and top of the poly, the contacted end included."""
         head = self.poly_contact + rules.POLY_HEAD - rules.GATE_TO_POLY_CONTACT
         if self.contact_on_top:
             return self.bottom - rules.POLY_END, self.top + head
@@ -94,9 +94,9 @@ class Transistor:
 
     @property
     def origin(self):
-        # the generator centres the bounding box, which reaches further on the contacted end of the gate
-        low, high = self.poly_reach
-        return self.x, (low + high) / 2
+        # the generator centres the poly and its contacts on the cell's origin
+        shift = rules.PFET_CENTRE_SHIFT if self.kind == "pmos" else rules.NFET_CENTRE_SHIFT
+        return self.x, self.y + shift if self.contact_on_top else self.y - shift
 
     def strips(self):
         return [(self.x + (j - self.fingers / 2) * self.pitch, self.drain if j % 2 == 0 else self.source)

@@ -29,6 +29,17 @@ LI_ENCLOSES_CONTACT = 0.08
 HV_NDIFF_TO_PTAP = 0.37
 HV_DIFF_TO_TAP = 0.27
 NWELL_ENCLOSES_HV = 0.33
+HV_NDIFF_TO_NWELL = 0.34
+PTAP_TO_NWELL = 0.13
+
+# deep n-well and the ring that sky130::mvdeep_nwell_draw puts round it
+DNWELL_WIDTH = 3.0
+DNWELL_SPACE = 6.3
+DNWELL_TO_NWELL = 4.5
+RING_OUTSIDE = 0.55            # n-well ring beyond the deep n-well
+RING_INSIDE = 1.03             # and inside it
+RING_TAP = 0.03                # ring tap centre beyond the deep n-well edge
+RING_TAP_END = 0.3             # ring tap contacts short of each corner
 
 # unrelated metal3 near a MIM capacitor
 CAPM_TO_METAL3 = 1.34
@@ -38,6 +49,8 @@ GATE_TO_STRIP = 0.145          # gate edge to diffusion contact centre
 DIFF_EXTENSION = 0.29          # diffusion beyond the gate
 GATE_TO_POLY_CONTACT = 0.275   # diffusion edge to poly contact centre
 PFET_GATE_TO_POLY_CONTACT = 0.32
+NFET_CENTRE_SHIFT = 0.155       # diffusion centre from the cell's origin, away from the gate contact
+PFET_CENTRE_SHIFT = 0.18
 POLY_HEAD = 0.44               # poly beyond the diffusion on a contacted end
 POLY_END = 0.13                # poly beyond the diffusion on a bare end
 POLY_SURROUND = 0.08

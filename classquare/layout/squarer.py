@@ -1,0 +1,441 @@
+from dataclasses import dataclass, field
+from fractions import Fraction
+
+from ..errors import ClassquareError
+from . import sky130 as rules
+from .primitives import (STUB_WIDTH, TAP_HEIGHT, TRACK_WIDTH, VIA1_PAD, VIA2_PAD, Capacitor, Script, Transistor,
+                         check_least, check_mim, generators, program, size, tap, tcl_dict)
+from .sky130 import snap
+
+CELL = "squarer"
+PORTS = ("IN", "OUT", "VDD", "VSS", "BIASQ", "BIASN", "VREF")
+
+# drain, gate and source, as in templates/sky130/squarer.spice.j2
+TERMINALS = {
+    "m1": ("IN", "IN", "VSS"),
+    "m2": ("o", "v2", "IN"),
+    "m3": ("o", "IN", "VSS"),
+    "ra": ("a", "a", "VSS"),
+    "rb": ("v2", "v2", "a"),
+    "mb": ("v2", "BIASQ", "VDD"),
+    "mi": ("o", "g", "VDD"),
+    "mhs": ("g", "VREF", "o"),
+    "mhl": ("g", "BIASN", "VSS"),
+    "mo": ("dp", "g", "VDD"),
+    "mc": ("OUT", "fb", "dp"),
+    "ma": ("fb", "dp", "VDD"),
+    "ml": ("fb", "BIASN", "VSS"),
+}
+TOP_PLATES = {"cg": "g"}
+
+# Left to right. The units of a bracketed pair are interleaved about one centroid. The PMOS row lies at the
+# bottom over its VDD rail, the NMOS row above it under its VSS rail, and each row has a routing channel of
+# its own on the side of its gate contacts.
+PMOS_ROW = ("mb", ("mi", "mo"), "mhs", "mc", "ma")
+NMOS_ROW = (("m1", "m3"), "ra", "mhl", "ml")
+
+# Above the VSS rail, each in a p-well of its own over deep n-well with the bulk on the source, so that
+# M2's well is on IN and the replica's on a. Their channel lies between them and the VSS rail.
+WELLS = ("m2", "rb")
+
+# rows
+EDGE = 0.6
+DEVICE_GAP = 0.6
+TAP_TO_PMOS = rules.HV_DIFF_TO_TAP + 0.03
+NMOS_TO_TAP = rules.HV_NDIFF_TO_PTAP + 0.03
+PMOS_WELL_REACH = 0.7
+STRIP_OVERLAP = 0.1
+
+# channels
+TRACK_PITCH = TRACK_WIDTH + rules.METAL_SPACE[2]
+POLY_CONTACT_HALF = 0.165
+PAD_TO_TRACK = 0.4
+RAIL_TO_TRACK = 0.5
+CHANNEL_GAP = TRACK_PITCH
+
+# isolated wells
+WELL_DIFF_MARGIN = 0.5
+WELL_POLY_MARGIN = 0.3
+WELL_TAP_MARGIN = 0.3
+TRACK_TO_RING = 0.5
+RING_STRAP = 0.29
+
+# columns, one for each net that leaves its channel
+COLUMN_WIDTH = 0.4
+COLUMN_PITCH = COLUMN_WIDTH + rules.LARGE_METAL3_SPACE
+COLUMN_MARGIN = 1.0
+LABEL_LENGTH = 0.6
+
+# capacitor under the VDD rail
+CAP_TO_RAIL = 1.5
+PLATE_STRIP_WIDTH = 1.0
+PLATE_STRIP_REACH = 0.6
+
+ISOLATE = """
+proc isolate {x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    sky130::mvdeep_nwell_draw
+}
+"""
+
+
+@dataclass
+class Unit(Transistor):
+    instance: str = ""
+
+
+@dataclass(frozen=True)
+class Stub:
+    """Metal1 from where it leaves its device to its net's track."""
+    net: str
+    x: float
+    y: float
+
+
+@dataclass
+class Channel:
+    name: str
+    stubs: list
+    tracks: dict = field(default_factory=dict)
+    spans: dict = field(default_factory=dict)
+
+
+@dataclass
+class Well:
+    """An isolated p-well: its units, the deep n-well box and the p-tap along its top."""
+    units: list
+    left: float = 0.0
+    bottom: float = 0.0
+    right: float = 0.0
+    top: float = 0.0
+    tap: float = 0.0
+
+    @property
+    def bulk(self):
+        return self.units[0].source
+
+
+@dataclass
+class Plan:
+    pmos: list
+    nmos: list
+    capacitor: Capacitor
+    wells: list
+    channels: list
+    columns: dict
+    rows: dict
+    width: float = 0.0
+    height: float = 0.0
+
+
+def units_from(kit, sizing):
+    if set(sizing.devices) != set(TERMINALS):
+        raise ClassquareError(f"the layout needs exactly the devices {', '.join(TERMINALS)}; the sizing has {', '.join(sizing.devices)}")
+    found = {}
+    for name, (drain, gate, source) in TERMINALS.items():
+        device = sizing.devices[name]
+        check_least(kit, name, device)
+        if device.count < 1:
+            raise ClassquareError(f"device {name} has {device.count} units; it needs at least one")
+        found[name] = [Unit(name, device.kind, size(device.w), size(device.l), 1, drain, gate, source,
+                            instance=name if device.count == 1 else f"{name}_{index + 1}")
+                       for index in range(device.count)]
+    return found
+
+
+def capacitor_from(kit, sizing):
+    if set(sizing.capacitors) != set(TOP_PLATES):
+        raise ClassquareError(f"the layout needs exactly the capacitors {', '.join(TOP_PLATES)}; the sizing has {', '.join(sizing.capacitors)}")
+    name, net = next(iter(TOP_PLATES.items()))
+    capacitor = sizing.capacitors[name]
+    check_mim(kit, name, capacitor)
+    return Capacitor(name, size(capacitor.w), size(capacitor.l), net)
+
+
+def interleave(first, second):
+    """Two devices' units spread evenly and mirrored about the middle, so that both have one centroid."""
+    keyed = [(Fraction(2 * index + 1, 2 * len(group)), order, unit)
+             for order, group in enumerate((first, second)) for index, unit in enumerate(group)]
+    keyed.sort(key=lambda item: (item[0], item[1] if item[0] < Fraction(1, 2) else -item[1]))
+    return [unit for *_, unit in keyed]
+
+
+def row(units, order, kind, contact_on_top):
+    found = []
+    for entry in order:
+        found += interleave(*(units[name] for name in entry)) if isinstance(entry, tuple) else units[entry]
+    for unit in found:
+        if unit.kind != kind:
+            raise ClassquareError(f"device {unit.name} is {unit.kind}, but its row holds {kind} devices")
+        unit.contact_on_top = contact_on_top
+    return found
+
+
+def place_row(units, start):
+    x = start
+    for unit in units:
+        unit.x = snap(x + unit.half_width)
+        x = unit.x + unit.half_width + DEVICE_GAP
+    return x - DEVICE_GAP
+
+
+def stubs(units, rail=None):
+    """Where each drain, source and gate leaves its unit for the channel on the side of its gate contact."""
+    found = []
+    for unit in units:
+        edge = unit.top - STRIP_OVERLAP if unit.contact_on_top else unit.bottom + STRIP_OVERLAP
+        found += [Stub(net, x, edge) for x, net in unit.strips() if net != rail]
+        found += [Stub(unit.gate, x, unit.gate_pad) for x in unit.gates()]
+    return found
+
+
+def ring_stubs(wells):
+    """Each ring's VDD strap runs down its left side into the wells' channel."""
+    return [Stub("VDD", well.left - rules.RING_TAP, well.bottom - rules.RING_TAP) for well in wells]
+
+
+def lay_tracks(channel, first, step):
+    """One track for each net, from the one nearest its row outwards; returns the last track's y."""
+    nets = sorted({stub.net for stub in channel.stubs}, key=lambda net: min(s.x for s in channel.stubs if s.net == net))
+    for number, net in enumerate(nets):
+        channel.tracks[net] = snap(first + number * step)
+    return channel.tracks[nets[-1]]
+
+
+def plan(kit, sizing):
+    units = units_from(kit, sizing)
+    capacitor = capacitor_from(kit, sizing)
+    pmos = row(units, PMOS_ROW, "pmos", True)
+    nmos = row(units, NMOS_ROW, "nmos", False)
+    wells = [Well(row(units, (name,), "nmos", False)) for name in WELLS]
+    placed = pmos + nmos + [unit for well in wells for unit in well.units]
+    if len(placed) != sum(len(group) for group in units.values()):
+        raise ClassquareError("every device of the squarer must have one place in the layout")
+
+    # columns of the rows and wells
+    pmos_end = place_row(pmos, EDGE + rules.NWELL_ENCLOSES_HV + 0.1)
+    well_right = pmos_end + rules.NWELL_ENCLOSES_HV + 0.1
+    nmos_end = place_row(nmos, EDGE)
+    left = EDGE + rules.RING_OUTSIDE
+    for well in wells:
+        well.left = snap(left)
+        end = place_row(well.units, well.left + rules.RING_INSIDE + WELL_DIFF_MARGIN)
+        well.right = snap(max(end + WELL_DIFF_MARGIN + rules.RING_INSIDE, well.left + rules.DNWELL_WIDTH))
+        left = well.right + rules.DNWELL_SPACE
+    capacitor.x = snap(EDGE + rules.CAP_PLATE_MARGIN + capacitor.w / 2)
+    right = max(well_right, nmos_end, wells[-1].right + rules.RING_OUTSIDE, capacitor.reach[1])
+    first_column = snap(right + COLUMN_MARGIN)
+
+    # rows, from the bottom
+    capacitor.y = snap(EDGE + rules.CAP_PLATE_MARGIN + capacitor.l / 2)
+    vdd = snap(capacitor.top + CAP_TO_RAIL)
+    ntap = vdd - TAP_HEIGHT / 2
+    pmos_top = ntap + TAP_HEIGHT + TAP_TO_PMOS + max(unit.w for unit in pmos)
+    for unit in pmos:
+        unit.y = snap(pmos_top - unit.w / 2)
+    nwell_top = pmos_top + PMOS_WELL_REACH
+
+    # the PMOS row's channel, then the NMOS row's
+    p_channel = Channel("pmos", stubs(pmos, "VDD"))
+    last = lay_tracks(p_channel, max(unit.gate_pad for unit in pmos) + POLY_CONTACT_HALF + PAD_TO_TRACK, TRACK_PITCH)
+    n_channel = Channel("nmos", stubs(nmos, "VSS"))
+    last = lay_tracks(n_channel, last + CHANNEL_GAP, TRACK_PITCH)
+    nmos_bottom = last + PAD_TO_TRACK + POLY_CONTACT_HALF + rules.GATE_TO_POLY_CONTACT
+    for unit in nmos:
+        unit.y = snap(nmos_bottom + unit.w / 2)
+    n_channel.stubs = stubs(nmos, "VSS")
+    ptap = snap(nmos_bottom + max(unit.w for unit in nmos) + NMOS_TO_TAP)
+    vss = ptap + TAP_HEIGHT / 2
+
+    # the wells' channel over the VSS rail, and the wells above it
+    well_units = [unit for well in wells for unit in well.units]
+    i_channel = Channel("wells", stubs(well_units) + ring_stubs(wells))
+    last = lay_tracks(i_channel, ptap + TAP_HEIGHT + RAIL_TO_TRACK, TRACK_PITCH)
+    dnwell_bottom = snap(max(last + TRACK_TO_RING + rules.RING_OUTSIDE, nwell_top + rules.DNWELL_TO_NWELL + 0.1))
+    poly_head = rules.GATE_TO_POLY_CONTACT + POLY_CONTACT_HALF
+    unit_bottom = dnwell_bottom + rules.RING_INSIDE + WELL_POLY_MARGIN + poly_head
+    for unit in well_units:
+        unit.y = snap(unit_bottom + unit.w / 2)
+    well_tap = snap(unit_bottom + max(unit.w for unit in well_units) + NMOS_TO_TAP)
+    dnwell_top = snap(max(well_tap + TAP_HEIGHT + WELL_TAP_MARGIN + rules.RING_INSIDE, dnwell_bottom + rules.DNWELL_WIDTH))
+    for well in wells:
+        well.bottom, well.top, well.tap = dnwell_bottom, dnwell_top, well_tap
+    i_channel.stubs = stubs(well_units) + ring_stubs(wells)
+    height = snap(dnwell_top + rules.RING_OUTSIDE + EDGE)
+
+    # a column for each net that leaves its channel: one in two channels, VDD from its rail and the top plate's net
+    channels = [p_channel, n_channel, i_channel]
+    nets = [net for channel in channels for net in channel.tracks]
+    joined = ["VDD", capacitor.net] + [net for net in dict.fromkeys(nets) if nets.count(net) > 1]
+    columns = {net: snap(first_column + number * COLUMN_PITCH) for number, net in enumerate(dict.fromkeys(joined))}
+    width = snap(max(columns.values()) + COLUMN_WIDTH / 2 + COLUMN_MARGIN + LABEL_LENGTH)
+
+    # track spans; a port runs out to the right-hand side in the first channel that holds it
+    labelled = set()
+    for channel in channels:
+        for net in channel.tracks:
+            xs = [stub.x for stub in channel.stubs if stub.net == net]
+            low, high = min(xs) - VIA1_PAD, max(xs) + VIA1_PAD
+            if net in columns:
+                high = max(high, columns[net] + VIA2_PAD)
+            if net in PORTS and net not in labelled:
+                high = width
+                labelled.add(net)
+            channel.spans[net] = (snap(low), snap(high))
+
+    rows = {"vdd": vdd, "ntap": ntap, "nwell_top": nwell_top, "vss": vss, "ptap": ptap, "pmos_top": pmos_top,
+            "nmos_bottom": nmos_bottom}
+    return Plan(pmos, nmos, capacitor, wells, channels, columns, rows, width, height)
+
+
+def draw_stub(script, x, y0, y1, width=STUB_WIDTH):
+    script.rect(rules.METAL[1], x - width / 2, y0, x + width / 2, y1)
+
+
+def draw_channel(script, channel):
+    for net, y in channel.tracks.items():
+        low, high = channel.spans[net]
+        script.rect(rules.METAL[2], low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
+        xs = []
+        for stub in channel.stubs:
+            if stub.net == net:
+                draw_stub(script, stub.x, stub.y, y)
+                xs.append(stub.x)
+        script.vias(xs, y)
+
+
+def draw_rails(script, plan):
+    rows, pmos, nmos = plan.rows, plan.pmos, plan.nmos
+
+    # n-well of the PMOS row with its tap and the VDD rail along the bottom
+    well_left = min(unit.x - unit.half_width for unit in pmos) - rules.NWELL_ENCLOSES_HV - 0.1
+    well_right = max(unit.x + unit.half_width for unit in pmos) + rules.NWELL_ENCLOSES_HV + 0.1
+    script.rect(rules.NWELL, well_left, rows["ntap"] - rules.NWELL_ENCLOSES_HV, well_right, rows["nwell_top"])
+    tap(script, rules.NTAP, rules.NTAP_CONTACT, well_left + rules.NWELL_ENCLOSES_HV, well_right - rules.NWELL_ENCLOSES_HV,
+        rows["ntap"], (0, plan.width))
+
+    # substrate tap and the VSS rail over the NMOS row
+    tap(script, rules.PTAP, rules.PTAP_CONTACT, EDGE / 2, plan.width - EDGE / 2, rows["ptap"], (0, plan.width))
+
+    # sources onto the rails
+    for unit in pmos:
+        for x, net in unit.strips():
+            if net == "VDD":
+                draw_stub(script, x, unit.bottom + STRIP_OVERLAP, rows["vdd"])
+    for unit in nmos:
+        for x, net in unit.strips():
+            if net == "VSS":
+                draw_stub(script, x, unit.top - STRIP_OVERLAP, rows["vss"])
+
+
+def draw_well(script, well):
+    """Deep n-well with the kit's n-well ring strapped to VDD, and a p-tap on the units' sources."""
+    script.add(f"isolate {snap(well.left)} {snap(well.bottom)} {snap(well.right)} {snap(well.top)}")
+    half = rules.CONTACT / 2
+    left, right = well.left - rules.RING_TAP, well.right + rules.RING_TAP
+    bottom, top = well.bottom - rules.RING_TAP, well.top + rules.RING_TAP
+
+    # the bottom side stays bare, as the units' stubs cross it on metal1
+    for x in (left, right):
+        script.rect(rules.MCON, x - half, well.bottom + rules.RING_TAP_END, x + half, well.top - rules.RING_TAP_END)
+        script.rect(rules.METAL[1], x - RING_STRAP / 2, bottom - RING_STRAP / 2, x + RING_STRAP / 2, top + RING_STRAP / 2)
+    script.rect(rules.MCON, well.left + rules.RING_TAP_END, top - half, well.right - rules.RING_TAP_END, top + half)
+    script.rect(rules.METAL[1], left - RING_STRAP / 2, top - RING_STRAP / 2, right + RING_STRAP / 2, top + RING_STRAP / 2)
+
+    # p-tap across the well, with the sources' stubs up to it
+    inner_left = well.left + rules.RING_INSIDE + WELL_TAP_MARGIN
+    inner_right = well.right - rules.RING_INSIDE - WELL_TAP_MARGIN
+    tap(script, rules.PTAP, rules.PTAP_CONTACT, inner_left, inner_right, well.tap, (inner_left, inner_right))
+    for unit in well.units:
+        for x, net in unit.strips():
+            if net == well.bulk:
+                draw_stub(script, x, unit.top - STRIP_OVERLAP, well.tap + TAP_HEIGHT / 2)
+
+
+def draw_columns(script, plan):
+    vdd = plan.rows["vdd"]
+    for net, x in plan.columns.items():
+        ys = [channel.tracks[net] for channel in plan.channels if net in channel.tracks]
+        bottom = vdd if net in ("VDD", plan.capacitor.net) else min(ys)
+        script.rect(rules.METAL[3], x - COLUMN_WIDTH / 2, bottom - COLUMN_WIDTH / 2, x + COLUMN_WIDTH / 2,
+                    max(ys) + COLUMN_WIDTH / 2)
+        for y in ys:
+            script.via(2, x, y)
+    script.via(1, plan.columns["VDD"], vdd)
+    script.via(2, plan.columns["VDD"], vdd)
+
+
+def draw_capacitor(script, plan):
+    capacitor, vdd = plan.capacitor, plan.rows["vdd"]
+
+    # top plate: via3 at the foot of its net's column and a metal4 strip across and down onto the plate
+    column = plan.columns[capacitor.net]
+    script.via(3, column, vdd)
+    half = PLATE_STRIP_WIDTH / 2
+    script.rect(rules.METAL[4], capacitor.x - half, vdd - half, column + half, vdd + half)
+    script.rect(rules.METAL[4], capacitor.x - half, capacitor.top - rules.CAP_TOP_INSET - PLATE_STRIP_REACH,
+                capacitor.x + half, vdd)
+
+    # bottom plate: its contact's metal3 up to the VDD rail
+    left, right = capacitor.right + rules.CAP_PLATE_MARGIN, capacitor.reach[1]
+    middle, reach = (left + right) / 2, (right - left) / 2
+    script.rect(rules.METAL[3], left, capacitor.top - PLATE_STRIP_REACH, right, plan.rows["ntap"] + TAP_HEIGHT)
+    script.around(rules.VIA[2], middle, vdd, reach - 0.1, rules.VIA_SIZE[2] / 2)
+    script.around(rules.VIA[1], middle, vdd, reach - 0.1, rules.VIA_SIZE[1] / 2)
+    script.around(rules.METAL[2], middle, vdd, reach - 0.04, TAP_HEIGHT / 2 - 0.05)
+
+
+def draw_ports(script, plan):
+    for index, net in enumerate(PORTS, start=1):
+        if net in ("VDD", "VSS"):
+            y = plan.rows[net.lower()]
+            script.add(f"pin {net} {index} {rules.METAL[1]} 0 {snap(y - TAP_HEIGHT / 2)} {LABEL_LENGTH} {snap(y + TAP_HEIGHT / 2)}")
+            continue
+        channel = next(channel for channel in plan.channels if net in channel.tracks)
+        y = channel.tracks[net]
+        script.add(f"pin {net} {index} {rules.METAL[2]} {snap(plan.width - LABEL_LENGTH)} {snap(y - TRACK_WIDTH / 2)} "
+                   f"{snap(plan.width)} {snap(y + TRACK_WIDTH / 2)}")
+
+
+def tcl(kit, plan, gds):
+    makers = generators(kit)
+    script = Script()
+
+    # devices, one cell for the units of each
+    units = plan.pmos + plan.nmos + [unit for well in plan.wells for unit in well.units]
+    first = {}
+    for unit in units:
+        first.setdefault(unit.name, unit)
+    for name in TERMINALS:
+        unit = first[name]
+        script.add(f"device {CELL}_{name} {makers[unit.kind]} {{{tcl_dict(unit.parameters())}}}")
+    capacitor = plan.capacitor
+    script.add(f"device {CELL}_{capacitor.name} {makers['mim']} {{w {capacitor.w:g} l {capacitor.l:g}}}")
+    script.add(f"cellname create {CELL}")
+    script.add(f"load {CELL}")
+    script.add("cellname delete (UNNAMED)")
+    for unit in units:
+        x, y = unit.origin
+        script.add(f"place {CELL}_{unit.name} {unit.instance} {snap(x)} {snap(y)}")
+    x, y = capacitor.origin
+    script.add(f"place {CELL}_{capacitor.name} {capacitor.name} {snap(x)} {snap(y)}")
+
+    # isolated wells
+    for well in plan.wells:
+        draw_well(script, well)
+
+    # wells, taps and rails
+    draw_rails(script, plan)
+
+    # channels and columns
+    for channel in plan.channels:
+        draw_channel(script, channel)
+    draw_columns(script, plan)
+
+    # capacitor
+    draw_capacitor(script, plan)
+
+    # ports
+    draw_ports(script, plan)
+
+    return program(script, gds, ISOLATE)
