@@ -11,6 +11,16 @@ def sizing_path(kit, cell):
     return Path("designs") / kit.name / f"{cell}.toml"
 
 
+def cell_module(cell):
+    if cell == "squarer":
+        from . import squarer
+
+        return squarer
+    from . import memory
+
+    return memory
+
+
 def command_characterise(args, kit):
     from . import characterise
 
@@ -19,21 +29,36 @@ def command_characterise(args, kit):
 
 
 def command_size(args, kit):
-    from . import memory
-
-    chosen = memory.size(kit)
+    module = cell_module(args.cell)
+    if args.cell == "squarer":
+        options = {key: value for key, value in (("trials", args.trials), ("seed", args.seed), ("batch", args.batch))
+                   if value is not None}
+        chosen = module.size(kit, folder=Path(args.build) / "size" / kit.name / args.cell, log=print, **options)
+    else:
+        chosen = module.size(kit)
+    report = module.report(kit, chosen)
     chosen.write(sizing_path(kit, args.cell))
     print(f"wrote {sizing_path(kit, args.cell)}")
-    report = Path("doc") / kit.name / f"{args.cell}_report.md"
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(memory.report(kit, sizing.load(sizing_path(kit, args.cell), kit)))
-    print(f"wrote {report}")
+    path = Path("doc") / kit.name / f"{args.cell}_report.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(report)
+    print(f"wrote {path}")
+
+
+def command_study(args, kit):
+    from . import device, study
+
+    if args.cell != "squarer":
+        raise ClassquareError(f"there is no study of {args.cell}; the study is of the squarer")
+    attempts, comparisons = study.run(kit, device.load(kit), Path(args.build) / "study" / kit.name, log=print)
+    path = Path("doc") / kit.name / "squarer_study.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(study.document(kit, attempts, comparisons))
+    print(f"wrote {path}")
 
 
 def command_report(args, kit):
-    from . import memory
-
-    print(memory.report(kit, sizing.load(sizing_path(kit, args.cell), kit)), end="")
+    print(cell_module(args.cell).report(kit, sizing.load(sizing_path(kit, args.cell), kit)), end="")
 
 
 def command_render(args, kit):
@@ -50,7 +75,8 @@ def command_draw(args, kit):
 
 COMMANDS = {
     "characterise": (command_characterise, "fit the device model to ngspice DC sweeps of the kit's devices"),
-    "size": (command_size, "size a cell from the hand equations and write its sizing file and design report"),
+    "size": (command_size, "size a cell and write its sizing file and design report"),
+    "study": (command_study, "run the squarer's recorded attempts and TPE against random search"),
     "report": (command_report, "print the design report of a sized cell"),
     "render": (command_render, "write the cell's netlists from its sizing file and templates"),
     "draw": (command_draw, "write the cell's Magic script and run Magic to make its layout"),
@@ -65,6 +91,10 @@ def main(argv=None):
         one.add_argument("--kit", required=True, help="process kit: " + ", ".join(kits.names()))
         one.add_argument("--cell", default="memory_cell", choices=sorted(sizing.CELLS))
         one.add_argument("--build", default="build", help="build folder")
+        if name == "size":
+            one.add_argument("--trials", type=int, help="optuna trials (squarer; default the committed count)")
+            one.add_argument("--seed", type=int, help="optuna seed (squarer; default the committed seed)")
+            one.add_argument("--batch", type=int, help="trials simulated in one ngspice run (squarer)")
     args = parser.parse_args(argv)
     try:
         kit = kits.load(args.kit)

@@ -2,6 +2,7 @@ import math
 
 from . import device, equations
 from .errors import ClassquareError
+from .markdown import table
 from .points import Point, diode, place
 from .sizing import CELLS, Capacitor, Device, Sizing
 
@@ -243,12 +244,6 @@ def accuracy_summary(analysis):
     return max(item.id_rms_pct for item in transistors), max(item.gm_rms_pct for item in transistors)
 
 
-def _table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
-    lines += ["| " + " | ".join(row) + " |" for row in rows]
-    return lines
-
-
 def report(kit, sizing, models=None):
     models = models or device.load(kit)
     analysis = analyse(kit, models, sizing)
@@ -275,7 +270,7 @@ def report(kit, sizing, models=None):
              "of the ngspice sweeps it was fitted to, at the worst corner.",
              "", "## Checks", ""]
     name, corner, write, phase = margin_key
-    lines += _table(["Check", "Limit", "Worst", "Where", "Result"], [
+    lines += table(["Check", "Limit", "Worst", "Where", "Result"], [
         ["VDS - VDSAT", f"at least {MARGIN * 1e3:.0f} mV", f"{margin_worst * 1e3:.0f} mV", f"{name}, {corner}, {write:+g} uA, {phase}", "pass" if margin_ok else "FAIL"],
         [f"{SETTLING_COUNT} tau of the held gate", f"at most {GAP * 1e9:.0f} ns", f"{settle_worst * 1e9:.0f} ns", settle_key, "pass" if settle_ok else "FAIL"],
     ])
@@ -299,7 +294,7 @@ def report(kit, sizing, models=None):
             else:
                 row += [f"{min(point.margin for point in points[write] if point) * 1e3:.0f}" for write in WRITE_CURRENTS]
             rows.append(row)
-        lines += _table(header, rows) + [""]
+        lines += table(header, rows) + [""]
 
     lines += ["## Settling", "",
               f"S1 opens {GAP * 1e9:.0f} ns after S2, so the gate must settle in {SETTLING_COUNT} time constants of "
@@ -312,7 +307,7 @@ def report(kit, sizing, models=None):
         rows.append([corner, f"{smallest.current * 1e6:.2f}", f"{smallest.gm * 1e6:.2f}", f"{ratio:.1f}", f"{capacitance * 1e15:.0f}",
                      f"{taus[corner] * 1e9:.1f}", f"{SETTLING_COUNT * taus[corner] * 1e9:.0f}",
                      f"{100 * equations.settled_error(GAP, taus[corner]):.2f}"])
-    lines += _table(["Corner", "mm current (uA)", "gm (uS)", "gm/ID (1/V)", "C (fF)", "tau (ns)", f"{SETTLING_COUNT} tau (ns)",
+    lines += table(["Corner", "mm current (uA)", "gm (uS)", "gm/ID (1/V)", "C (fF)", "tau (ns)", f"{SETTLING_COUNT} tau (ns)",
                      "Left when S1 opens (%)"], rows)
 
     lines += ["", "## Charge injection", "",
@@ -332,7 +327,7 @@ def report(kit, sizing, models=None):
             residual = equations.error_current(point.gm, equations.held_step((1 - CANCELLED) * charge, held + cell.capacitance("c2")))
             rows.append([corner, f"{write * 1e6:+g}", f"{gate:.3f}", f"{cell.devices['s1'].vt(gate):.3f}", f"{charge * 1e15:.3f}",
                          f"{step * 1e3:.2f}", f"{error * 1e9:.1f}", f"{100 * error / abs(write):.2f}", f"{residual * 1e9:.2f}"])
-    lines += _table(["Corner", "Written (uA)", "Gate (V)", "VT of S1 (V)", "Charge (fC)", "Step (mV)", "Error (nA)",
+    lines += table(["Corner", "Written (uA)", "Gate (V)", "VT of S1 (V)", "Charge (fC)", "Step (mV)", "Error (nA)",
                      "Error (%)", "Half cancelled (nA)"], rows)
 
     lines += ["", "## Regulated cascodes", "",
@@ -351,6 +346,6 @@ def report(kit, sizing, models=None):
             read_error = read_solution["io_current"] - write
             rows.append([corner, f"{write * 1e6:+g}", f"{gain_n:.0f}", f"{out_n / 1e9:.0f}", f"{gain_p:.0f}", f"{out_p / 1e9:.0f}",
                          f"{read_error * 1e12:+.1f}"])
-    lines += _table(["Corner", "Written (uA)", "NMOS loop gain", "NMOS Rout (GOhm)", "PMOS loop gain", "PMOS Rout (GOhm)",
+    lines += table(["Corner", "Written (uA)", "NMOS loop gain", "NMOS Rout (GOhm)", "PMOS loop gain", "PMOS Rout (GOhm)",
                      "Read error (pA)"], rows)
     return "\n".join(lines) + "\n"

@@ -7,6 +7,7 @@ import numpy as np
 
 from . import equations, ngspice, refit, render
 from .errors import ClassquareError
+from .markdown import table
 from .points import diode, place
 from .sizing import CELLS, Capacitor, Device, Sizing
 
@@ -297,6 +298,8 @@ BIAS = {"iamp_ua": 0.15, "vload": 1.3}
 HOLD_RANGE = (1.9, 2.7)
 WEAKER_SHARE = 0.15
 IO_RANGE = (2.0, 3.0)
+# the square law reads the supply 0.1 to 0.25 uA under the fitted model, so its bound on io keeps this much back
+LAW_SUPPLY_GUARD_UA = 0.3
 # a trial that breaks a constraint scores above every trial that keeps them
 PENALTY = 10.0
 
@@ -324,7 +327,16 @@ def build(kit, values):
     return Sizing(kit.name, CELL, devices, capacitors, bias)
 
 
-def suggest(trial, fixed, io_range):
+def io_bounds(r3, k, low=IO_RANGE[0], high=IO_RANGE[1], step=0.05):
+    """(least, largest) io on the grid (uA) for which the square law keeps the supply cap and the full scale."""
+    low = max(low, math.ceil(weakest_io() / step - 1e-9) * step)
+    fits = [round(low + step * index, 2) for index in range(round((high - low) / step) + 1)]
+    fits = [io for io in fits if law_supply_ua(io, r3, k) <= SUPPLY_CAP_UA - LAW_SUPPLY_GUARD_UA
+            and law_full_scale_na(io, r3, k) >= FULL_SCALE_NA]
+    return (fits[0], fits[-1]) if fits else (low, low)
+
+
+def suggest(trial, fixed):
     values = {}
 
     def pick(name, make):
@@ -334,14 +346,20 @@ def suggest(trial, fixed, io_range):
     pick("w1", lambda: trial.suggest_float("w1", 0.5, 4.0, step=0.05))
     pick("r2", lambda: trial.suggest_float("r2", 1.0, 1.3, step=0.05))
     pick("n3", lambda: trial.suggest_int("n3", 2, 6))
-    pick("io_ua", lambda: trial.suggest_float("io_ua", *io_range, step=0.05))
-    pick("vhold", lambda: trial.suggest_float("vhold", *HOLD_RANGE, step=0.02))
     pick("ratio", lambda: trial.suggest_categorical("ratio", tuple(RATIOS)))
+
+    # io is drawn inside the square law's bounds for the chosen r3 and k, so that few trials break the cap
+    inputs, outputs = RATIOS[values["ratio"]]
+    low, high = io_bounds(values["n3"] / UNITS, outputs / inputs)
+    pick("io_ua", lambda: round((low + (high - low) * trial.suggest_float("io_share", 0.0, 1.0, step=0.05)) / 0.05) * 0.05)
+    values["io_ua"] = round(values["io_ua"], 2)
+    pick("vhold", lambda: trial.suggest_float("vhold", *HOLD_RANGE, step=0.02))
     pick("wi", lambda: trial.suggest_float("wi", 1.0, 8.0, step=0.25))
     pick("li", lambda: trial.suggest_categorical("li", MIRROR_LENGTHS))
     pick("wb", lambda: trial.suggest_float("wb", 0.5, 4.0, step=0.05))
     pick("lb", lambda: trial.suggest_categorical("lb", BIAS_LENGTHS))
     pick("wc", lambda: trial.suggest_float("wc", 4.0, 24.0, step=0.5))
+    values["vhold"] = round(values["vhold"], 2)
     return values
 
 
@@ -405,13 +423,13 @@ def start_values():
     steps = round((IO_RANGE[1] - IO_RANGE[0]) / 0.05)
     for step in range(steps, -1, -1):
         io = round(IO_RANGE[0] + 0.05 * step, 2)
-        if law_supply_ua(io, r3, k) <= SUPPLY_CAP_UA and law_full_scale_na(io, r3, k) >= 1.1 * FULL_SCALE_NA:
+        if law_supply_ua(io, r3, k) <= SUPPLY_CAP_UA - LAW_SUPPLY_GUARD_UA and law_full_scale_na(io, r3, k) >= 1.1 * FULL_SCALE_NA:
             return {**values, "io_ua": io}
     return {**values, "io_ua": IO_RANGE[0]}
 
 
 def optimise(kit, models, folder, trials=TRIALS, seed=SEED, batch=BATCH, sampler="tpe", fixed=None, log=None,
-             workers=len(CASES)):
+             workers=len(CASES), start=True):
     """Run the optuna study; returns the study, whose trials carry their figures as user attributes."""
     import optuna
 
@@ -424,9 +442,12 @@ def optimise(kit, models, folder, trials=TRIALS, seed=SEED, batch=BATCH, sampler
     else:
         raise ClassquareError(f"unknown sampler {sampler!r}; use tpe or random")
     study = optuna.create_study(direction="minimize", sampler=chosen_sampler)
-    io_range = (max(IO_RANGE[0], math.ceil(weakest_io() / 0.05) * 0.05), IO_RANGE[1])
-    if sampler == "tpe":
-        study.enqueue_trial({key: value for key, value in start_values().items() if key not in fixed})
+    if sampler == "tpe" and start:
+        start = start_values()
+        inputs, outputs = RATIOS[start["ratio"]]
+        low, high = io_bounds(start["n3"] / UNITS, outputs / inputs)
+        start["io_share"] = round((start.pop("io_ua") - low) / (high - low) / 0.05) * 0.05 if high > low else 0.0
+        study.enqueue_trial({key: value for key, value in start.items() if key not in fixed})
 
     done = 0
     while done < trials:
@@ -434,7 +455,7 @@ def optimise(kit, models, folder, trials=TRIALS, seed=SEED, batch=BATCH, sampler
         asked = [study.ask() for _ in range(size)]
         sizings = []
         for trial in asked:
-            values = suggest(trial, fixed, io_range)
+            values = suggest(trial, fixed)
             trial.set_user_attr("values", values)
             sizings.append(build(kit, values))
         with ProcessPoolExecutor(max_workers=workers) as pool:
@@ -458,3 +479,79 @@ def optimise(kit, models, folder, trials=TRIALS, seed=SEED, batch=BATCH, sampler
         if log:
             log(f"{done} of {trials} trials, best {study.best_value:.4f}")
     return study
+
+
+def size(kit, models=None, trials=TRIALS, seed=SEED, batch=BATCH, folder="build/size/squarer", log=None):
+    """The best sizing of an optuna study, with a header that names its generator, seed and trial count."""
+    from . import device
+
+    models = models or device.load(kit)
+    study = optimise(kit, models, folder, trials=trials, seed=seed, batch=batch, log=log)
+    best = study.best_trial
+    if best.value >= PENALTY:
+        raise ClassquareError(f"{CELL}: none of {trials} trials kept the supply cap, the VDS margins and the full scale")
+    chosen = build(kit, best.user_attrs["values"])
+    cases = best.user_attrs["cases"]
+    command = f"classquare size --kit {kit.name} --cell {CELL}"
+    if (trials, seed, batch) != (TRIALS, SEED, BATCH):
+        command += f" --trials {trials} --seed {seed} --batch {batch}"
+    chosen.header = "\n".join([
+        f"generated by `{command}`; do not edit",
+        f"optuna TPE sampler, seed {seed}, {trials} trials in batches of {batch}; best trial {best.number}",
+        f"worst non-linearity {best.value:.3f} % over {', '.join(cases)} with an ideal memory, least full scale "
+        f"{min(case['full_scale_na'] for case in cases.values()):.1f} nA, supply table {best.user_attrs['supply_ua']:.2f} uA "
+        f"against the {SUPPLY_CAP_UA:g} uA cap",
+    ])
+    return chosen
+
+
+def report(kit, chosen, models=None, folder="build/report/squarer"):
+    """The design report of a sized squarer: law, simulated gate figures, supply table and node margins."""
+    from . import device
+
+    models = models or device.load(kit)
+    values = derived(chosen)
+    k, r3 = values["k"], values["r3"]
+    io = chosen.bias["io_ua"]
+    simulated = evaluate(kit, [chosen], folder)
+    c0, c1, c2 = equations.squarer_coefficients(io, r3)
+    d = chosen.devices
+    lines = [f"<!-- generated by `classquare size --kit {kit.name} --cell {CELL}` from designs/{kit.name}/{CELL}.toml "
+             f"and designs/{kit.name}/devices.toml -->",
+             f"# {CELL} on {kit.name}: design report", "",
+             f"M1 and M2 are {d['m1'].count} units each of {d['m1'].w:g}/{d['m1'].l:g} um and {d['m2'].w:g}/{d['m2'].l:g} um, "
+             f"M3 is {d['m3'].count} units of M1 (r3 = {r3:g}), and the V2 replica is one unit of each, fed with "
+             f"{values['replica_ua']:.4g} uA by mb. Each of M1 and M2 carries io = {io:g} uA at zero input. The mirror "
+             f"input holds the squarer's output node at {chosen.bias['vhold']:g} V, and the output gives k = {k:.4g} of its "
+             f"current into a load held at {chosen.bias['vload']:g} V.", "",
+             "## Law", "",
+             f"By the square law the squarer gives Im = {c0:.4g} uA + {c1:.4g} Ii + {c2 * 1e3:.4g} nA/uA^2 Ii^2 before the mirror. "
+             "The table gives the k output's zero-input current and its coefficient of Ii^2 from the fitted device model "
+             "(a parabola through the nine sums) and from ngspice with an ideal memory, with the simulated figures of the "
+             "design gate.", ""]
+    rows = []
+    for case in CASES:
+        cell = Corner(kit, models, chosen, case)
+        predicted = equations.quadratic_fit(np.array(SUMS, dtype=float), cell.law() * 1e6)
+        found = simulated[case.name]
+        rows.append([case.name, f"{predicted[0]:.4f}", f"{predicted[2] * 1e3:.3f}", f"{found['nl_pct'][0]:.3f}",
+                     f"{found['full_scale_na'][0]:.1f}", f"{found['v2'][0]:.3f}", f"{found['node'][0]:.3f}"])
+    lines += table(["Case", "Zero-input output, model (uA)", "Ii^2 coefficient, model (nA/uA^2)", "Non-linearity, ngspice (%)",
+                    "Full scale, ngspice (nA)", "V2, ngspice (V)", "Output node, ngspice (V)"], rows)
+
+    point, rows = supply_table(kit, models, chosen)
+    lines += ["", "## Supply", "",
+              f"The supply table is taken at {SUPPLY_CASE.corner} and {SUPPLY_CASE.vdd:g} V at the worst grid point "
+              f"(Ix, Iy) = ({point[0]:+d}, {point[1]:+d}) uA, averaged over the four phases of the order Ix, 0, Iy, Ix+Iy. "
+              "The squarer's rows come from the fitted device model and the others from the architecture's table.", ""]
+    lines += table(["Branch", "uA"], [[name, f"{value:.3f}"] for name, value in rows.items()])
+    lines += ["", f"The total is {supply_total(rows):.2f} uA against the cap of {SUPPLY_CAP_UA:g} uA.", "",
+              "## Margins", "", f"VDS - VDSAT of every device at the nine input sums, least over the sums (mV); the limit is "
+              f"{MARGIN * 1e3:.0f} mV.", ""]
+    found = margins(kit, models, chosen)
+    rows = []
+    for name in d:
+        rows.append([name, f"{d[name].w:g}/{d[name].l:g} x {d[name].count}"]
+                    + [f"{min(found[(name, case.name, total)] for total in SUMS) * 1e3:.0f}" for case in CASES])
+    lines += table(["Device", "W/L (um)", *(case.name for case in CASES)], rows)
+    return "\n".join(lines) + "\n"

@@ -26,6 +26,16 @@ def models(sky130):
 
 
 @pytest.fixture(scope="session")
+def squarer_netlists(tmp_path_factory, sky130):
+    """The squarer's netlists rendered from the committed sizing into a folder of the test's own."""
+    from classquare import render, sizing
+
+    out = tmp_path_factory.mktemp("build")
+    render.render(sky130, sizing.load(ROOT / "designs/sky130/squarer.toml", sky130), ROOT / "templates", out)
+    return out / "sky130" / "netlist"
+
+
+@pytest.fixture(scope="session")
 def netlists(tmp_path_factory, sky130):
     """The memory cell's netlists rendered from the committed sizing into a folder of the test's own."""
     from classquare import render, sizing
@@ -35,12 +45,14 @@ def netlists(tmp_path_factory, sky130):
     return out / "sky130" / "netlist"
 
 
-def bench_deck(kit, corner, netlist_folder, stand_in=None):
-    """benches/memory.sp with the models added and its includes pointed at the given netlists, as signoff runs it."""
-    lines = (ROOT / "benches/memory.sp").read_text().split("\n")
+def bench_deck(kit, corner, netlist_folder, stand_in=None, bench="memory", cell="memory_cell", vdd=None):
+    """A bench under benches/ with the models added and its includes pointed at the given netlists, as signoff runs it."""
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n")
     body = "\n".join(lines[1:]).replace("$ROOT/build/sky130/netlist", str(netlist_folder))
     if stand_in:
-        body = body.replace(f".include {netlist_folder}/memory_cell.spice", stand_in)
+        body = body.replace(f".include {netlist_folder}/{cell}.spice", stand_in)
+    if vdd is not None:
+        body = body.replace(".param vdd=3.3", f".param vdd={vdd:g}")
     return f"{lines[0]}\n{kit.library(corner)}\n.temp {corner.temp}\n{body}"
 
 

@@ -1,0 +1,244 @@
+import math
+
+import numpy as np
+import pytest
+
+from classquare import cli, equations, ngspice, refit, sizing, squarer
+from classquare.errors import ClassquareError
+
+from .conftest import ROOT, bench_deck, require
+
+SIZING = ROOT / "designs/sky130/squarer.toml"
+REPORT = ROOT / "doc/sky130/squarer_report.md"
+
+# A stand-in squarer whose output is a chosen cubic of its input current (uA), so the bench's arithmetic is seen alone.
+STAND_IN = """.subckt squarer IN OUT VDD VSS BIASQ BIASN VREF
+vsense IN VSS 0.8
+bout VSS OUT i = {c0} + {c1}*(i(vsense)*1e6) + {c2}*(i(vsense)*1e6)^2 + {c3}*(i(vsense)*1e6)^3
+.ends squarer"""
+
+
+@pytest.fixture(scope="module")
+def committed(kit):
+    return sizing.load(SIZING, kit)
+
+
+def run_bench(kit, folder, netlists, corner="tt", stand_in=None, vdd=None):
+    deck = bench_deck(kit, kit.corner(corner), netlists, stand_in, bench="squarer", cell="squarer", vdd=vdd)
+    text = ngspice.run(kit, deck, folder, "squarer")
+    return text, ngspice.values(text)
+
+
+@pytest.mark.ngspice
+def test_bench_arithmetic_against_hand_calculation(tmp_path, kit, committed, squarer_netlists):
+    require("ngspice")
+    c0, c1, c2, c3 = 3e-6, 1e-7, 5e-8, 5e-11
+    text, found = run_bench(kit, tmp_path, squarer_netlists, stand_in=STAND_IN.format(c0=c0, c1=c1, c2=c2, c3=c3))
+    # cubic term against the square term: 600 c3/c2 percent, a = 2 c2, the product at (2, 2) is 8 c2 + 48 c3
+    assert found["nl_pct"] == pytest.approx(600 * c3 / c2, rel=1e-4)
+    assert found["fit_a_na"] == pytest.approx(2 * c2 * 1e9, rel=1e-5)
+    assert found["full_scale_na"] == pytest.approx((8 * c2 + 48 * c3) * 1e9, rel=1e-5)
+    assert found["iout_p4"] == pytest.approx(c0 + 4 * c1 + 16 * c2 + 64 * c3, rel=1e-6)
+    assert found["iout_m4"] == pytest.approx(c0 - 4 * c1 + 16 * c2 - 64 * c3, rel=1e-6)
+    values = squarer.derived(committed)
+    io = (c0 / values["k"] - committed.bias["iamp_ua"] * 1e-6) / (1 + values["r3"]) * 1e6
+    assert found["io_ua"] == pytest.approx(io, rel=1e-5)
+    assert refit.check(text)[1] == pytest.approx(600 * c3 / c2, rel=1e-4)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("c3", [5e-11, -5e-11])
+def test_bench_takes_the_residual_of_either_sense(tmp_path, kit, squarer_netlists, c3):
+    require("ngspice")
+    _, found = run_bench(kit, tmp_path, squarer_netlists, stand_in=STAND_IN.format(c0=3e-6, c1=0, c2=5e-8, c3=c3))
+    assert found["nl_pct"] == pytest.approx(600 * abs(c3) / 5e-8, rel=1e-4)
+
+
+@pytest.fixture(scope="module")
+def bench_at_tt(tmp_path_factory, kit, squarer_netlists):
+    require("ngspice")
+    return run_bench(kit, tmp_path_factory.mktemp("bench"), squarer_netlists)
+
+
+@pytest.mark.ngspice
+def test_refit_of_the_sized_squarer(bench_at_tt):
+    text, found = bench_at_tt
+    printed, own = refit.check(text)
+    assert printed == pytest.approx(found["nl_pct"]) and abs(printed - own) <= refit.TOLERANCE_PCT
+    assert 0 < own < squarer.GATE_PCT
+
+
+@pytest.mark.ngspice
+def test_law_against_ngspice_at_the_sized_r3(kit, models, committed, bench_at_tt):
+    _, found = bench_at_tt
+    simulated = np.array([found[name] for name in refit.NAMES]) * 1e6
+    currents = np.array(refit.SUMS, dtype=float)
+    measured = equations.quadratic_fit(currents, simulated)
+    predicted = equations.quadratic_fit(currents, squarer.Corner(kit, models, committed, squarer.CASES[0]).law() * 1e6)
+    assert predicted[0] == pytest.approx(measured[0], rel=0.1)
+    assert predicted[2] == pytest.approx(measured[2], rel=0.1)
+
+    # The square law, scaled by k and offset by the holder's current, gives the zero-input output within 10 %. Its
+    # Ii^2 term reads about a tenth low, because the devices run in moderate inversion, so it is held to 20 %.
+    values = squarer.derived(committed)
+    io = committed.bias["io_ua"]
+    c0, _, c2 = equations.squarer_coefficients(io, values["r3"])
+    assert values["k"] * (c0 + committed.bias["iamp_ua"]) == pytest.approx(measured[0], rel=0.1)
+    assert values["k"] * c2 == pytest.approx(measured[2], rel=0.2)
+
+
+@pytest.mark.ngspice
+def test_io_against_the_device_current(tmp_path, kit, committed, squarer_netlists):
+    require("ngspice")
+    inner = kit.devices["nmos"]["instance"]
+    deck = bench_deck(kit, kit.corner("tt"), squarer_netlists, bench="squarer", cell="squarer")
+    deck = deck.replace("dc iin -4u 4u 1u", "op\nlet m1_id = @m.xdut.xm1_1." + inner + "[id]\nprint m1_id\nlet m2_id = @m.xdut.xm2_1."
+                        + inner + "[id]\nprint m2_id\nquit\ndc iin -4u 4u 1u")
+    found = ngspice.values(ngspice.run(kit, deck, tmp_path, "op"))
+    count = committed.devices["m1"].count
+    assert count * found["m1_id"] == pytest.approx(committed.bias["io_ua"] * 1e-6, rel=0.1)
+    assert count * found["m2_id"] == pytest.approx(committed.bias["io_ua"] * 1e-6, rel=0.1)
+
+
+def test_paper_form_at_r3_of_one():
+    io = 2.5
+    for current in (-4.0, -1.0, 0.0, 2.0, 4.0):
+        assert equations.squarer_law(io, 1.0, current) == pytest.approx(2 * io + current**2 / (4 * 2 * io))
+    # at r3 = 0.6 the zero-input output and the Ii^2 term are a fifth under the paper's form
+    assert equations.squarer_coefficients(io, 0.6)[0] == pytest.approx(0.8 * 2 * io)
+    assert equations.squarer_coefficients(io, 0.6)[2] == pytest.approx(0.8 / (4 * 2 * io))
+
+
+def test_weaker_device_keeps_its_share():
+    io = squarer.weakest_io()
+    weaker = io - 4 / 2 + 4**2 / (16 * io)
+    assert weaker == pytest.approx(squarer.WEAKER_SHARE * io)
+
+
+def test_law_supply_against_hand_calculation():
+    # r3 = 1, k = 1/2, io = 2.25 uA: the worst point averages (1 + r3) io + Ii^2/8 io over Ii = 4, 2, 0, 2, which
+    # is 4.5 + 12/18 ... = 4.8333 uA, plus the holder's 0.15 uA, times 1 + k, plus the replica, one amplifier and
+    # the branches not built yet
+    expected = 1.5 * (4.5 + (16 + 4 + 0 + 4) / 4 / (8 * 2.25) + 0.15) + 2.25 / 4 + 0.15 + sum(squarer.NOT_BUILT_UA.values())
+    assert squarer.law_supply_ua(2.25, 1.0, 0.5) == pytest.approx(expected)
+
+
+def test_supply_table_against_the_square_law(kit, models, committed):
+    values = squarer.derived(committed)
+    _, rows = squarer.supply_table(kit, models, committed)
+    law = squarer.law_supply_ua(committed.bias["io_ua"], values["r3"], values["k"])
+    assert 0 <= squarer.supply_total(rows) - law <= squarer.LAW_SUPPLY_GUARD_UA
+
+
+@pytest.mark.parametrize("offset, passes", [(-1e-6, True), (0.0, True), (1e-6, False)])
+def test_supply_cap_at_its_limit(offset, passes):
+    rows = {"one": squarer.SUPPLY_CAP_UA / 2, "other": squarer.SUPPLY_CAP_UA / 2 + offset}
+    assert squarer.within_cap(rows) is passes
+
+
+def test_screen_rejects_a_sizing_just_past_the_cap(kit, models, committed):
+    _, rows = squarer.supply_table(kit, models, committed)
+    spare = squarer.SUPPLY_CAP_UA - squarer.supply_total(rows)
+    assert spare > 0
+    passes, _, figures = squarer.screen(kit, models, committed)
+    assert passes and figures["supply_ua"] <= squarer.SUPPLY_CAP_UA
+
+    # raise io until the table is just over the cap
+    io, chosen = committed.bias["io_ua"], committed
+    while squarer.supply_total(squarer.supply_table(kit, models, chosen)[1]) <= squarer.SUPPLY_CAP_UA:
+        io = round(io + 0.01, 2)
+        chosen = _with_io(committed, io)
+    passes, penalty, figures = squarer.screen(kit, models, chosen)
+    assert not passes and penalty > squarer.PENALTY
+    assert figures["supply_ua"] - squarer.SUPPLY_CAP_UA < 0.1
+
+
+def _with_io(chosen, io):
+    return sizing.Sizing(chosen.kit, chosen.cell, chosen.devices, chosen.capacitors, dict(chosen.bias, io_ua=io))
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.2), (0.2, 0.3)])
+def test_score_takes_the_worst_case(first, second):
+    cases = {"one": {"nl_pct": first, "full_scale_na": 250.0}, "other": {"nl_pct": second, "full_scale_na": 240.0}}
+    assert squarer.score(cases) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("least, penalised", [(200.0, False), (199.9, True)])
+def test_score_holds_the_full_scale_floor(least, penalised):
+    cases = {"one": {"nl_pct": 0.2, "full_scale_na": 250.0}, "other": {"nl_pct": 0.1, "full_scale_na": least}}
+    assert (squarer.score(cases) >= squarer.PENALTY) is penalised
+
+
+def test_score_of_a_failed_simulation():
+    cases = {"one": {"nl_pct": math.inf, "full_scale_na": math.nan}}
+    assert squarer.score(cases) >= squarer.PENALTY
+
+
+def test_committed_sizing_names_its_generator(committed):
+    first = committed.header.split("\n")[0]
+    assert first.startswith("generated by `classquare size --kit sky130 --cell squarer`")
+    assert f"seed {squarer.SEED}, {squarer.TRIALS} trials" in committed.header
+
+
+def test_committed_sizing_keeps_its_rules(kit, models, committed):
+    passes, _, figures = squarer.screen(kit, models, committed)
+    assert passes and figures["margin_v"] >= squarer.MARGIN
+
+
+@pytest.mark.ngspice
+def test_sizing_is_reproducible(tmp_path, kit, models):
+    require("ngspice")
+    runs = [squarer.optimise(kit, models, tmp_path / f"run{index}", trials=6, batch=3) for index in range(2)]
+    assert [trial.value for trial in runs[0].trials] == [trial.value for trial in runs[1].trials]
+    assert runs[0].best_trial.user_attrs["values"] == runs[1].best_trial.user_attrs["values"]
+
+
+def test_missing_squarer_sizing(tmp_path, kit):
+    with pytest.raises(ClassquareError, match="does not exist"):
+        sizing.load(tmp_path / "squarer.toml", kit)
+
+
+def test_garbled_squarer_sizing(kit):
+    text = SIZING.read_text()
+    with pytest.raises(ClassquareError, match="not valid TOML"):
+        sizing.parse(text.replace("[devices.m2]", "[devices.m2"), kit)
+    with pytest.raises(ClassquareError, match="count must be a whole number"):
+        sizing.parse(text.replace("count = 4", "count = 0", 1), kit)
+    with pytest.raises(ClassquareError, match="m3 must equal m1"):
+        sizing.parse(_replace_in(text, "m3", "l", "0.5"), kit)
+    with pytest.raises(ClassquareError, match=r"\[bias\] must hold"):
+        sizing.parse(text.replace("vhold =", "vheld ="), kit)
+
+
+def _replace_in(text, device, key, value):
+    lines, inside = [], False
+    for line in text.split("\n"):
+        inside = line == f"[devices.{device}]" or (inside and not line.startswith("["))
+        lines.append(f"{key} = {value}" if inside and line.startswith(f"{key} = ") else line)
+    return "\n".join(lines)
+
+
+def test_cli_names_a_wrong_kit(capsys):
+    assert cli.main(["size", "--kit", "nokit", "--cell", "squarer", "--trials", "2"]) == 2
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+def test_cli_size_keeps_the_last_sizing_when_it_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "designs/sky130").mkdir(parents=True)
+    kept = tmp_path / "designs/sky130/squarer.toml"
+    kept.write_text(SIZING.read_text())
+    # with no device file here the sizing stops before it writes anything
+    assert cli.main(["size", "--kit", "sky130", "--cell", "squarer", "--trials", "2"]) == 2
+    assert "devices.toml does not exist" in capsys.readouterr().err
+    assert kept.read_text() == SIZING.read_text()
+
+
+def test_render_repeats_units(tmp_path, kit, committed):
+    from classquare import render
+
+    text = render.render(kit, committed, ROOT / "templates", tmp_path)[0].read_text()
+    for name in ("m1", "m2", "m3", "mi", "mo"):
+        count = committed.devices[name].count
+        assert sum(1 for line in text.split("\n") if line.startswith(f"X{name}_")) == count, name
+    assert " m=" not in text
