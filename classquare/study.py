@@ -99,9 +99,9 @@ def document(kit, attempts, comparisons, attempt_trials=ATTEMPT_TRIALS, compare_
     lines += table(["Lever", "Held at", "Worst non-linearity", "Trials in the constraints", "Least full scale (nA)",
                     "Supply table (uA)", "Best trial"], rows)
     lines += ["", "## TPE against random search", "",
-              f"Each seed ran TPE and random search for {compare_trials} trials in batches of {squarer.BATCH}. The TPE study "
-              "starts from the hand-equation point, so its first trial is that point; random search has none. The last column "
-              "gives the trials that TPE needed to reach random search's best.", ""]
+              f"Each seed ran TPE and random search for {compare_trials} trials in batches of {squarer.BATCH}, neither given "
+              "the hand-equation starting point. TPE draws its first batch at random with the same seed, so the two studies "
+              "share their first trials. The last column gives the trials that TPE needed to reach random search's best.", ""]
     rows = []
     for seed, tpe, random, reached in comparisons:
         rows.append([str(seed), figure(tpe["value"]), str(tpe["trial"] + 1), figure(random["value"]), str(random["trial"] + 1),
