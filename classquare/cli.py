@@ -50,10 +50,11 @@ def command_study(args, kit):
 
     if args.cell != "squarer":
         raise ClassquareError(f"there is no study of {args.cell}; the study is of the squarer")
+    made_at = study.commit()
     attempts, comparisons = study.run(kit, device.load(kit), Path(args.build) / "study" / kit.name, log=print)
     path = Path("doc") / kit.name / "squarer_study.md"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(study.document(kit, attempts, comparisons))
+    path.write_text(study.document(kit, attempts, comparisons, made_at))
     print(f"wrote {path}")
 
 
