@@ -32,6 +32,11 @@ NWELL_ENCLOSES_HV = 0.33
 HV_NDIFF_TO_NWELL = 0.34
 PTAP_TO_NWELL = 0.13
 
+# Magic's thick-oxide marker (HVI) round a thick-oxide diffusion outside n-well
+HVI_GROW = 0.185
+HVI_LEAST = 0.84
+HVI_SPACE = 0.7
+
 # deep n-well and the ring that sky130::mvdeep_nwell_draw puts round it
 DNWELL_WIDTH = 3.0
 DNWELL_SPACE = 6.3

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 from fractions import Fraction
 
@@ -32,19 +33,24 @@ TOP_PLATES = {"cg": "g"}
 # bottom over its VDD rail, the NMOS row above it under its VSS rail, and each row has a routing channel of
 # its own on the side of its gate contacts.
 PMOS_ROW = ("mb", ("mi", "mo"), "mhs", "mc", "ma")
-NMOS_ROW = (("m1", "m3"), "ra", "mhl", "ml")
+NMOS_ROW = (("m1", "m3"), "ra")
 
 # Above the VSS rail, each in a p-well of its own over deep n-well with the bulk on the source, so that
-# M2's well is on IN and the replica's on a. Their channel lies between them and the VSS rail.
+# M2's well is on IN and the replica's on a. Their channel lies between them and the VSS rail. The loads
+# on BIASN stand on the substrate beside them and share that channel, with their sources down to the rail.
 WELLS = ("m2", "rb")
+LOADS = ("mhl", "ml")
 
-# rows
+# rows; a unit wider than a finger is folded, which keeps every diffusion near its tap
+FINGER_WIDTH = 4.0
 EDGE = 0.6
 DEVICE_GAP = 0.6
 TAP_TO_PMOS = rules.HV_DIFF_TO_TAP + 0.03
 NMOS_TO_TAP = rules.HV_NDIFF_TO_PTAP + 0.03
 PMOS_WELL_REACH = 0.7
 STRIP_OVERLAP = 0.1
+LOAD_GAP = 1.2
+LOAD_TAP_MARGIN = 0.3
 
 # channels
 TRACK_PITCH = TRACK_WIDTH + rules.METAL_SPACE[2]
@@ -66,10 +72,12 @@ COLUMN_PITCH = COLUMN_WIDTH + rules.LARGE_METAL3_SPACE
 COLUMN_MARGIN = 1.0
 LABEL_LENGTH = 0.6
 
-# capacitor under the VDD rail
-CAP_TO_RAIL = 1.5
+# capacitor beside the PMOS row, its top level with the row's
+CAP_GAP = 1.0
+PLATE_CLEARANCE = 1.0
 PLATE_STRIP_WIDTH = 1.0
 PLATE_STRIP_REACH = 0.6
+STACK_WIDTH = 0.8
 
 ISOLATE = """
 proc isolate {x0 y0 x1 y1} {
@@ -119,10 +127,12 @@ class Well:
 class Plan:
     pmos: list
     nmos: list
+    loads: list
     capacitor: Capacitor
     wells: list
     channels: list
     columns: dict
+    feet: dict
     rows: dict
     width: float = 0.0
     height: float = 0.0
@@ -137,7 +147,8 @@ def units_from(kit, sizing):
         check_least(kit, name, device)
         if device.count < 1:
             raise ClassquareError(f"device {name} has {device.count} units; it needs at least one")
-        found[name] = [Unit(name, device.kind, size(device.w), size(device.l), 1, drain, gate, source,
+        fingers = max(1, math.ceil(device.w / FINGER_WIDTH - 1e-9))
+        found[name] = [Unit(name, device.kind, size(device.w / fingers), size(device.l), fingers, drain, gate, source,
                             instance=name if device.count == 1 else f"{name}_{index + 1}")
                        for index in range(device.count)]
     return found
@@ -171,12 +182,23 @@ def row(units, order, kind, contact_on_top):
     return found
 
 
+def gap(one, other):
+    # Magic draws HVI at least 0.84 um tall round each device. Round a narrower device the marker is
+    # taller than the gap that it fills between two close devices, which leaves notches that break hvi.2a,
+    # so narrow devices stand far enough apart for the markers to keep their spacing.
+    if min(one.w, other.w) + 2 * rules.HVI_GROW < rules.HVI_LEAST - 1e-9:
+        return max(DEVICE_GAP, rules.HVI_SPACE + 2 * rules.HVI_GROW + 0.03)
+    return DEVICE_GAP
+
+
 def place_row(units, start):
     x = start
-    for unit in units:
+    for previous, unit in zip([None] + units, units):
+        if previous:
+            x += gap(previous, unit)
         unit.x = snap(x + unit.half_width)
-        x = unit.x + unit.half_width + DEVICE_GAP
-    return x - DEVICE_GAP
+        x = unit.x + unit.half_width
+    return x
 
 
 def stubs(units, rail=None):
@@ -195,7 +217,7 @@ def ring_stubs(wells):
 
 
 def lay_tracks(channel, first, step):
-    """One track for each net, from the one nearest its row outwards; returns the last track's y."""
+    """One track for each net, upwards from first in the order of the nets' leftmost stubs; returns the last y."""
     nets = sorted({stub.net for stub in channel.stubs}, key=lambda net: min(s.x for s in channel.stubs if s.net == net))
     for number, net in enumerate(nets):
         channel.tracks[net] = snap(first + number * step)
@@ -208,13 +230,14 @@ def plan(kit, sizing):
     pmos = row(units, PMOS_ROW, "pmos", True)
     nmos = row(units, NMOS_ROW, "nmos", False)
     wells = [Well(row(units, (name,), "nmos", False)) for name in WELLS]
-    placed = pmos + nmos + [unit for well in wells for unit in well.units]
-    if len(placed) != sum(len(group) for group in units.values()):
-        raise ClassquareError("every device of the squarer must have one place in the layout")
+    loads = row(units, LOADS, "nmos", False)
+    placed = {unit.name for unit in pmos + nmos + loads} | set(WELLS)
+    if placed != set(TERMINALS):
+        raise ClassquareError(f"devices {', '.join(sorted(set(TERMINALS) - placed))} have no place in the layout")
 
     # columns of the rows and wells
     pmos_end = place_row(pmos, EDGE + rules.NWELL_ENCLOSES_HV + 0.1)
-    well_right = pmos_end + rules.NWELL_ENCLOSES_HV + 0.1
+    nwell_right = pmos_end + rules.NWELL_ENCLOSES_HV + 0.1
     nmos_end = place_row(nmos, EDGE)
     left = EDGE + rules.RING_OUTSIDE
     for well in wells:
@@ -222,17 +245,20 @@ def plan(kit, sizing):
         end = place_row(well.units, well.left + rules.RING_INSIDE + WELL_DIFF_MARGIN)
         well.right = snap(max(end + WELL_DIFF_MARGIN + rules.RING_INSIDE, well.left + rules.DNWELL_WIDTH))
         left = well.right + rules.DNWELL_SPACE
-    capacitor.x = snap(EDGE + rules.CAP_PLATE_MARGIN + capacitor.w / 2)
-    right = max(well_right, nmos_end, wells[-1].right + rules.RING_OUTSIDE, capacitor.reach[1])
+    loads_end = place_row(loads, wells[-1].right + rules.RING_OUTSIDE + LOAD_GAP)
+    capacitor.x = snap(nwell_right + CAP_GAP + rules.CAP_PLATE_MARGIN + capacitor.w / 2)
+    right = max(nwell_right, nmos_end, loads_end, capacitor.reach[1])
     first_column = snap(right + COLUMN_MARGIN)
 
-    # rows, from the bottom
-    capacitor.y = snap(EDGE + rules.CAP_PLATE_MARGIN + capacitor.l / 2)
-    vdd = snap(capacitor.top + CAP_TO_RAIL)
+    # rows, from the bottom, where the n-well or the capacitor reaches lowest
+    tallest = max(unit.w for unit in pmos)
+    vdd = snap(EDGE + max(rules.NWELL_ENCLOSES_HV + TAP_HEIGHT / 2,
+                          rules.CAP_PLATE_MARGIN + capacitor.l - TAP_HEIGHT / 2 - TAP_TO_PMOS - tallest))
     ntap = vdd - TAP_HEIGHT / 2
-    pmos_top = ntap + TAP_HEIGHT + TAP_TO_PMOS + max(unit.w for unit in pmos)
+    pmos_top = ntap + TAP_HEIGHT + TAP_TO_PMOS + tallest
     for unit in pmos:
         unit.y = snap(pmos_top - unit.w / 2)
+    capacitor.y = snap(pmos_top - capacitor.l / 2)
     nwell_top = pmos_top + PMOS_WELL_REACH
 
     # the PMOS row's channel, then the NMOS row's
@@ -247,10 +273,14 @@ def plan(kit, sizing):
     ptap = snap(nmos_bottom + max(unit.w for unit in nmos) + NMOS_TO_TAP)
     vss = ptap + TAP_HEIGHT / 2
 
-    # the wells' channel over the VSS rail, and the wells above it
+    # the wells' channel over the VSS rail, and the wells and loads above it
     well_units = [unit for well in wells for unit in well.units]
-    i_channel = Channel("wells", stubs(well_units) + ring_stubs(wells))
+    i_channel = Channel("wells", stubs(well_units + loads, "VSS") + ring_stubs(wells))
     last = lay_tracks(i_channel, ptap + TAP_HEIGHT + RAIL_TO_TRACK, TRACK_PITCH)
+    loads_bottom = last + PAD_TO_TRACK + POLY_CONTACT_HALF + rules.GATE_TO_POLY_CONTACT
+    for unit in loads:
+        unit.y = snap(loads_bottom + unit.w / 2)
+    loads_tap = snap(loads_bottom + max(unit.w for unit in loads) + NMOS_TO_TAP)
     dnwell_bottom = snap(max(last + TRACK_TO_RING + rules.RING_OUTSIDE, nwell_top + rules.DNWELL_TO_NWELL + 0.1))
     poly_head = rules.GATE_TO_POLY_CONTACT + POLY_CONTACT_HALF
     unit_bottom = dnwell_bottom + rules.RING_INSIDE + WELL_POLY_MARGIN + poly_head
@@ -260,13 +290,16 @@ def plan(kit, sizing):
     dnwell_top = snap(max(well_tap + TAP_HEIGHT + WELL_TAP_MARGIN + rules.RING_INSIDE, dnwell_bottom + rules.DNWELL_WIDTH))
     for well in wells:
         well.bottom, well.top, well.tap = dnwell_bottom, dnwell_top, well_tap
-    i_channel.stubs = stubs(well_units) + ring_stubs(wells)
-    height = snap(dnwell_top + rules.RING_OUTSIDE + EDGE)
+    i_channel.stubs = stubs(well_units + loads, "VSS") + ring_stubs(wells)
+    height = snap(max(dnwell_top + rules.RING_OUTSIDE, loads_tap + TAP_HEIGHT) + EDGE)
 
-    # a column for each net that leaves its channel: one in two channels, VDD from its rail and the top plate's net
+    # a column for each net that leaves its channel: one in two channels, VDD down to its rail and the top
+    # plate's net down to the metal4 strip over the plate's contact
     channels = [p_channel, n_channel, i_channel]
     nets = [net for channel in channels for net in channel.tracks]
-    joined = ["VDD", capacitor.net] + [net for net in dict.fromkeys(nets) if nets.count(net) > 1]
+    plate = snap(capacitor.top + PLATE_CLEARANCE)
+    feet = {"VDD": vdd, capacitor.net: plate}
+    joined = list(feet) + [net for net in dict.fromkeys(nets) if nets.count(net) > 1]
     columns = {net: snap(first_column + number * COLUMN_PITCH) for number, net in enumerate(dict.fromkeys(joined))}
     width = snap(max(columns.values()) + COLUMN_WIDTH / 2 + COLUMN_MARGIN + LABEL_LENGTH)
 
@@ -284,8 +317,8 @@ def plan(kit, sizing):
             channel.spans[net] = (snap(low), snap(high))
 
     rows = {"vdd": vdd, "ntap": ntap, "nwell_top": nwell_top, "vss": vss, "ptap": ptap, "pmos_top": pmos_top,
-            "nmos_bottom": nmos_bottom}
-    return Plan(pmos, nmos, capacitor, wells, channels, columns, rows, width, height)
+            "nmos_bottom": nmos_bottom, "plate": plate, "loads_tap": loads_tap}
+    return Plan(pmos, nmos, loads, capacitor, wells, channels, columns, feet, rows, width, height)
 
 
 def draw_stub(script, x, y0, y1, width=STUB_WIDTH):
@@ -327,6 +360,16 @@ def draw_rails(script, plan):
             if net == "VSS":
                 draw_stub(script, x, unit.top - STRIP_OVERLAP, rows["vss"])
 
+    # the loads' sources run down to the VSS rail and up to a substrate tap of their own
+    loads = plan.loads
+    left = min(unit.x - unit.half_width for unit in loads) - LOAD_TAP_MARGIN
+    right = max(unit.x + unit.half_width for unit in loads) + LOAD_TAP_MARGIN
+    tap(script, rules.PTAP, rules.PTAP_CONTACT, left, right, rows["loads_tap"], (left, right))
+    for unit in loads:
+        for x, net in unit.strips():
+            if net == "VSS":
+                draw_stub(script, x, rows["vss"], rows["loads_tap"] + TAP_HEIGHT / 2)
+
 
 def draw_well(script, well):
     """Deep n-well with the kit's n-well ring strapped to VDD, and a p-tap on the units' sources."""
@@ -353,33 +396,35 @@ def draw_well(script, well):
 
 
 def draw_columns(script, plan):
-    vdd = plan.rows["vdd"]
     for net, x in plan.columns.items():
         ys = [channel.tracks[net] for channel in plan.channels if net in channel.tracks]
-        bottom = vdd if net in ("VDD", plan.capacitor.net) else min(ys)
-        script.rect(rules.METAL[3], x - COLUMN_WIDTH / 2, bottom - COLUMN_WIDTH / 2, x + COLUMN_WIDTH / 2,
-                    max(ys) + COLUMN_WIDTH / 2)
+        ends = ys + [plan.feet[net]] if net in plan.feet else ys
+        script.rect(rules.METAL[3], x - COLUMN_WIDTH / 2, min(ends) - COLUMN_WIDTH / 2, x + COLUMN_WIDTH / 2,
+                    max(ends) + COLUMN_WIDTH / 2)
         for y in ys:
             script.via(2, x, y)
-    script.via(1, plan.columns["VDD"], vdd)
-    script.via(2, plan.columns["VDD"], vdd)
+    script.via(1, plan.columns["VDD"], plan.rows["vdd"])
+    script.via(2, plan.columns["VDD"], plan.rows["vdd"])
 
 
 def draw_capacitor(script, plan):
-    capacitor, vdd = plan.capacitor, plan.rows["vdd"]
+    capacitor, vdd, plate = plan.capacitor, plan.rows["vdd"], plan.rows["plate"]
 
-    # top plate: via3 at the foot of its net's column and a metal4 strip across and down onto the plate
+    # top plate: via3 at the foot of its net's column and a metal4 strip across, over the bottom plate's
+    # contact, and down onto the plate
     column = plan.columns[capacitor.net]
-    script.via(3, column, vdd)
+    script.via(3, column, plate)
     half = PLATE_STRIP_WIDTH / 2
-    script.rect(rules.METAL[4], capacitor.x - half, vdd - half, column + half, vdd + half)
+    script.rect(rules.METAL[4], capacitor.x - half, plate - half, column + half, plate + half)
     script.rect(rules.METAL[4], capacitor.x - half, capacitor.top - rules.CAP_TOP_INSET - PLATE_STRIP_REACH,
-                capacitor.x + half, vdd)
+                capacitor.x + half, plate)
 
-    # bottom plate: its contact's metal3 up to the VDD rail
-    left, right = capacitor.right + rules.CAP_PLATE_MARGIN, capacitor.reach[1]
-    middle, reach = (left + right) / 2, (right - left) / 2
-    script.rect(rules.METAL[3], left, capacitor.top - PLATE_STRIP_REACH, right, plan.rows["ntap"] + TAP_HEIGHT)
+    # bottom plate: its contact's metal3 stretched over the VDD rail, with vias down to it clear of the via3
+    left = capacitor.right + rules.CAP_PLATE_MARGIN
+    middle, reach = left + STACK_WIDTH / 2, STACK_WIDTH / 2
+    low = min(vdd - TAP_HEIGHT / 2, capacitor.bottom)
+    high = max(vdd + TAP_HEIGHT / 2, capacitor.bottom + PLATE_STRIP_REACH)
+    script.rect(rules.METAL[3], left, low, capacitor.reach[1], high)
     script.around(rules.VIA[2], middle, vdd, reach - 0.1, rules.VIA_SIZE[2] / 2)
     script.around(rules.VIA[1], middle, vdd, reach - 0.1, rules.VIA_SIZE[1] / 2)
     script.around(rules.METAL[2], middle, vdd, reach - 0.04, TAP_HEIGHT / 2 - 0.05)
@@ -402,7 +447,7 @@ def tcl(kit, plan, gds):
     script = Script()
 
     # devices, one cell for the units of each
-    units = plan.pmos + plan.nmos + [unit for well in plan.wells for unit in well.units]
+    units = plan.pmos + plan.nmos + [unit for well in plan.wells for unit in well.units] + plan.loads
     first = {}
     for unit in units:
         first.setdefault(unit.name, unit)
