@@ -3,6 +3,7 @@ PYTHON ?= python3
 VENV := .venv
 CLASSQUARE := $(VENV)/bin/classquare
 SIZING := designs/$(KIT)/memory_cell.toml
+SQUARER := designs/$(KIT)/squarer.toml
 
 .PHONY: all netlists layout signoff test size characterise report clean
 
@@ -20,9 +21,15 @@ build/$(KIT)/netlist/memory_cell.spice: $(CLASSQUARE) $(SIZING) $(wildcard templ
 build/$(KIT)/gds/memory_cell.gds: $(CLASSQUARE) $(SIZING) $(wildcard classquare/layout/*.py)
 	$(CLASSQUARE) draw --kit $(KIT)
 
-netlists: build/$(KIT)/netlist/memory_cell.spice
+build/$(KIT)/netlist/squarer.spice: $(CLASSQUARE) $(SQUARER) $(wildcard templates/$(KIT)/*.j2)
+	$(CLASSQUARE) render --kit $(KIT) --cell squarer
 
-layout: build/$(KIT)/gds/memory_cell.gds
+build/$(KIT)/gds/squarer.gds: $(CLASSQUARE) $(SQUARER) $(wildcard classquare/layout/*.py)
+	$(CLASSQUARE) draw --kit $(KIT) --cell squarer
+
+netlists: build/$(KIT)/netlist/memory_cell.spice build/$(KIT)/netlist/squarer.spice
+
+layout: build/$(KIT)/gds/memory_cell.gds build/$(KIT)/gds/squarer.gds
 
 signoff: netlists layout
 	signoff run signoff/multiplier_$(KIT).toml
