@@ -293,7 +293,7 @@ BIAS_LENGTHS = (2, 4, 8)
 # (mirror input units, k output units)
 RATIOS = {"1/3": (3, 1), "1/2": (2, 1), "2/3": (3, 2)}
 FIXED = {"mhs": (2, 4), "mhl": (1, 8), "ma": (2, 4), "ml": (1, 8)}
-CAPACITOR_SIDE = 12
+CAPACITOR_SIDE = 3
 BIAS = {"iamp_ua": 0.15, "vload": 1.3}
 HOLD_RANGE = (1.9, 2.7)
 WEAKER_SHARE = 0.15
