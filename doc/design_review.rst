@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture found the faults below, and a second review of the plan added four cases. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row names the step that will cover it and the item stays in signoff/pending.
+The design review of the architecture found the faults below, a second review of the plan added four cases, and a review of the work items for the squarer, phases, steering and output cells added five more. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row names the step that will cover it and the item stays in signoff/pending.
 
 First review
 ------------
@@ -19,17 +19,17 @@ First review
      - The paper's law Im = Io + Ii^2/4Io was paired with the thesis's range of 4 Io per device, so the squarer cut off at 2.5 uA (28 % non-linearity at Ix = Iy = 2 uA).
      - serious
      - The paper's form throughout, range 2 Io, Io at least 2.5 uA with 15 % left in the weaker device at +/-4 uA.
-     - Not built: the squarer equations and bench (step 2, classquare:squarer).
+     - The law in classquare/equations.py carries the paper's form at r3 = 1 (tests/test_squarer.py). The sizing keeps io at or above the least io that leaves the weaker device 15 % at 4 uA (squarer.weakest_io, tested), and benches/squarer.sp sweeps the input over the nine sums to 4 uA at every case.
    * - 2
      - The supply budget did not close at Ix = Iy = -2 uA (14.6 to 18.6 uA against 15 uA).
      - serious
      - Phase-by-phase budget, class-AB dump, replica at Io/4, no output bias, cell 2's reference counted, k as a lever, current as a hard cap.
-     - Not built: classquare:supply_headroom_check and multiplier_sky130:spec:supply_current (step 3).
+     - The squarer's sizing holds the tool's supply table at the worst grid point under a 14.5 uA cap (doc/sky130/squarer_report.md; the cap is tested just past its limit). The check against ngspice at the multiplier's worst point is classquare:supply_headroom_check, and the row is multiplier_sky130:spec:supply_current (step 3).
    * - 3
      - Squarer non-linearity at microamp bias passed tt and failed ss at 125 C.
      - serious
      - Worst-corner objective and a design gate of 0.5 % with an ideal memory before the other cells.
-     - Not built: classquare:squarer_study (step 2).
+     - The optuna objective is the worst of five cases (the three locked corners, and ss at -40 C at 3.0 and 3.3 V). Rows squarer_nonlinearity and squarer_nonlinearity_cold on the extracted squarer; doc/squarer_study.md.
    * - 4
      - A memory cell with only a source reference cuts off at -2 uA (about 100 % error).
      - serious
@@ -69,22 +69,22 @@ First review
      - The PMOS Bult squarer reached only 1.9 to 2.1 % on SKY130.
      - serious
      - NMOS squarer with M2 in an isolated p-well on SKY130, PMOS on SG13G2, and memory cells of the squarer's polarity. The SKY130 memory cell is NMOS.
-     - Not built: classquare:squarer_study; the memory cell's polarity is in templates/sky130/memory_cell.spice.j2.
+     - templates/sky130/squarer.spice.j2 (M2 and the replica's rb each in a p-well over deep n-well, bulk on source); the squarer rows on the extracted layout.
    * - 12
      - With the mirror diode in place the squarer's output node sat too low and the figure rose to 1.05 to 1.38 %.
      - serious
      - The mirror input is held at a tuned voltage and is part of the objective, at 3.0 and 3.6 V too.
-     - Not built: classquare:squarer_study.
+     - The mirror input's gate is driven by a holder (mhs, mhl) so that the output node sits at a set voltage, which optuna tunes with the rest. The objective includes ss at -40 C and 3.0 V, and the sizing solves the holder at 3.6 V in its supply case. The squarer rows; doc/squarer_study.md.
    * - 13
      - The supply table charged the NMOS squarer with the PMOS squarer's current.
      - serious
      - One table per kit and polarity.
-     - Not built: classquare:supply_headroom_check.
+     - classquare/squarer.py computes the NMOS squarer's own table, checked against an ngspice operating point (tests/test_squarer.py). The multiplier's check is classquare:supply_headroom_check.
    * - 14
      - A quarter-width V2 replica did not track Io over the corners.
      - serious
      - M1 and M2 of the replica are repeated unit devices.
-     - Not built: the bias cell (step 3) and classquare:operating_point_check.
+     - The replica's ra and rb must equal one unit of M1 and M2 in the sizing file, and benches/squarer.sp prints io_ua at every case. The bias cell (step 3) and classquare:operating_point_check are open.
    * - 15
      - The doubled-W fault named an NMOS sink that the SKY130 replica does not have.
      - moderate
@@ -122,9 +122,9 @@ The second review read the plan and the specification without simulating. Each c
      - tests/test_review_cases.py (1.5 uA gives a memory error far over the limit at tt); classquare:reference_budget for the multiplier's budget.
    * - 2
      - The chosen SKY130 squarer misses 1 % at ss, -40 C and 3.0 V, where no locked row looks.
-     - not built yet
-     - The squarer's gate and objective must include ss at -40 C at 3.0 and 3.3 V, with a limit of 1.0 % less the memory's share, before step 3.
-     - classquare:squarer_cold_corner.
+     - built
+     - The squarer's objective includes ss at -40 C at 3.0 and 3.3 V, and its own row holds them to 0.6 % (1.0 % less the memory's share).
+     - squarer_nonlinearity_cold and squarer_full_scale_cold in signoff/multiplier_sky130.toml.
    * - 3
      - IOUT has opposite polarity on the two kits and no row sees it.
      - not built yet
@@ -135,3 +135,43 @@ The second review read the plan and the specification without simulating. Each c
      - not built yet
      - In every corner and sample, each row is measured alone, each count is read with its strongest and with its weakest rows, and the largest error is printed as inl_lsb.
      - classquare:column_inl_words.
+
+Review of the work items
+------------------------
+
+Before the squarer and the phases, steering and output cells were built, the work items were read against the requirements and the plan by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - Nothing disconnected memory cell 2 from the summing node, so the output phase gave f(x+y) - f(y): 100 nA at (2, 0) against the 20 nA offset limit.
+     - serious
+     - The output cell holds cell 2's gate, driven by the generator, switching only while cell 1 holds.
+     - Not built: the phases and output cells (issue 7), then the grid bench's offset rows.
+   * - 19
+     - S2 opening at CLK's falling edge leaves about 1.23 us of settling where the memory bench assumes 1.7 us (0.33 % residual at ss and 125 C, 0.56 % at a 45 % high time).
+     - serious
+     - CLK duty of 45 to 55 %, the first sub-phase covering seven time constants of C1 and C2 and S2's lead five of C1, the memory bench at the generator's edges.
+     - Not built: the phases bench (issue 7).
+   * - 20
+     - The dump holder was asked for 2 uA, but one phase of every order sends both inputs to the dump (4 uA).
+     - serious
+     - Holder range 4 uA, and the steering bench drives all nine joint combinations.
+     - Not built: the steering bench (issue 7).
+   * - 21
+     - The steering bench's stand-in, a bare diode of M1's size, sat far from the squarer's input node.
+     - serious
+     - The sized squarer's netlist is the steering bench's load.
+     - Not built: the steering bench (issue 7); the squarer's netlist now exists (build/sky130/netlist/squarer.spice).
+   * - 22
+     - The law and the gate held only at r3 = 1. At r3 = 0.6 the zero-input output and the Ii^2 coefficient are 20 % under the paper's form and full scale falls to 160 nA.
+     - serious
+     - The law carries r3, and a full-scale row holds the product at Ix = Iy = 2 uA at 200 nA or more in every case of the gate.
+     - equations.squarer_law with its test at r3 = 1 and 0.6, the law against ngspice at the sized r3 (tests/test_squarer.py), rows squarer_full_scale and squarer_full_scale_cold.

@@ -242,3 +242,25 @@ def test_render_repeats_units(tmp_path, kit, committed):
         count = committed.devices[name].count
         assert sum(1 for line in text.split("\n") if line.startswith(f"X{name}_")) == count, name
     assert " m=" not in text
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("current", [0.0, 4e-6, -4e-6])
+def test_nodes_and_supply_against_ngspice_op(tmp_path, kit, models, committed, squarer_netlists, current):
+    require("ngspice")
+    corner = kit.corner("tt")
+    predicted = squarer.Corner(kit, models, committed, squarer.CASES[0]).solve(current)
+    deck = bench_deck(kit, corner, squarer_netlists, bench="squarer", cell="squarer")
+    nodes = ("in", "v2", "a", "g", "dp", "fb")
+    probes = [f"let node_{name} = v(xdut.{name})\nprint node_{name}" for name in nodes if name != "in"]
+    probes.append("let node_in = v(in)\nprint node_in\nlet cell_supply = -i(vdd)\nprint cell_supply")
+    deck = deck.replace("iin 0 in dc 0", f"iin 0 in dc {current:g}")
+    deck = deck.replace("dc iin -4u 4u 1u", "op\n" + "\n".join(probes) + "\nquit\ndc iin -4u 4u 1u")
+    found = ngspice.values(ngspice.run(kit, deck, tmp_path, "op"))
+    for name in nodes:
+        assert predicted["nodes"][name] == pytest.approx(found[f"node_{name}"], abs=0.05), name
+
+    # VDD also feeds the stand-in bias: the ideal currents through its diodes of mb and ml
+    supply = squarer.Corner(kit, models, committed, squarer.CASES[0]).supply(current)
+    stand_in = squarer.derived(committed)["replica_ua"] * 1e-6 + committed.bias["iamp_ua"] * 1e-6
+    assert sum(supply.values()) + stand_in == pytest.approx(found["cell_supply"], rel=0.1)

@@ -1,6 +1,6 @@
 # classquare
 
-classquare sizes switched-current (SI) circuits from hand equations, renders their netlists from Jinja2 templates, checks them in ngspice and draws them as Magic Tcl. Its proof is the four-phase quarter-square SI multiplier on SKY130 and SG13G2 at 3.3 V and microwatt bias, and a compute-in-memory column read through the same memory cell. The first cell built is the SI memory cell on SKY130 (doc/memory_cell.md).
+classquare sizes switched-current (SI) circuits from hand equations, renders their netlists from Jinja2 templates, checks them in ngspice and draws them as Magic Tcl. Its proof is the four-phase quarter-square SI multiplier on SKY130 and SG13G2 at 3.3 V and microwatt bias, and a compute-in-memory column read through the same memory cell. The cells built so far are the SI memory cell (doc/memory_cell.md) and the squarer (doc/squarer.md) on SKY130.
 
 ## On a fresh machine
 
@@ -27,8 +27,10 @@ The process kits are found through `$PDK_ROOT` (sky130A, ihp-sg13g2).
 |---|---|
 | `classquare characterise --kit sky130` | designs/sky130/devices.toml, the fitted device model |
 | `classquare size --kit sky130` | designs/sky130/memory_cell.toml and doc/sky130/memory_cell_report.md |
-| `classquare render --kit sky130` (`make netlists`) | build/sky130/netlist/memory_cell.spice and the bench's bias stand-in |
-| `classquare draw --kit sky130` (`make layout`) | build/sky130/layout/memory_cell.tcl and .mag, build/sky130/gds/memory_cell.gds |
+| `classquare size --kit sky130 --cell squarer` | designs/sky130/squarer.toml and doc/sky130/squarer_report.md, by optuna (about 3 minutes on five cores) |
+| `classquare study --kit sky130 --cell squarer` | doc/sky130/squarer_study.md, the squarer's recorded attempts and TPE against random search (about 40 minutes on five cores) |
+| `classquare render --kit sky130 [--cell squarer]` (`make netlists`) | build/sky130/netlist/CELL.spice and the bench's bias stand-in |
+| `classquare draw --kit sky130 [--cell squarer]` (`make layout`) | build/sky130/layout/CELL.tcl and .mag, build/sky130/gds/CELL.gds |
 | `make signoff` | build/signoff/multiplier_sky130/report.json |
 
 A wrong kit name, a garbled or missing sizing file and a missing tool stop a command with an error that names them, and leave what was built before in place.

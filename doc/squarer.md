@@ -1,0 +1,69 @@
+# Current squarer (SKY130)
+
+The squarer is the Bult squarer of the thesis (Accurate Switched-Current Multiplier, section 4.3 and figure 26), used once in each of the multiplier's four phases. Only its cubic and higher terms survive the four phases, so its law sets the multiplier's non-linearity. On SKY130 it is NMOS, with M2 in a p-well isolated by deep n-well and its bulk tied to its source, because the PMOS form could not meet the gate (design review, finding 11).
+
+## Circuit
+
+M1 is a diode on the input node IN and M3 mirrors it, while M2 runs from IN to the output node o with its gate at V2. With VGS(M1) + VGS(M2) held at V2, the output I2 + I3 follows the law
+
+    Im = (1 + r3) io + (r3 - 1) Ii/2 + (1 + r3) Ii^2 / 16 io
+
+for square-law devices, where io is the current of each of M1 and M2 at zero input and r3 is M3's width over M1's. This is the paper's Im = Io + Ii^2/4 Io only at r3 = 1 (A Low Power High Performance Switched-Current Multiplier, section II.B). M1, M2 and M3 are built from repeated units of one size, so r3 is a ratio of counts.
+
+V2 comes from a replica of one unit of M1 and one unit of M2 (ra and rb, rb in its own isolated p-well), fed with io divided by the unit count by the squarer bias device mb, a PMOS source whose gate is the port BIASQ. The replica follows the squarer's devices over process and temperature, so io holds at every corner.
+
+The squarer's output node o is the input of a PMOS mirror. The mirror input mi does not act as a diode. Its gate g is driven by a holder (mhs, mhl) in the form of a flipped voltage follower: mhs has its source on o and its gate on VREF, and mhl sinks 0.15 uA from g. The node o therefore sits at VREF plus the VSG of mhs, a voltage that does not follow VDD, and M2 keeps its drain well above V2 - VT at 3.0 V. The small MIM capacitor cg on g sets the holder's dominant pole. The mirror output mo, k times the input's units, feeds OUT through a regulated cascode (mc, ma, ml), so OUT can sit at the memory cell's input voltage. mhs draws its 0.15 uA from o, so OUT carries k (Im + 0.15 uA). The constant part cancels in the four phases.
+
+Every transistor is a thick-oxide device (nfet_g5v0d10v5, pfet_g5v0d10v5), and cg is a MIM capacitor (cap_mim_m3_1). Sizes are in designs/sky130/squarer.toml, written by `classquare size --kit sky130 --cell squarer`, and the predicted operating points, supply table and margins are in doc/sky130/squarer_report.md.
+
+## Ports
+
+| Port | Direction | Use |
+|---|---|---|
+| IN | current input | squarer input, positive into the cell, -4 to +4 uA (Ix + Iy) |
+| OUT | current output | k (Im + 0.15 uA), positive out of the cell, into a node held near 1.3 V |
+| VDD, VSS | supply | 3.3 V (3.0 to 3.6 V) |
+| BIASQ | input | gate voltage of the squarer bias device mb, which sets the replica's current io/4 |
+| BIASN | input | gate voltage of the NMOS loads mhl and ml (0.15 uA each) |
+| VREF | input | gate voltage of mhs, one VSG of mhs at 0.15 uA below the held output node |
+
+## Sizing
+
+`classquare size --kit sky130 --cell squarer` runs an optuna study (TPE sampler, fixed seed and trial count, both written into the sizing file). It draws the unit size and length of M1 and M2, M2's width ratio, M3's unit count, io, the held node voltage, the mirror ratio k (1/3, 1/2 or 2/3), the mirror's units, mb and the output cascode's width. The first trial is the hand-equation point (r3 = 1, k = 1/2 and the largest io that the square law keeps under the supply cap with a tenth of margin on the full scale), and the square law also bounds io for each r3 and k.
+
+Each trial is screened by the hand equations on the fitted device model before it is simulated. The supply table of the whole multiplier, with the architecture's figures for the cells not built yet, must stay at or under 14.5 uA at the worst grid point at ff, -40 C and 3.6 V, and every device must keep 100 mV of VDS margin at -4, 0 and +4 uA in every case. A trial that passes is simulated with the other trials of its batch in one ngspice run a case. The objective is the worst non-linearity over the five cases of the gate, with a penalty where the full scale falls under 200 nA.
+
+| Case | Corner | Temperature | VDD |
+|---|---|---|---|
+| tt_3.3v | tt | 27 C | 3.3 V |
+| ss_hot_3.3v | ss | 125 C | 3.3 V |
+| ff_cold_3.3v | ff | -40 C | 3.3 V |
+| ss_cold_3v | ss | -40 C | 3.0 V |
+| ss_cold_3.3v | ss | -40 C | 3.3 V |
+
+The recorded attempts over io, M3's shift, length, the held node voltage and k, and TPE against random search, are in doc/squarer_study.md.
+
+## Bench
+
+benches/squarer.sp is the ideal-memory bench (thesis, Table 7). It sweeps the input over the nine sums from -4 to +4 uA into IN, holds OUT at 1.3 V, and forms f(x+y) - f(x) - f(y) + f(0) on the 5x5 grid of Ix and Iy from -2 to +2 uA. The deck fits a*Ix*Iy + b by least squares and prints:
+
+| Figure | Meaning |
+|---|---|
+| nl_pct | largest residual over the largest a*Ix*Iy, in percent |
+| fit_a_na | the fitted a, in nA/uA^2 |
+| full_scale_na | the product at Ix = Iy = 2 uA, f(4) - 2 f(2) + f(0), in nA |
+| io_ua | io from the zero-input output, (f(0)/k - 0.15 uA)/(1 + r3) |
+| iout_m4 to iout_p4 | the raw output currents at the nine sums, in A |
+
+The bias lines come from a stand-in for the bias cell (build/sky130/netlist/squarer_bias.spice, rendered from templates/sky130/squarer_bias.spice.j2): diodes of mb's and ml's size fed by ideal currents, and VREF from a replica of mhs under an ideal held voltage. classquare/refit.py refits nl_pct from the nine printed currents in numpy, and the same fit scores the optuna trials.
+
+The rows of signoff/multiplier_sky130.toml that judge the squarer are its own, not the specification's:
+
+| Row | Limit | Cases |
+|---|---|---|
+| squarer_nonlinearity | at most 0.5 % | tt, ss at 125 C, ff at -40 C |
+| squarer_nonlinearity_cold | at most 0.6 % | ss at -40 C, 3.0 and 3.3 V |
+| squarer_full_scale | at least 200 nA | tt, ss at 125 C, ff at -40 C |
+| squarer_full_scale_cold | at least 200 nA | ss at -40 C, 3.0 and 3.3 V |
+
+The limits are 1.0 % less the memory's planned 0.4 %, and a full scale at which the memory's planned 0.8 nA stays at 0.4 %. The cold cases run from the ss corner (passives high) with the temperature and supply set.
