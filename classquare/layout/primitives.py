@@ -85,14 +85,6 @@ class Transistor:
         return mcon / 2 + rules.GATE_M1_OVERHANG
 
     @property
-    def poly_reach(self):
-        """Bottom and top of the poly, the contacted end included."""
-        head = self.poly_contact + rules.POLY_HEAD - rules.GATE_TO_POLY_CONTACT
-        if self.contact_on_top:
-            return self.bottom - rules.POLY_END, self.top + head
-        return self.bottom - head, self.top + rules.POLY_END
-
-    @property
     def origin(self):
         # the generator centres the poly and its contacts on the cell's origin
         shift = rules.PFET_CENTRE_SHIFT if self.kind == "pmos" else rules.NFET_CENTRE_SHIFT
