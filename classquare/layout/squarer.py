@@ -252,8 +252,8 @@ def plan(kit, sizing):
 
     # rows, from the bottom, where the n-well or the capacitor reaches lowest
     tallest = max(unit.w for unit in pmos)
-    vdd = snap(EDGE + max(rules.NWELL_ENCLOSES_HV + TAP_HEIGHT / 2,
-                          rules.CAP_PLATE_MARGIN + capacitor.l - TAP_HEIGHT / 2 - TAP_TO_PMOS - tallest))
+    vdd = snap(max(rules.NWELL_ENCLOSES_HV + TAP_HEIGHT / 2,
+                   rules.CAP_PLATE_MARGIN + capacitor.l - TAP_HEIGHT / 2 - TAP_TO_PMOS - tallest))
     ntap = vdd - TAP_HEIGHT / 2
     pmos_top = ntap + TAP_HEIGHT + TAP_TO_PMOS + tallest
     for unit in pmos:
@@ -291,7 +291,7 @@ def plan(kit, sizing):
     for well in wells:
         well.bottom, well.top, well.tap = dnwell_bottom, dnwell_top, well_tap
     i_channel.stubs = stubs(well_units + loads, "VSS") + ring_stubs(wells)
-    height = snap(max(dnwell_top + rules.RING_OUTSIDE, loads_tap + TAP_HEIGHT) + EDGE)
+    height = snap(max(dnwell_top + rules.RING_OUTSIDE, loads_tap + TAP_HEIGHT))
 
     # a column for each net that leaves its channel: one in two channels, VDD down to its rail and the top
     # plate's net down to the metal4 strip over the plate's contact
