@@ -79,6 +79,8 @@ PLATE_STRIP_WIDTH = 1.0
 PLATE_STRIP_REACH = 0.6
 STACK_WIDTH = 0.8
 
+# The kit's proc reads the box in Magic's default units and draws nothing once a script has switched them
+# to microns, so no script may do that.
 ISOLATE = """
 proc isolate {x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
