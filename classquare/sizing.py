@@ -5,6 +5,8 @@ from pathlib import Path
 
 from .errors import ClassquareError
 
+GRID = 0.01
+
 # device name: (kind, role)
 CELLS = {
     "memory_cell": {
@@ -126,6 +128,10 @@ def parse(text, kit, path="<text>"):
         rule = kit.devices[kind]
         if w < rule["min_w"] - 1e-9 or l < rule["min_l"] - 1e-9:
             raise ClassquareError(f"sizing file {path}: device {name} is {w:g}/{l:g} um, under the kit's least {rule['min_w']:g}/{rule['min_l']:g} um")
+        # the layout draws to 0.01 um, and a size off that grid would be drawn more than LVS's 1 % away
+        for key, value in (("w", w), ("l", l)):
+            if abs(value / GRID - round(value / GRID)) > 1e-6:
+                raise ClassquareError(f"sizing file {path}: devices.{name}.{key} = {value:g} um is not on the {GRID:g} um grid")
         count = entry.get("count", 1)
         if isinstance(count, bool) or not isinstance(count, int) or count < 1:
             raise ClassquareError(f"sizing file {path}: devices.{name}.count must be a whole number of at least 1, not {count!r}")

@@ -112,3 +112,9 @@ def test_render_keeps_what_was_built_when_input_is_bad(tmp_path, sky130):
         cli_kit = kits.load("sky130")
         render.render(cli_kit, sizing.parse(COMMITTED.replace("[bias]", "[biass]"), cli_kit), ROOT / "templates", tmp_path)
     assert written[0].read_text() == before
+
+
+def test_sizes_off_the_layout_grid_fail(sky130):
+    assert sizing.parse(with_width("mc", 0.43), sky130).devices["mc"].w == 0.43
+    with pytest.raises(ClassquareError, match="not on the 0.01 um grid"):
+        sizing.parse(with_width("mc", 0.425), sky130)
