@@ -1,15 +1,16 @@
 squarer k output settling after input steps of +4 uA and -8 uA, the output held at the memory's input
 .include $ROOT/build/sky130/netlist/squarer.spice
 .include $ROOT/build/sky130/netlist/squarer_bias.spice
-.option reltol=1e-6 abstol=1e-15 vntol=1e-9
+* gear integration, because the trapezoidal rule rings undamped in the loop of wiring capacitors between OUT
+* and the bench's held nodes and read several nA on the extracted cell with every node voltage settled
+.option method=gear reltol=1e-5 abstol=1e-14
 .param vdd=3.3
 
 vdd vdd 0 {vdd}
 xbias vdd 0 biasq biasn vref squarer_bias
 xdut in out vdd 0 biasq biasn vref squarer
 
-* 0 to +4 uA at 1 us, +4 to -4 uA at 4 us, each held for 3 us; the tight tolerances keep the integration
-* error under the 0.2 nA that is measured (at reltol 1e-5 it reached 0.4 nA on the extracted cell)
+* 0 to +4 uA at 1 us, +4 to -4 uA at 4 us, each held for 3 us
 iin 0 in pwl(0 0 1u 0 1.01u 4u 4u 4u 4.01u -4u 7u -4u)
 vload out 0 {vload_squarer}
 

@@ -182,9 +182,11 @@ class Corner:
         vsg_amplifier = diode(units["ma"], self.amplifier)
         dp = vdd - vsg_amplifier
         output = counts["mo"] * units["mo"].current(vsg, 0.0, vsg_amplifier)
-        vsg_sense = units["mhs"].vgs(self.amplifier, vdd - self.vhold, 1.0)
         gate = vdd - vsg
-        vsg_sense = units["mhs"].vgs(self.amplifier, vdd - self.vhold, max(self.vhold - gate, 1e-3))
+        if self.vhold <= gate:
+            raise ClassquareError(f"{CELL} at {self.case.name}: the held node ({self.vhold:g} V) is under the mirror gate "
+                                  f"({gate:.3f} V), so mhs can't hold it")
+        vsg_sense = units["mhs"].vgs(self.amplifier, vdd - self.vhold, self.vhold - gate)
         fb = dp - units["mc"].vgs(output, vdd - dp, max(dp - self.vload, 1e-3))
 
         nodes = {"in": vin, "o": self.vhold, "v2": self.v2, "a": self.va, "g": gate, "dp": dp, "fb": fb,

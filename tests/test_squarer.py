@@ -264,3 +264,11 @@ def test_nodes_and_supply_against_ngspice_op(tmp_path, kit, models, committed, s
     supply = squarer.Corner(kit, models, committed, squarer.CASES[0]).supply(current)
     stand_in = squarer.derived(committed)["replica_ua"] * 1e-6 + committed.bias["iamp_ua"] * 1e-6
     assert sum(supply.values()) + stand_in == pytest.approx(found["cell_supply"], rel=0.1)
+
+
+def test_held_node_under_the_mirror_gate_is_named(kit, models):
+    chosen = squarer.build(kit, dict(squarer.start_values(), vhold=1.9))
+    with pytest.raises(ClassquareError, match="under the mirror gate"):
+        squarer.Corner(kit, models, chosen, squarer.CASES[0]).solve(0.0)
+    passes, penalty, _ = squarer.screen(kit, models, chosen)
+    assert not passes and penalty >= squarer.PENALTY
