@@ -70,3 +70,19 @@ The rows of signoff/multiplier_sky130.toml that judge the squarer are its own, n
 | squarer_settling (stretch, gates nothing) | at most 0.2 nA | tt, ss at 125 C, ff at -40 C |
 
 The limits are 1.0 % less the memory's planned 0.4 %, and a full scale at which the memory's planned 0.8 nA stays at 0.4 %. The cold cases run from the ss corner (passives high) with the temperature and supply set.
+
+## Results
+
+The figures below were made at commit 63397b8 by `make signoff` (`signoff run signoff/multiplier_sky130.toml`) on the extracted layout, and the last two columns by `signoff sim signoff/multiplier_sky130.toml squarer` with the options shown. The DC bench sees the extracted devices and not the wiring capacitance, so the schematic gives the same non-linearity to four digits.
+
+| Figure | tt | ss at 125 C | ff at -40 C | ss at -40 C, 3.0 V | ss at -40 C, 3.3 V |
+|---|---|---|---|---|---|
+| nl_pct (%) | 0.110 | 0.085 | 0.048 | 0.106 | 0.100 |
+| full_scale_na (nA) | 242.5 | 241.5 | 242.0 | 246.4 | 242.2 |
+| io_ua (uA) | 2.329 | 2.335 | 2.327 | 2.322 | 2.319 |
+| settle_na (nA) | 0.002 | 0.031 | 0.000 | | |
+| settle_half_na (nA) | 4.93 | 18.78 | 0.86 | | |
+
+io stays within 0.7 % of its 2.3 uA over the five cases, so the replica tracks. Outside the gate's cases, `--at vdd=3.0,3.6` gave 0.049 to 0.162 % (the worst at ss, 125 C and 3.0 V) with a full scale of 237.9 nA or more, and `--corner ss_hot,ff_cold --at temp=-40,125` gave at most 0.233 % (ff at 125 C and 3.3 V). These are a first look at the crossings, which stay open in signoff/pending.
+
+The cell is 90.22 um wide and 24.90 um high (2,246 um2, the figure squarer.area_um2 of the same run), with 341 fF of wiring capacitance. The PMOS row lies along the bottom in one n-well with cg beside it, and the NMOS row above it holds the units of M1 and M3 interleaved about one centroid, with ra beside them. Over the VSS rail, M2's units and rb stand in two p-wells, each over its own deep n-well ring tied to VDD and each with a tap on its source net (IN for M2, a for rb). mhl and ml stand on the substrate beside them. Each row has its own routing channel, and the nets that cross rows meet on metal3 columns at the right edge.
