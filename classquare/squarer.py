@@ -31,7 +31,7 @@ COLD = CASES[3:]
 GATE_PCT = 0.5
 COLD_GATE_PCT = 0.6
 FULL_SCALE_NA = 200.0
-SWEEP_UA = refit.SUMS
+SUMS = refit.SUMS
 
 
 def derived(chosen):
@@ -59,7 +59,7 @@ def batch_deck(kit, sizings, case):
     for index in range(len(sizings)):
         probes += [f"i(vm{index})", f"v(xs{index}.v2)", f"v(xs{index}.o)", f"v(in{index})"]
     lines += [".option reltol=1e-5 abstol=1e-14", ".control", "set wr_singlescale", "option numdgt=9",
-              f"dc vin {SWEEP_UA[0]} {SWEEP_UA[-1]} 1", "wrdata sweep.dat " + " ".join(probes), ".endc", ".end"]
+              f"dc vin {SUMS[0]} {SUMS[-1]} 1", "wrdata sweep.dat " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -68,9 +68,9 @@ def read_sweep(path, count):
         table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise ClassquareError(f"squarer sweep {path} is unreadable: {error}") from None
-    if table.shape != (len(SWEEP_UA), 1 + 4 * count):
-        raise ClassquareError(f"squarer sweep {path} has shape {table.shape}, not {(len(SWEEP_UA), 1 + 4 * count)}")
-    return table[:, 1:].reshape(len(SWEEP_UA), count, 4).transpose(1, 2, 0)
+    if table.shape != (len(SUMS), 1 + 4 * count):
+        raise ClassquareError(f"squarer sweep {path} has shape {table.shape}, not {(len(SUMS), 1 + 4 * count)}")
+    return table[:, 1:].reshape(len(SUMS), count, 4).transpose(1, 2, 0)
 
 
 def simulate(kit, sizings, case, folder):
@@ -80,12 +80,12 @@ def simulate(kit, sizings, case, folder):
         data = read_sweep(Path(folder) / "sweep.dat", len(sizings))
     except ClassquareError:
         if len(sizings) == 1:
-            return {"outputs": np.full((1, len(SWEEP_UA)), np.nan), "v2": np.full(1, np.nan),
+            return {"outputs": np.full((1, len(SUMS)), np.nan), "v2": np.full(1, np.nan),
                     "node": np.full(1, np.nan), "input": np.full(1, np.nan)}
         half = len(sizings) // 2
         parts = [simulate(kit, sizings[:half], case, Path(folder) / "a"), simulate(kit, sizings[half:], case, Path(folder) / "b")]
         return {key: np.concatenate([part[key] for part in parts]) for key in parts[0]}
-    zero = SWEEP_UA.index(0)
+    zero = SUMS.index(0)
     return {"outputs": data[:, 0, :], "v2": data[:, 1, zero], "node": data[:, 2, zero], "input": data[:, 3, zero]}
 
 
@@ -209,7 +209,7 @@ class Corner:
         return {"squared": squared, "i1": i2 + current, "i2": i2, "i3": i3, "mirrored": mirrored, "output": output,
                 "nodes": nodes, "points": points}
 
-    def law(self, currents=SWEEP_UA):
+    def law(self, currents=SUMS):
         """The k output (A) at the given input currents (uA)."""
         return np.array([self.solve(current * 1e-6)["output"] for current in currents])
 
@@ -270,18 +270,10 @@ def within_cap(rows, cap=SUPPLY_CAP_UA):
     return supply_total(rows) <= cap
 
 
-SUMS = refit.SUMS
-
 
 def margins(kit, models, chosen, cases=CASES):
     """{(device, case, input uA): VDS - VDSAT} over the cases and the nine input sums."""
-    found = {}
-    for case in cases:
-        cell = Corner(kit, models, chosen, case)
-        for total in SUMS:
-            for name, point in cell.solve(total * 1e-6)["points"].items():
-                found[(name, case.name, total)] = point.margin
-    return found
+    return margins_at(kit, models, chosen, SUMS, cases)
 
 
 # optuna sizing
@@ -379,6 +371,7 @@ def screen(kit, models, chosen):
 
 
 def margins_at(kit, models, chosen, sums, cases=CASES):
+    """{(device, case, input uA): VDS - VDSAT} over the cases and the given input sums (uA)."""
     found = {}
     for case in cases:
         cell = Corner(kit, models, chosen, case)

@@ -4,8 +4,8 @@ from dataclasses import dataclass, field
 from ..errors import ClassquareError
 from . import primitives
 from . import sky130 as rules
-from .primitives import (STUB_WIDTH, TAP_HEIGHT, TRACK_WIDTH, VIA1_PAD, VIA2_PAD, Capacitor, Script, check_least, check_mim,
-                         generators, program, size, tap, tcl_dict)
+from .primitives import (DEVICE_GAP, EDGE, NMOS_TO_TAP, STUB_WIDTH, TAP_HEIGHT, TAP_TO_PMOS, TRACK_WIDTH, VIA1_PAD,
+                         VIA2_PAD, Capacitor, Script, check_least, check_mim, generators, program, size, tap, tcl_dict)
 from .sky130 import snap
 
 CELL = "memory_cell"
@@ -42,10 +42,6 @@ PMOS_ROW = ("mrc", "mal", "mra", "mrp")
 
 # rows
 FINGER_WIDTH = 2.0
-EDGE = 0.6
-DEVICE_GAP = 0.6
-TAP_TO_PMOS = rules.HV_DIFF_TO_TAP + 0.03
-NMOS_TO_TAP = rules.HV_NDIFF_TO_PTAP + 0.03
 GATE_PAD_TO_TAP = 0.6
 
 # channel

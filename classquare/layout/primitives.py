@@ -10,6 +10,11 @@ from . import sky130 as rules
 from .sky130 import snap
 
 VIAGATE = 50
+# cell edge, device spacing along a row, and diffusion to the row's tap
+EDGE = 0.6
+DEVICE_GAP = 0.6
+TAP_TO_PMOS = rules.HV_DIFF_TO_TAP + 0.03
+NMOS_TO_TAP = rules.HV_NDIFF_TO_PTAP + 0.03
 TAP_HEIGHT = 0.5
 STUB_WIDTH = 0.17
 TRACK_WIDTH = 0.28

@@ -4,8 +4,9 @@ from fractions import Fraction
 
 from ..errors import ClassquareError
 from . import sky130 as rules
-from .primitives import (STUB_WIDTH, TAP_HEIGHT, TRACK_WIDTH, VIA1_PAD, VIA2_PAD, Capacitor, Script, Transistor,
-                         check_least, check_mim, generators, program, size, tap, tcl_dict)
+from .primitives import (DEVICE_GAP, EDGE, NMOS_TO_TAP, STUB_WIDTH, TAP_HEIGHT, TAP_TO_PMOS, TRACK_WIDTH, VIA1_PAD,
+                         VIA2_PAD, Capacitor, Script, Transistor, check_least, check_mim, generators, program, size,
+                         tap, tcl_dict)
 from .sky130 import snap
 
 CELL = "squarer"
@@ -43,10 +44,6 @@ LOADS = ("mhl", "ml")
 
 # rows; a unit wider than a finger is folded, which keeps every diffusion near its tap
 FINGER_WIDTH = 4.0
-EDGE = 0.6
-DEVICE_GAP = 0.6
-TAP_TO_PMOS = rules.HV_DIFF_TO_TAP + 0.03
-NMOS_TO_TAP = rules.HV_NDIFF_TO_PTAP + 0.03
 PMOS_WELL_REACH = 0.7
 STRIP_OVERLAP = 0.1
 LOAD_GAP = 1.2
