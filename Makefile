@@ -5,7 +5,7 @@ CLASSQUARE := $(VENV)/bin/classquare
 SIZING := designs/$(KIT)/memory_cell.toml
 SQUARER := designs/$(KIT)/squarer.toml
 
-.PHONY: all netlists layout signoff test size characterise report clean
+.PHONY: all netlists layout signoff test size study characterise report clean
 
 all: signoff
 
@@ -39,12 +39,17 @@ test: $(CLASSQUARE) netlists
 
 size: $(CLASSQUARE)
 	$(CLASSQUARE) size --kit $(KIT)
+	$(CLASSQUARE) size --kit $(KIT) --cell squarer
+
+study: $(CLASSQUARE)
+	$(CLASSQUARE) study --kit $(KIT) --cell squarer
 
 characterise: $(CLASSQUARE)
 	$(CLASSQUARE) characterise --kit $(KIT)
 
 report: $(CLASSQUARE)
 	$(CLASSQUARE) report --kit $(KIT)
+	$(CLASSQUARE) report --kit $(KIT) --cell squarer
 
 clean:
 	rm -rf build
