@@ -27,8 +27,8 @@ The process kits are found through `$PDK_ROOT` (sky130A, ihp-sg13g2).
 |---|---|
 | `classquare characterise --kit sky130` | designs/sky130/devices.toml, the fitted device model |
 | `classquare size --kit sky130` | designs/sky130/memory_cell.toml and doc/sky130/memory_cell_report.md |
-| `classquare size --kit sky130 --cell squarer` (with the memory cell, `make size`) | designs/sky130/squarer.toml and doc/sky130/squarer_report.md, by optuna (about 3 minutes on five cores) |
-| `classquare study --kit sky130 --cell squarer` (`make study`) | doc/sky130/squarer_study.md, the squarer's recorded attempts and TPE against random search (about 40 minutes on five cores) |
+| `classquare size --kit sky130 --cell squarer` (with the memory cell, `make size`) | designs/sky130/squarer.toml and doc/sky130/squarer_report.md, by optuna (3 minutes on six cores) |
+| `classquare study --kit sky130 --cell squarer` (`make study`) | doc/sky130/squarer_study.md, the squarer's recorded attempts and TPE against random search (about 30 minutes on eight cores) |
 | `classquare render --kit sky130 [--cell squarer]` (`make netlists`) | build/sky130/netlist/CELL.spice and the bench's bias stand-in |
 | `classquare draw --kit sky130 [--cell squarer]` (`make layout`) | build/sky130/layout/CELL.tcl and .mag, build/sky130/gds/CELL.gds |
 | `make signoff` | build/signoff/multiplier_sky130/report.json |
