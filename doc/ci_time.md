@@ -1,16 +1,17 @@
 # CI time
 
-.ci/run installs the Python libraries into a virtual environment, runs the tests and runs `signoff run signoff/multiplier_sky130.toml` on the netlists and layout that it has just built. The table gives what it measured in a clean clone with an empty HOME, held to two cores with `taskset -c 0,1` (commit 96d998a).
+.ci/run installs the Python libraries into a virtual environment, runs the tests and runs `signoff run signoff/multiplier_sky130.toml` on the netlists and layouts that it has just built. The table gives what it measured in a clean clone with an empty HOME, held to two cores with `taskset -c 0,1` (commit 7a8ee94).
 
 | Step | Runs | Seconds |
 |---|---|---|
-| venv, netlists and pytest (71 tests, of them 16 ngspice runs and 8 Magic runs) | | 50 |
-| layout (`classquare draw`, one Magic run) | 1 | under 2 |
-| signoff: lock, drc, lvs and pex of memory_cell | | 3 |
-| signoff: memory bench, 3 corners and 30 samples on the extracted cell | 33 | 12 |
-| whole of .ci/run | | 62 |
+| venv, netlists and pytest (131 tests) | | 216 |
+| of which the squarer's sizing reproduced twice at 6 trials (tests/test_squarer.py) | 20 ngspice runs | about 46 |
+| `make signoff`: layouts (two Magic runs) and the signoff run | | 22 |
+| signoff: drc, lvs and pex of memory_cell and squarer | | 7 |
+| signoff: memory bench (3 corners and 30 samples), squarer bench (5 cases) and squarer_step (3 corners), on the extracted cells | 41 | 20 |
+| whole of .ci/run | | 238 |
 
-One memory bench run on the extracted cell takes 0.54 s of one core, because signoff loads only the model sections that the netlist uses.
+One memory bench run on the extracted cell takes 0.54 s of one core (commit 96d998a), because signoff loads only the model sections that the netlist uses.
 
 ## Extrapolation to the full table
 
@@ -21,9 +22,10 @@ The locked rows need about 280 bench runs (design review, finding 7). The grid t
 | multiplier_sky130: grid (3 corners, 30 samples) | 33 | 12 | 396 |
 | multiplier_sky130: grid_slow (3 corners) | 3 | 48 | 144 |
 | multiplier_sky130: memory | 33 | 0.54 | 18 |
+| multiplier_sky130: squarer and squarer_step | 8 | about 1 (41 runs with memory took 20 s on two cores) | 8 |
 | multiplier_sky130: supply fault rerun | 3 | 12 | 36 |
 | multiplier_sg13g2: grid, grid_slow, memory, fault | 72 | 18, 72, 1, 18 | 897 |
 | cim_column_sky130 and cim_column_sg13g2: column, pattern, product | 144 | 5 | 720 |
-| total | 288 | | 2,211 |
+| total | 296 | | 2,219 |
 
 On two cores that is about 19 minutes of simulation, to which DRC, LVS and extraction of the multiplier and the tests add an estimated 10 minutes, within the 60 minutes of CI. This table is renewed whenever a bench changes.
