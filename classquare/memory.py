@@ -3,7 +3,7 @@ import math
 from . import device, equations
 from .errors import ClassquareError
 from .markdown import table
-from .points import Point, diode, place
+from .points import diode, place
 from .sizing import CELLS, Capacitor, Device, Sizing
 
 CELL = "memory_cell"

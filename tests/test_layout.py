@@ -44,12 +44,14 @@ def test_draw_writes_the_gds_and_mag(drawn):
 
 
 @pytest.mark.magic
-def test_every_port_is_labelled_on_metal(drawn):
-    out, _ = drawn
-    text = (out / "sky130/layout/memory_cell.mag").read_text()
+@pytest.mark.parametrize("cell, fixture", [("memory_cell", "drawn"), ("squarer", "squarer_drawn")])
+def test_every_port_is_labelled_on_metal(request, cell, fixture):
+    out, _ = request.getfixturevalue(fixture)
+    ports = {"memory_cell": memory_cell.PORTS, "squarer": squarer.PORTS}[cell]
+    text = (out / f"sky130/layout/{cell}.mag").read_text()
     found = {name: (layer, int(index)) for layer, name, index in re.findall(r"^[rf]label (\S+) .* (\S+)\nport (\d+) ", text, re.M)}
-    assert set(found) == set(memory_cell.PORTS)
-    for index, name in enumerate(memory_cell.PORTS, start=1):
+    assert set(found) == set(ports)
+    for index, name in enumerate(ports, start=1):
         layer, number = found[name]
         assert number == index and layer in ("metal1", "metal2"), name
 
@@ -151,17 +153,6 @@ def test_squarer_gds_and_mag_are_written(squarer_drawn):
     assert {f"squarer_{name}.mag" for name in squarer.TERMINALS} <= {path.name for path in paths}
     data = gds.read_bytes()
     assert data[:4] == b"\x00\x06\x00\x02" and b"squarer" in data
-
-
-@pytest.mark.magic
-def test_every_squarer_port_is_labelled_on_metal(squarer_drawn):
-    out, _ = squarer_drawn
-    text = (out / "sky130/layout/squarer.mag").read_text()
-    found = {name: (layer, int(index)) for layer, name, index in re.findall(r"^[rf]label (\S+) .* (\S+)\nport (\d+) ", text, re.M)}
-    assert set(found) == set(squarer.PORTS)
-    for index, name in enumerate(squarer.PORTS, start=1):
-        layer, number = found[name]
-        assert number == index and layer in ("metal1", "metal2"), name
 
 
 @pytest.mark.magic

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from classquare import device, memory, ngspice, render, sizing
+from classquare import memory, ngspice, points, render, sizing
 from classquare.errors import ClassquareError
 
 from .conftest import ROOT
@@ -63,7 +63,7 @@ def test_report_flags_a_slow_gate(kit, models, committed):
 
 @pytest.mark.parametrize("vdsat, passes", [(0.5 - 1e-6, True), (0.5, True), (0.5 + 1e-6, False)])
 def test_reference_rule_at_its_limit(vdsat, passes):
-    point = memory.Point(4e-6, 1e-5, 1e-8, 1e-6, 1.5, 0.0, 1.0, vdsat)
+    point = points.Point(4e-6, 1e-5, 1e-8, 1e-6, 1.5, 0.0, 1.0, vdsat)
     assert memory.reference_saturated(point) is passes
 
 

@@ -5,7 +5,7 @@ from ..errors import ClassquareError
 from . import primitives
 from . import sky130 as rules
 from .primitives import (DEVICE_GAP, EDGE, NMOS_TO_TAP, STUB_WIDTH, TAP_HEIGHT, TAP_TO_PMOS, TRACK_WIDTH, VIA1_PAD,
-                         VIA2_PAD, Capacitor, Script, check_least, check_mim, generators, program, size, tap, tcl_dict)
+                         VIA2_PAD, Capacitor, Script, checked_devices, check_mim, generators, program, size, tap, tcl_dict)
 from .sky130 import snap
 
 CELL = "memory_cell"
@@ -128,12 +128,8 @@ class Plan:
 
 
 def transistors_from(kit, sizing):
-    if set(sizing.devices) != set(TERMINALS):
-        raise ClassquareError(f"the layout needs exactly the devices {', '.join(TERMINALS)}; the sizing has {', '.join(sizing.devices)}")
     found = {}
-    for name, (drain, gate, source) in TERMINALS.items():
-        device = sizing.devices[name]
-        check_least(kit, name, device)
+    for name, device, drain, gate, source in checked_devices(kit, sizing, TERMINALS):
         # a switch on the held gate keeps one finger, so that its two quiet sides never interleave
         fingers = 1 if {drain, source} & QUIET else max(1, math.ceil(device.w / FINGER_WIDTH - 1e-9))
         found[name] = Transistor(name, device.kind, size(device.w / fingers), size(device.l), fingers, drain, gate, source)

@@ -37,6 +37,16 @@ def check_least(kit, name, device):
         raise ClassquareError(f"device {name} is {device.w:g}/{device.l:g} um, under the kit's least {least['min_w']:g}/{least['min_l']:g} um")
 
 
+def checked_devices(kit, sizing, terminals):
+    """(name, device, drain, gate, source) of every device, once the sizing holds exactly these and none is too small."""
+    if set(sizing.devices) != set(terminals):
+        raise ClassquareError(f"the layout needs exactly the devices {', '.join(terminals)}; the sizing has {', '.join(sizing.devices)}")
+    for name, (drain, gate, source) in terminals.items():
+        device = sizing.devices[name]
+        check_least(kit, name, device)
+        yield name, device, drain, gate, source
+
+
 def check_mim(kit, name, capacitor):
     mim = kit.devices["mim"]
     if not mim["min_side"] <= min(capacitor.w, capacitor.l) <= max(capacitor.w, capacitor.l) <= mim["max_side"]:

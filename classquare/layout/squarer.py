@@ -5,7 +5,7 @@ from fractions import Fraction
 from ..errors import ClassquareError
 from . import sky130 as rules
 from .primitives import (DEVICE_GAP, EDGE, NMOS_TO_TAP, STUB_WIDTH, TAP_HEIGHT, TAP_TO_PMOS, TRACK_WIDTH, VIA1_PAD,
-                         VIA2_PAD, Capacitor, Script, Transistor, check_least, check_mim, generators, program, size,
+                         VIA2_PAD, Capacitor, Script, Transistor, checked_devices, check_mim, generators, program, size,
                          tap, tcl_dict)
 from .sky130 import snap
 
@@ -138,12 +138,8 @@ class Plan:
 
 
 def units_from(kit, sizing):
-    if set(sizing.devices) != set(TERMINALS):
-        raise ClassquareError(f"the layout needs exactly the devices {', '.join(TERMINALS)}; the sizing has {', '.join(sizing.devices)}")
     found = {}
-    for name, (drain, gate, source) in TERMINALS.items():
-        device = sizing.devices[name]
-        check_least(kit, name, device)
+    for name, device, drain, gate, source in checked_devices(kit, sizing, TERMINALS):
         if device.count < 1:
             raise ClassquareError(f"device {name} has {device.count} units; it needs at least one")
         fingers = max(1, math.ceil(device.w / FINGER_WIDTH - 1e-9))
