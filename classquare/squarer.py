@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 from . import equations, ngspice, refit, render
 from .errors import ClassquareError
@@ -26,8 +27,6 @@ class Case:
 
 # the three locked corners, and ss at -40 C at 3.0 and 3.3 V
 CASES = (Case("tt", 3.3), Case("ss_hot", 3.3), Case("ff_cold", 3.3), Case("ss_cold", 3.0), Case("ss_cold", 3.3))
-LOCKED = CASES[:3]
-COLD = CASES[3:]
 GATE_PCT = 0.5
 COLD_GATE_PCT = 0.6
 FULL_SCALE_NA = 200.0
@@ -109,9 +108,9 @@ def evaluate(kit, sizings, folder, cases=CASES, workers=len(CASES)):
 
 
 MARGIN = 0.1
-SETTLE_LIMIT = 60
-# bulks of the squarer's devices where they do not sit on VSS or VDD
-BULKS = {"m2": "in", "rb": "a"}
+# M2 and the replica's rb stand in p-wells tied to their sources, so their VSB is zero, while the device model
+# keeps the body-effect term for any other bulk
+ISOLATED = {"m2", "rb"}
 
 
 class Corner:
@@ -130,25 +129,21 @@ class Corner:
         self.k = derived(chosen)["k"]
         self.replica = self.io / self.counts["m1"]
         self.va = diode(self.units["ra"], self.replica)
-        self.v2 = self.va + self.body_diode("rb", self.replica, self.va)
+        self.v2 = self.va + self.diode_over("rb", self.replica, self.va)
         self.biasq = diode(self.units["mb"], self.replica)
         self.biasn = diode(self.units["ml"], self.amplifier)
 
-    def body_diode(self, name, current, source):
-        """VGS of a diode-connected device whose bulk sits on the node named in BULKS."""
-        vsb = source - self.node_of(BULKS[name], source)
-        unit = self.units[name]
+    def vsb(self, name, source):
+        """VSB of an NMOS device whose source sits at source, its bulk on VSS unless it is isolated."""
+        return 0.0 if name in ISOLATED else source
+
+    def diode_over(self, name, current, source):
+        """VGS of a diode-connected NMOS device whose source sits at source."""
+        unit, vsb = self.units[name], self.vsb(name, source)
         vgs = unit.vgs(current, vsb, 1.0)
         for _ in range(10):
             vgs = unit.vgs(current, vsb, vgs)
         return vgs
-
-    def node_of(self, name, source):
-        # an isolated p-well is tied to its device's source
-        return source
-
-    def m2_vsb(self, vin):
-        return vin - self.node_of(BULKS["m2"], vin)
 
     def input_node(self, current):
         n1 = self.counts["m1"]
@@ -156,14 +151,12 @@ class Corner:
 
     def solve(self, current):
         """Currents, nodes and device points of the squarer for an input current into IN."""
-        from scipy.optimize import brentq
-
         units, counts = self.units, self.counts
         n1 = counts["m1"]
 
         def excess(i2):
             vin = self.input_node(i2 + current)
-            return vin + units["m2"].vgs(i2 / n1, self.m2_vsb(vin), self.vhold - vin) - self.v2
+            return vin + units["m2"].vgs(i2 / n1, self.vsb("m2", vin), self.vhold - vin) - self.v2
 
         low = max(0.0, -current) + 1e-9
         high = 3 * self.io + abs(current)
@@ -187,16 +180,19 @@ class Corner:
             raise ClassquareError(f"{CELL} at {self.case.name}: the held node ({self.vhold:g} V) is under the mirror gate "
                                   f"({gate:.3f} V), so mhs can't hold it")
         vsg_sense = units["mhs"].vgs(self.amplifier, vdd - self.vhold, self.vhold - gate)
-        fb = dp - units["mc"].vgs(output, vdd - dp, max(dp - self.vload, 1e-3))
+        if dp <= self.vload:
+            raise ClassquareError(f"{CELL} at {self.case.name}: the k output's cascode source ({dp:.3f} V) is under the "
+                                  f"load ({self.vload:g} V)")
+        fb = dp - units["mc"].vgs(output, vdd - dp, dp - self.vload)
 
         nodes = {"in": vin, "o": self.vhold, "v2": self.v2, "a": self.va, "g": gate, "dp": dp, "fb": fb,
                  "vref": self.vhold - vsg_sense, "biasq": vdd - self.biasq, "biasn": self.biasn}
         points = {
             "m1": place(units["m1"], vin, 0.0, vin),
-            "m2": place(units["m2"], self.v2 - vin, self.m2_vsb(vin), self.vhold - vin),
+            "m2": place(units["m2"], self.v2 - vin, self.vsb("m2", vin), self.vhold - vin),
             "m3": place(units["m3"], vin, 0.0, self.vhold),
             "ra": place(units["ra"], self.va, 0.0, self.va),
-            "rb": place(units["rb"], self.v2 - self.va, 0.0, self.v2 - self.va),
+            "rb": place(units["rb"], self.v2 - self.va, self.vsb("rb", self.va), self.v2 - self.va),
             "mb": place(units["mb"], self.biasq, 0.0, vdd - self.v2),
             "mi": place(units["mi"], vsg, 0.0, vdd - self.vhold),
             "mhs": place(units["mhs"], vsg_sense, vdd - self.vhold, self.vhold - gate),
@@ -268,7 +264,6 @@ def supply_total(rows):
 
 def within_cap(rows, cap=SUPPLY_CAP_UA):
     return supply_total(rows) <= cap
-
 
 
 def margins(kit, models, chosen, cases=CASES):

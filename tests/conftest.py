@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -59,3 +60,12 @@ def bench_deck(kit, corner, netlist_folder, stand_in=None, bench="memory", cell=
 def require(tool):
     if not shutil.which(tool):
         pytest.fail(f"{tool} is not on PATH")
+
+
+def assert_same_but_last_digit(made, kept):
+    """The committed report equals a fresh one, allowing one unit in the last printed digit of a number."""
+    number = re.compile(r"-?\d+(?:\.\d+)?")
+    assert number.sub("#", made) == number.sub("#", kept)
+    for new, old in zip(number.findall(made), number.findall(kept)):
+        step = 10 ** -len(old.partition(".")[2])
+        assert abs(float(new) - float(old)) <= step * 1.01, f"{new} against {old}"

@@ -1,13 +1,12 @@
 import dataclasses
 import math
-import re
 
 import pytest
 
 from classquare import memory, ngspice, points, render, sizing
 from classquare.errors import ClassquareError
 
-from .conftest import ROOT
+from .conftest import ROOT, assert_same_but_last_digit
 
 SIZING = ROOT / "designs" / "sky130" / "memory_cell.toml"
 REPORT = ROOT / "doc" / "sky130" / "memory_cell_report.md"
@@ -33,15 +32,6 @@ def test_report_passes_the_committed_sizing(kit, models, committed):
     assert_same_but_last_digit(text, REPORT.read_text())
     checks = [line for line in text.split("\n") if line.startswith("| VDS - VDSAT") or line.startswith("| 5 tau")]
     assert len(checks) == 2 and all(line.endswith("| pass |") for line in checks)
-
-
-def assert_same_but_last_digit(made, kept):
-    """The committed report equals a fresh one, allowing one unit in the last printed digit of a number."""
-    number = re.compile(r"-?\d+(?:\.\d+)?")
-    assert number.sub("#", made) == number.sub("#", kept)
-    for new, old in zip(number.findall(made), number.findall(kept)):
-        step = 10 ** -len(old.partition(".")[2])
-        assert abs(float(new) - float(old)) <= step * 1.01, f"{new} against {old}"
 
 
 def changed(base, devices=None, capacitors=None):

@@ -6,7 +6,7 @@ import pytest
 from classquare import cli, equations, ngspice, refit, sizing, squarer
 from classquare.errors import ClassquareError
 
-from .conftest import ROOT, bench_deck, require
+from .conftest import ROOT, assert_same_but_last_digit, bench_deck, require
 
 SIZING = ROOT / "designs/sky130/squarer.toml"
 REPORT = ROOT / "doc/sky130/squarer_report.md"
@@ -272,3 +272,9 @@ def test_held_node_under_the_mirror_gate_is_named(kit, models):
         squarer.Corner(kit, models, chosen, squarer.CASES[0]).solve(0.0)
     passes, penalty, _ = squarer.screen(kit, models, chosen)
     assert not passes and penalty >= squarer.PENALTY
+
+
+@pytest.mark.ngspice
+def test_report_of_the_committed_sizing(tmp_path, kit, models, committed):
+    require("ngspice")
+    assert_same_but_last_digit(squarer.report(kit, committed, models, tmp_path), REPORT.read_text())
