@@ -278,3 +278,30 @@ def test_held_node_under_the_mirror_gate_is_named(kit, models):
 def test_report_of_the_committed_sizing(tmp_path, kit, models, committed):
     require("ngspice")
     assert_same_but_last_digit(squarer.report(kit, committed, models, tmp_path), REPORT.read_text())
+
+
+def worst_point_by_hand(io, r3, k):
+    """The square law's supply at every grid point, averaged over the four phases, worked point by point."""
+    found = {}
+    for x in refit.GRID:
+        for y in refit.GRID:
+            phases = [x + y, x, 0, y]
+            squared = sum((1 + r3) * io + (r3 - 1) * i / 2 + (1 + r3) * i * i / (16 * io) for i in phases) / 4
+            found[(x, y)] = (1 + k) * (squared + 0.15)
+    return max(found, key=found.get), max(found.values())
+
+
+@pytest.mark.parametrize("r3, corner", [(0.5, (-2, -2)), (1.5, (2, 2))])
+def test_law_supply_takes_the_worst_point_of_either_sign(r3, corner):
+    # r3 under 1 makes negative inputs the costlier, r3 over 1 the positive ones
+    point, worst = worst_point_by_hand(2.2, r3, 0.5)
+    assert point == corner
+    expected = worst + 2.2 / 4 + 0.15 + sum(squarer.NOT_BUILT_UA.values())
+    assert squarer.law_supply_ua(2.2, r3, 0.5) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("n3, sign", [(2, -1), (6, 1)])
+def test_supply_table_takes_the_worst_point_of_either_sign(kit, models, n3, sign):
+    chosen = squarer.build(kit, dict(squarer.start_values(), n3=n3, io_ua=2.0))
+    point, _ = squarer.supply_table(kit, models, chosen)
+    assert point == (2 * sign, 2 * sign)

@@ -57,7 +57,7 @@ benches/squarer.sp is the ideal-memory bench (thesis, Table 7). It sweeps the in
 
 The bias lines come from a stand-in for the bias cell (build/sky130/netlist/squarer_bias.spice, rendered from templates/sky130/squarer_bias.spice.j2): diodes of mb's and ml's size fed by ideal currents, and VREF from a replica of mhs under an ideal held voltage. classquare/refit.py refits nl_pct from the nine printed currents in numpy, and the same fit scores the optuna trials.
 
-benches/squarer_step.sp steps the input from 0 to +4 uA and then to -4 uA, each held for 3 us, and prints settle_na, the largest distance of the k output from its final value 1 us after a step, and settle_half_na at 0.5 us. The deck integrates with the gear method, because the trapezoidal rule rang undamped in the loop of wiring capacitors between OUT and the bench's held nodes, and read several nA on the extracted cell while every node voltage had settled. The holder slews its gate g with its 0.15 uA, so a larger cg slows it. A 12 x 12 um cg left the output hundreds of nA from its final value 0.6 us after the 8 uA step at ss and 125 C, in a transient probe run while cg was chosen and not kept in the project, so cg is at 3 x 3 um.
+benches/squarer_step.sp steps the input from 0 to +4 uA and then to -4 uA, each held for 3 us, and prints settle_na, the largest distance of the k output from its final value 1 us after a step, and settle_half_na at 0.5 us. The deck integrates with the gear method, because the trapezoidal rule rang undamped in the loop of wiring capacitors between OUT and the bench's held nodes, and read several nA on the extracted cell while every node voltage had settled. The holder slews its gate g with its 0.15 uA, so a larger cg slows it. In a probe with this deck's stimulus and gear integration on the schematic at ss and 125 C, run while cg was chosen and not kept in the project, the output was 682 nA from its final value 0.6 us after the 8 uA step with a 12 x 12 um cg and 0.04 nA with 3 x 3 um, so cg is at 3 x 3 um.
 
 The rows of signoff/multiplier_sky130.toml that judge the squarer are its own, not the specification's:
 

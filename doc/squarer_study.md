@@ -4,7 +4,7 @@ The squarer's gate is its non-linearity with an ideal memory: at most 0.5 % at t
 
 ## Sized design
 
-`classquare size --kit sky130 --cell squarer` (TPE, seed 7, 240 trials in batches of 40) chose M1 and M2 of four units of 2.05/8 um, r3 = 1, io = 2.3 uA (Io = 4.6 uA), k = 1/2 and the output node held at 2.36 V. Its supply table is 14.13 uA, and its best trial was number 166 of 240, against 0.110 % for the hand-equation starting point that was its first trial.
+`classquare size --kit sky130 --cell squarer` (TPE, seed 7, 240 trials in batches of 40) chose M1 and M2 of four units of 2.05/8 um, r3 = 1, io = 2.3 uA (Io = 4.6 uA), k = 1/2 and the output node held at 2.36 V. Its supply table is 14.13 uA. The best trial, number 166 of 240, reached 0.1096 %, against 0.1101 % for the hand-equation starting point that was its first trial (the figures of that run's trials).
 
 | Run | Netlist | Worst non-linearity, locked corners | Worst, ss at -40 C, 3.0 and 3.3 V | Least full scale |
 |---|---|---|---|---|
