@@ -2,8 +2,11 @@ KIT ?= sky130
 PYTHON ?= python3
 VENV := .venv
 CLASSQUARE := $(VENV)/bin/classquare
-SIZING := designs/$(KIT)/memory_cell.toml
-SQUARER := designs/$(KIT)/squarer.toml
+
+# cells drawn and signed off, each sized in designs/KIT/CELL.toml
+CELLS := memory_cell squarer
+NETLISTS := $(CELLS:%=build/$(KIT)/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/$(KIT)/gds/%.gds)
 
 .PHONY: all netlists layout signoff test size study characterise report clean
 
@@ -15,21 +18,15 @@ $(CLASSQUARE): pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-build/$(KIT)/netlist/memory_cell.spice: $(CLASSQUARE) $(SIZING) $(wildcard templates/$(KIT)/*.j2)
-	$(CLASSQUARE) render --kit $(KIT)
+build/$(KIT)/netlist/%.spice: $(CLASSQUARE) designs/$(KIT)/%.toml $(wildcard templates/$(KIT)/*.j2)
+	$(CLASSQUARE) render --kit $(KIT) --cell $*
 
-build/$(KIT)/gds/memory_cell.gds: $(CLASSQUARE) $(SIZING) $(wildcard classquare/layout/*.py)
-	$(CLASSQUARE) draw --kit $(KIT)
+build/$(KIT)/gds/%.gds: $(CLASSQUARE) designs/$(KIT)/%.toml $(wildcard classquare/layout/*.py)
+	$(CLASSQUARE) draw --kit $(KIT) --cell $*
 
-build/$(KIT)/netlist/squarer.spice: $(CLASSQUARE) $(SQUARER) $(wildcard templates/$(KIT)/*.j2)
-	$(CLASSQUARE) render --kit $(KIT) --cell squarer
+netlists: $(NETLISTS)
 
-build/$(KIT)/gds/squarer.gds: $(CLASSQUARE) $(SQUARER) $(wildcard classquare/layout/*.py)
-	$(CLASSQUARE) draw --kit $(KIT) --cell squarer
-
-netlists: build/$(KIT)/netlist/memory_cell.spice build/$(KIT)/netlist/squarer.spice
-
-layout: build/$(KIT)/gds/memory_cell.gds build/$(KIT)/gds/squarer.gds
+layout: $(LAYOUTS)
 
 signoff: netlists layout
 	signoff run signoff/multiplier_$(KIT).toml
@@ -38,8 +35,7 @@ test: $(CLASSQUARE) netlists
 	$(VENV)/bin/pytest -q
 
 size: $(CLASSQUARE)
-	$(CLASSQUARE) size --kit $(KIT)
-	$(CLASSQUARE) size --kit $(KIT) --cell squarer
+	for cell in $(CELLS); do $(CLASSQUARE) size --kit $(KIT) --cell $$cell || exit 1; done
 
 study: $(CLASSQUARE)
 	$(CLASSQUARE) study --kit $(KIT) --cell squarer
@@ -48,8 +44,7 @@ characterise: $(CLASSQUARE)
 	$(CLASSQUARE) characterise --kit $(KIT)
 
 report: $(CLASSQUARE)
-	$(CLASSQUARE) report --kit $(KIT)
-	$(CLASSQUARE) report --kit $(KIT) --cell squarer
+	for cell in $(CELLS); do $(CLASSQUARE) report --kit $(KIT) --cell $$cell || exit 1; done
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from . import kit as kits
-from . import render, sizing
+from . import cells, render, sizing
 from .errors import ClassquareError
 
 
@@ -12,13 +12,7 @@ def sizing_path(kit, cell):
 
 
 def cell_module(cell):
-    if cell == "squarer":
-        from . import squarer
-
-        return squarer
-    from . import memory
-
-    return memory
+    return cells.module(cell)
 
 
 def command_characterise(args, kit):

@@ -7,6 +7,7 @@ from .points import diode, place
 from .sizing import CELLS, Capacitor, Device, Sizing
 
 CELL = "memory_cell"
+VIEWS = ("memory_cell", "memory_bias")
 WRITE_CURRENTS = (2e-6, -2e-6)
 BIAS = {"iref_p_ua": 4.0, "iref_n_ua": 0.25, "iamp_ua": 0.15, "vout": 1.3}
 GAP = 0.5e-6

@@ -2,18 +2,14 @@ from pathlib import Path
 
 import jinja2
 
+from . import cells
 from .errors import ClassquareError
-
-VIEWS = {"memory_cell": ("memory_cell", "memory_bias"), "squarer": ("squarer", "squarer_bias")}
 
 
 def derived(sizing):
     """Figures that a cell's templates use beside its sizes."""
-    if sizing.cell == "squarer":
-        from . import squarer
-
-        return squarer.derived(sizing)
-    return {}
+    made = getattr(cells.module(sizing.cell), "derived", None)
+    return made(sizing) if made else {}
 
 
 def texts(kit, sizing, template_root="templates", name=None):
@@ -24,7 +20,7 @@ def texts(kit, sizing, template_root="templates", name=None):
               "nmos": kit.model("nmos"), "pmos": kit.model("pmos"), "mim": kit.model("mim"), "name": name or sizing.cell,
               **derived(sizing)}
     found = {}
-    for view in VIEWS[sizing.cell]:
+    for view in cells.views(sizing.cell):
         try:
             found[view] = environment.get_template(f"{view}.spice.j2").render(values)
         except jinja2.TemplateNotFound:

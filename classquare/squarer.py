@@ -13,6 +13,7 @@ from .points import diode, place
 from .sizing import CELLS, Capacitor, Device, Sizing
 
 CELL = "squarer"
+VIEWS = ("squarer", "squarer_bias")
 
 
 @dataclass(frozen=True)
