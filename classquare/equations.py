@@ -91,3 +91,16 @@ def quadratic_fit(currents, outputs):
     """(c0, c1, c2) of the least-squares parabola through the outputs."""
     c2, c1, c0 = np.polyfit(currents, outputs, 2)
     return float(c0), float(c1), float(c2)
+
+
+def switch_conductance(nmos, pmos, node, high, low):
+    """On-conductance at zero VDS of a switch with both ends at node: an NMOS half with its gate at high, a PMOS half
+    with its gate at low, or both (a transmission gate). Either half may be None."""
+    conductance = 0.0
+    if nmos is not None:
+        conductance += nmos.gds(high - node, node - low, 0.0)
+    if pmos is not None:
+        conductance += pmos.gds(node - low, high - node, 0.0)
+    if conductance <= 0:
+        raise ValueError(f"a switch with no conducting half at {node:g} V")
+    return conductance

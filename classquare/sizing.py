@@ -49,6 +49,16 @@ CELLS = {
         # r3 and k are ratios of counts; the holder's load equals the amplifier's load on BIASN
         "equal": (("m1", "ra"), ("m1", "m3"), ("m2", "rb"), ("mi", "mo"), ("ml", "mhl")),
     },
+    "output": {
+        "devices": {
+            "mon": ("nmos", "output gate, NMOS half"),
+            "mop": ("pmos", "output gate, PMOS half"),
+            "m2n": ("nmos", "memory cell 2 gate, NMOS half"),
+            "m2p": ("pmos", "memory cell 2 gate, PMOS half"),
+        },
+        "capacitors": {},
+        "bias": ("vout", "vlow", "vhigh"),
+    },
 }
 
 
