@@ -59,6 +59,17 @@ def worst(found):
     return key, found[key][2]
 
 
+def holds(resistance):
+    return resistance <= RON_LIMIT / RON_MARGIN
+
+
+def pairs(kit):
+    """(NMOS, PMOS) widths of a gate in the order tried: least total width first, so the least charge into SUM."""
+    least = {kind: kit.devices[kind]["min_w"] for kind in ("nmos", "pmos")}
+    found = [(n, p) for n in WIDTHS for p in WIDTHS if n >= least["nmos"] and p >= least["pmos"]]
+    return sorted(found, key=lambda pair: (pair[0] + pair[1], pair[0]))
+
+
 def build(kit, widths, bias):
     rules = CELLS[CELL]["devices"]
     length = max(kit.devices["nmos"]["min_l"], kit.devices["pmos"]["min_l"])
@@ -74,15 +85,12 @@ def size(kit, models=None, vout=None):
         raise ClassquareError(f"{CELL}: VOUT of {vout:g} V lies outside the summing node's window of {low:g} to {high:g} V")
     bias = {"vout": vout, "vlow": low, "vhigh": high}
 
-    # each gate: the least total width, so the least charge into SUM, that holds the margin at every corner and node
-    least = {kind: kit.devices[kind]["min_w"] for kind in ("nmos", "pmos")}
-    pairs = sorted(((n, p) for n in WIDTHS for p in WIDTHS if n >= least["nmos"] and p >= least["pmos"]),
-                   key=lambda pair: (pair[0] + pair[1], pair[0]))
+    # each gate: the first pair that holds the margin at every corner and node
     widths = {}
     for gate, (nmos, pmos, _) in GATES.items():
-        for wn, wp in pairs:
-            trial = build(kit, {**dict.fromkeys(CELLS[CELL]["devices"], least["nmos"]), nmos: wn, pmos: wp}, bias)
-            if worst(resistances(kit, models, trial, gate))[1] <= RON_LIMIT / RON_MARGIN:
+        for wn, wp in pairs(kit):
+            trial = build(kit, {**dict.fromkeys(CELLS[CELL]["devices"], wn), nmos: wn, pmos: wp}, bias)
+            if holds(worst(resistances(kit, models, trial, gate))[1]):
                 widths |= {nmos: wn, pmos: wp}
                 break
         else:
@@ -119,7 +127,7 @@ def report(kit, chosen, models=None):
     for gate in GATES:
         (corner, node), resistance = worst(found[gate])
         rows.append([f"{gate} gate on-resistance", f"at most {RON_LIMIT / RON_MARGIN / 1e3:g} kOhm", f"{resistance / 1e3:.1f} kOhm",
-                     f"{corner}, {node:g} V", "pass" if resistance <= RON_LIMIT / RON_MARGIN else "FAIL"])
+                     f"{corner}, {node:g} V", "pass" if holds(resistance) else "FAIL"])
     lines += table(["Check", "Limit", "Worst", "Where", "Result"], rows)
 
     lines += ["", "## On-resistance", "",
