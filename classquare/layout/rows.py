@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 from ..errors import ClassquareError
 from . import sky130 as rules
-from .primitives import (DEVICE_GAP, EDGE, NMOS_TO_TAP, STUB_WIDTH, TAP_HEIGHT, TAP_TO_PMOS, TRACK_WIDTH, VIA1_PAD,
+from .primitives import (DEVICE_GAP, EDGE, NMOS_TO_TAP, STUB_WIDTH, TAP_HEIGHT, TRACK_WIDTH, VIA1_PAD,
                          VIA2_PAD, Script, Transistor, checked_devices, generators, program, size, tap, tcl_dict)
 from .sky130 import snap
 
@@ -11,6 +11,10 @@ RAILS = {"nmos": "VSS", "pmos": "VDD"}
 
 # rows; a device wider than a finger is folded
 FINGER_WIDTH = 4.0
+
+# Magic's HVI round two PMOS rows on one n-tap ends at the tap's own narrower HVI, and leaves a notch beside
+# it that must be at least hvi.2a's 0.7 um tall, so the rows stand a little further from their tap.
+PMOS_TO_TAP = 0.33
 STRIP_OVERLAP = 0.1
 PMOS_WELL_REACH = 0.7
 WELL_MARGIN = 0.1
@@ -265,7 +269,7 @@ def lay_out_x(channels, rail_nets, ports):
 
 
 def tap_space(kind):
-    return TAP_TO_PMOS if kind == "pmos" else NMOS_TO_TAP
+    return PMOS_TO_TAP if kind == "pmos" else NMOS_TO_TAP
 
 
 def well_of(units, bottom, top):
