@@ -217,16 +217,14 @@ def rows_of(units, pairs):
     return found
 
 
-
-
-def joined_nets(channels, rails, ports):
+def joined_nets(channels, rail_nets, ports):
     """Nets that need a metal3 column: tracks in more than one channel, a rail net on a track, a rail that repeats."""
     nets = [{stub.net for stub in channel.stubs} for channel in channels]
     for net in ports:
         if net not in RAILS.values() and not any(net in group for group in nets):
             raise ClassquareError(f"port {net} joins no device")
     found = [net for net in sorted(set().union(*nets)) if sum(net in group for group in nets) > 1 or net in RAILS.values()]
-    return found + [net for net in RAILS.values() if net not in found and [rail.net for rail in rails].count(net) > 1]
+    return found + [net for net in RAILS.values() if net not in found and rail_nets.count(net) > 1]
 
 
 def lay_out_x(channels, rail_nets, ports):
@@ -240,7 +238,7 @@ def lay_out_x(channels, rail_nets, ports):
         right += rules.NWELL_ENCLOSES_HV + WELL_MARGIN
         for channel in channels:
             channel.stubs = stubs(channel.lower, False) + stubs(channel.upper, True)
-        joined = joined_nets(channels, [Rail(net, 0.0) for net in rail_nets], ports)
+        joined = joined_nets(channels, rail_nets, ports)
         columns = {net: snap(right + COLUMN_MARGIN + number * COLUMN_PITCH) for number, net in enumerate(joined)}
         width = snap(max(columns.values()) + COLUMN_WIDTH / 2 + COLUMN_MARGIN if columns else right + EDGE)
 
