@@ -59,6 +59,21 @@ CELLS = {
         "capacitors": {},
         "bias": ("vout", "vlow", "vhigh"),
     },
+    "phases": {
+        "devices": {
+            "ln": ("nmos", "logic NMOS"),
+            "lp": ("pmos", "logic PMOS"),
+            "cn": ("nmos", "CLK input inverter, NMOS"),
+            "cp": ("pmos", "CLK input inverter, PMOS"),
+            "wn": ("nmos", "ramp receiver's first inverter, NMOS"),
+            "wp": ("pmos", "ramp receiver's first inverter, PMOS"),
+            "st": ("nmos", "late clock ramp sink"),
+            "sd": ("nmos", "S2 delay ramp sink, units in series"),
+        },
+        "capacitors": {"ct": "late clock ramp", "cd": "S2 delay ramp"},
+        # order: the option of the input order (thesis Table 4), 4 is Ix, 0, Iy, Ix+Iy
+        "bias": ("order", "iramp_ua", "first_need_us", "lead_need_us", "load_ff"),
+    },
 }
 
 

@@ -1,0 +1,122 @@
+* {{ name }}, rendered by classquare from {{ sizing_file }}
+{%- macro nmos_(name, d, g, s, device) %}
+X{{ name }} {{ d }} {{ g }} {{ s }} VSS {{ nmos }} w={{ device.w }} l={{ device.l }}
+{%- endmacro %}
+{%- macro pmos_(name, d, g, s, device) %}
+X{{ name }} {{ d }} {{ g }} {{ s }} VDD {{ pmos }} w={{ device.w }} l={{ device.l }}
+{%- endmacro %}
+{%- macro inv(name, out, a, n=d.ln, p=d.lp) %}
+{{- nmos_(name ~ "_n", out, a, "VSS", n) }}
+{{- pmos_(name ~ "_p", out, a, "VDD", p) }}
+{%- endmacro %}
+{%- macro nand(name, out, inputs) %}
+{%- for a in inputs %}
+{{- nmos_(name ~ "_n" ~ loop.index, out if loop.first else name ~ "_" ~ loop.index0, a, "VSS" if loop.last else name ~ "_" ~ loop.index, d.ln) }}
+{%- endfor %}
+{%- for a in inputs %}
+{{- pmos_(name ~ "_p" ~ loop.index, out, a, "VDD", d.lp) }}
+{%- endfor %}
+{%- endmacro %}
+{%- macro nor(name, out, inputs) %}
+{%- for a in inputs %}
+{{- nmos_(name ~ "_n" ~ loop.index, out, a, "VSS", d.ln) }}
+{%- endfor %}
+{%- for a in inputs %}
+{{- pmos_(name ~ "_p" ~ loop.index, out if loop.first else name ~ "_" ~ loop.index0, a, "VDD" if loop.last else name ~ "_" ~ loop.index, d.lp) }}
+{%- endfor %}
+{%- endmacro %}
+{%- macro gate(name, a, b, on_high, on_low) %}
+{{- nmos_(name ~ "_n", a, on_high, b, d.ln) }}
+{{- pmos_(name ~ "_p", a, on_low, b, d.lp) }}
+{%- endmacro %}
+{%- macro flop(name, q, data, clock, clock_b, clear, clear_b, set) %}
+{{- gate(name ~ "_ti", data, name ~ "_m", clock_b, clock) }}
+{%- if set %}
+{{- nor(name ~ "_mg", name ~ "_mb", [name ~ "_m", clear]) }}
+{%- else %}
+{{- nand(name ~ "_mg", name ~ "_mb", [name ~ "_m", clear_b]) }}
+{%- endif %}
+{{- inv(name ~ "_mf", name ~ "_mr", name ~ "_mb") }}
+{{- gate(name ~ "_tm", name ~ "_mr", name ~ "_m", clock, clock_b) }}
+{{- gate(name ~ "_ts", name ~ "_mb", name ~ "_s", clock, clock_b) }}
+{%- if set %}
+{{- nand(name ~ "_sg", q, [name ~ "_s", clear_b]) }}
+{%- else %}
+{{- nor(name ~ "_sg", q, [name ~ "_s", clear]) }}
+{%- endif %}
+{{- inv(name ~ "_sf", name ~ "_sr", q) }}
+{{- gate(name ~ "_tf", name ~ "_sr", name ~ "_s", clock_b, clock) }}
+{%- endmacro %}
+{%- macro ramp(name, out, out_b, start, reset, reset_b, sink, capacitor) %}
+{{- pmos_(name ~ "_pre", name ~ "_r", reset_b, "VDD", d.lp) }}
+{{- nmos_(name ~ "_go", name ~ "_r", start, name ~ "_x", d.ln) }}
+{%- for index in range(sink.count) %}
+{{- nmos_(name ~ "_sink" ~ (index + 1), name ~ "_x" if loop.first else name ~ "_x" ~ index, "BIASN", "VSS" if loop.last else name ~ "_x" ~ (index + 1), sink) }}
+{%- endfor %}
+{{- nmos_(name ~ "_hold", name ~ "_x", name ~ "_q", "VSS", d.ln) }}
+{%- if capacitor %}
+X{{ name }}_c {{ name }}_r VSS {{ mim }} w={{ capacitor.w }} l={{ capacitor.l }}
+{%- endif %}
+{{- pmos_(name ~ "_sense", name ~ "_q", name ~ "_r", "VDD", d.lp) }}
+{{- nmos_(name ~ "_clear", name ~ "_q", reset, "VSS", d.ln) }}
+{{- inv(name ~ "_i1", out_b, name ~ "_q", d.wn, d.wp) }}
+{{- inv(name ~ "_i2", out, out_b) }}
+{%- endmacro %}
+.subckt {{ name }} CLK RESET_N VDD VSS BIASN S1A S2A S1B S2B G2 G2B OE OEB XS XSB YS YSB VALID
+
+* clock and reset
+{{- inv("xck1", "ckb", "CLK", d.cn, d.cp) }}
+{{- inv("xck2", "ck", "ckb") }}
+{{- inv("xrst", "rst", "RESET_N") }}
+
+* late clock, a bias-referenced delay after CLK rises
+{{- ramp("tl", "ckd", "ckdb", "ck", "ckb", "ck", d.st, c.ct) }}
+{{- inv("xk1", "ckd1", "ckd") }}
+{{- inv("xk2", "ckd2", "ckd1") }}
+{{- nor("xkill", "kill", ["ckb", "ckd2"]) }}
+
+* Johnson counter on the late clock, held in phase 4 while RESET_N is low
+{{- flop("fa", "a", "bb", "ckd", "ckdb", "rst", "RESET_N", false) }}
+{{- flop("fb", "b", "a", "ckd", "ckdb", "rst", "RESET_N", true) }}
+{{- inv("xab", "ab", "a") }}
+{{- inv("xbb", "bb", "b") }}
+
+* the first late clock edge after RESET_N rises starts the count; phase 4 before it is not a product
+{{- nand("xedge", "edgeb", ["ckd", "kill"]) }}
+{{- nand("xrun", "run", ["edgeb", "idle"]) }}
+{{- nand("xidle", "idle", ["run", "RESET_N"]) }}
+
+* memory switches, opened at once as CLK rises and closed after the late clock
+{{- nmos_("xw1_n1", "w1b", "a", "xw1_1", d.ln) }}
+{{- nmos_("xw1_n2", "xw1_1", "b", "VSS", d.ln) }}
+{{- nmos_("xw1_n3", "w1b", "ab", "xw1_2", d.ln) }}
+{{- nmos_("xw1_n4", "xw1_2", "bb", "VSS", d.ln) }}
+{{- pmos_("xw1_p1", "w1b", "a", "xw1_3", d.lp) }}
+{{- pmos_("xw1_p2", "w1b", "b", "xw1_3", d.lp) }}
+{{- pmos_("xw1_p3", "xw1_3", "ab", "VDD", d.lp) }}
+{{- pmos_("xw1_p4", "xw1_3", "bb", "VDD", d.lp) }}
+{{- nor("xs1a", "S1A", ["w1b", "kill"]) }}
+{{- nor("xs1b", "S1B", ["ab", "b", "kill"]) }}
+{{- nor("xoe", "read", ["a", "bb", "kill", "idle"]) }}
+{{- inv("xoeb", "OEB", "read") }}
+{{- inv("xoe2", "OE", "OEB") }}
+{{- inv("xva", "VALID", "OEB") }}
+
+* S2 opens a bias-referenced delay after CLK falls and closes after the late clock
+{{- nand("xpre", "preb", ["ck", "ckd"]) }}
+{{- inv("xpr", "pre", "preb") }}
+{{- ramp("dl", "dly", "dlyb", "ckb", "pre", "preb", d.sd, c.cd) }}
+{{- nor("xlate", "late", ["dlyb", "pre"]) }}
+{{- inv("xw1", "w1", "w1b") }}
+{{- nand("xs2a", "S2A", ["late", "w1"]) }}
+{{- nand("xs2b", "S2B", ["late", "a", "bb"]) }}
+
+* cell 2's gate and the steering, from the counter
+{{- inv("xg2", "G2", "ab") }}
+{{- inv("xg2b", "G2B", "a") }}
+{%- set steer = {"a": ("ab", "a"), "ab": ("a", "ab"), "b": ("bb", "b"), "bb": ("b", "bb")} %}
+{{- inv("xxs", "XS", steer[order.x][0]) }}
+{{- inv("xxsb", "XSB", steer[order.x][1]) }}
+{{- inv("xys", "YS", steer[order.y][0]) }}
+{{- inv("xysb", "YSB", steer[order.y][1]) }}
+.ends {{ name }}
