@@ -104,3 +104,15 @@ def switch_conductance(nmos, pmos, node, high, low):
     if conductance <= 0:
         raise ValueError(f"a switch with no conducting half at {node:g} V")
     return conductance
+
+
+def switched_gate_capacitance(w, l, tox_nm, overlap_per_um):
+    """Charge per volt that a driver puts on a switch's gate (F): the whole channel and both overlaps."""
+    return w * l * oxide_capacitance(tox_nm) + 2 * overlap_per_um * w
+
+
+def ramp_delay(capacitance, swing, current):
+    """Time for a constant current to move a node by swing (s)."""
+    if current <= 0:
+        raise ValueError("a ramp needs a positive current")
+    return capacitance * swing / current

@@ -14,6 +14,7 @@ class Corner:
     section: str
     temp: float
     vdd: float = 3.3
+    mim_scale: float = 1.0
 
 
 class Kit:
@@ -51,9 +52,11 @@ class Kit:
     def spiceinit(self):
         return "\n".join(self.data["models"]["spiceinit"]) + "\n"
 
-    def mim_capacitance(self, w, l):
+    def mim_capacitance(self, w, l, corner=None):
+        """A MIM capacitor's value, typical or at the passive models of a corner."""
         mim = self.devices["mim"]
-        return mim["area_ff_per_um2"] * 1e-15 * (w + mim["grow_um"]) * (l + mim["grow_um"])
+        scale = corner.mim_scale if corner else 1.0
+        return scale * mim["area_ff_per_um2"] * 1e-15 * (w + mim["grow_um"]) * (l + mim["grow_um"])
 
 
 def names():

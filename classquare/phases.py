@@ -1,4 +1,11 @@
+import math
+from pathlib import Path
+
+from . import device, equations, memory, sizing
 from .errors import ClassquareError
+from .markdown import table
+from .points import diode
+from .sizing import CELLS, Capacitor, Device, Sizing
 
 CELL = "phases"
 VIEWS = ("phases", "phases_bias")
@@ -6,6 +13,39 @@ VIEWS = ("phases", "phases_bias")
 # the counter literal that routes X and Y into the squarer, for each input order of the thesis (Table 4):
 # 1 Ix+Iy, Ix, 0, Iy; 2 Ix, Ix+Iy, Iy, 0; 3 0, Ix, Ix+Iy, Iy; 4 Ix, 0, Iy, Ix+Iy
 ORDERS = {1: ("bb", "ab"), 2: ("bb", "a"), 3: ("a", "b"), 4: ("ab", "b")}
+ORDER = 4
+
+PERIOD = 2.5e-6
+DUTY = (0.45, 0.55)
+GAP = 20e-9
+
+# BIASN is the gate of a 1/8 um NMOS at the amplifiers' 0.15 uA, as in the memory cell and the squarer
+BIAS_DEVICE = (1.0, 8.0)
+IRAMP = 0.15e-6
+
+# every output line is loaded by what it drives plus about 100 um of metal1 at 0.05 fF/um, an estimate
+WIRE = 5e-15
+LINES = {
+    "S1A": ("memory_cell", "s1"), "S2A": ("memory_cell", "s2"), "S1B": ("memory_cell", "s1"), "S2B": ("memory_cell", "s2"),
+    "G2": ("output", "m2n"), "G2B": ("output", "m2p"), "OE": ("output", "mon"), "OEB": ("output", "mop"),
+    "XS": ("steering", "sxi"), "XSB": ("steering", "sxd"), "YS": ("steering", "syi"), "YSB": ("steering", "syd"),
+    "VALID": None,
+}
+
+# logic at the least size, since every fF switched costs supply; the CLK input and the ramp receivers are longer
+# to limit the current through them while their inputs move slowly
+FIXED = {"ln": (0.42, 0.5), "lp": (0.42, 0.5), "cn": (0.42, 2.0), "cp": (0.42, 2.0), "wn": (0.42, 1.0), "wp": (0.42, 1.0)}
+SENSE = (0.42, 0.5)
+SINK_WIDTH = 0.42
+LATE_LENGTHS = (1.0, 4.0, 8.0, 16.0)
+# the late clock must leave the gap twice over at the fastest corner
+LATE_LEAST = 2 * GAP
+DELAY_LENGTH = 16.0
+DELAY_COUNTS = (1, 2, 3)
+CAPACITOR_SIDES = (2.0, 2.5, 3.0, 3.5, 4.0)
+# the S2 delay's prediction must sit this far inside its window at every corner
+DELAY_MARGIN = 1.3
+SINK_VDS = 1.5
 
 
 def order_literals(option):
@@ -14,6 +54,130 @@ def order_literals(option):
     return ORDERS[option]
 
 
-def derived(sizing):
-    x, y = order_literals(int(sizing.bias["order"]))
-    return {"order": {"x": x, "y": y}}
+def line_loads(kit, folder=None):
+    """{output port: capacitance (F)} of what each line drives, plus the wiring estimate."""
+    folder = Path(folder or Path("designs") / kit.name)
+    loads, cells = {}, {}
+    for port, target in LINES.items():
+        load = WIRE
+        if target:
+            cell, name = target
+            if cell not in cells:
+                cells[cell] = sizing.load(folder / f"{cell}.toml", kit)
+            entry = cells[cell].devices[name]
+            rule = kit.devices[entry.kind]
+            load += entry.count * equations.switched_gate_capacitance(entry.w, entry.l, rule["tox_nm"], rule["overlap_ff_per_um"] * 1e-15)
+        loads[port] = load
+    return loads
+
+
+def derived(chosen):
+    from . import kit as kits
+
+    x, y = order_literals(int(chosen.bias["order"]))
+    loads = line_loads(kits.load(chosen.kit))
+    return {"order": {"x": x, "y": y}, "loads": {port.lower(): f"{value * 1e15:.2f}f" for port, value in loads.items()}}
+
+
+def ramp_capacitance(kit, capacitor_side, corner):
+    rule = kit.devices["pmos"]
+    sense = equations.switched_gate_capacitance(*SENSE, rule["tox_nm"], rule["overlap_ff_per_um"] * 1e-15)
+    return kit.mim_capacitance(capacitor_side, capacitor_side, corner) + sense
+
+
+def ramp(kit, models, corner, length, count, capacitor_side):
+    """Predicted delay of a ramp: its capacitance taken down by the sense device's VSG at the sink's current."""
+    bias = diode(models.transistor("nmos", *BIAS_DEVICE, corner), IRAMP)
+    current = models.transistor("nmos", SINK_WIDTH, length, corner).current(bias, 0.0, SINK_VDS) / count
+    swing = models.transistor("pmos", *SENSE, corner).vgs(current, 0.0, 1.0)
+    return equations.ramp_delay(ramp_capacitance(kit, capacitor_side, corner), swing, current), current, swing
+
+
+def window(first_need, lead_need, late):
+    """Least and greatest S2 delay after CLK falls: the first sub-phase at the shortest high time, less the late
+    clock, and S2's lead at the shortest low time."""
+    return first_need - DUTY[0] * PERIOD + late, (1 - DUTY[1]) * PERIOD - lead_need
+
+
+def needs(kit, models):
+    chosen = sizing.load(Path("designs") / kit.name / "memory_cell.toml", kit)
+    return memory.needs(memory.analyse(kit, models, chosen))
+
+
+def build(kit, late_length, delay_count, capacitor_side, bias):
+    rules = CELLS[CELL]["devices"]
+    shapes = {**FIXED, "st": (SINK_WIDTH, late_length), "sd": (SINK_WIDTH, DELAY_LENGTH)}
+    devices = {name: Device(name, kind, *shapes[name], role, delay_count if name == "sd" else 1)
+               for name, (kind, role) in rules.items()}
+    capacitors = {name: Capacitor(name, side, side, CELLS[CELL]["capacitors"][name])
+                  for name, side in (("ct", CAPACITOR_SIDES[0]), ("cd", capacitor_side))}
+    return Sizing(kit.name, CELL, devices, capacitors, bias)
+
+
+def size(kit, models=None):
+    models = models or device.load(kit)
+    first_need, lead_need = needs(kit, models)
+    side = CAPACITOR_SIDES[0]
+
+    # late clock: the shortest delay that keeps twice the gap at the fastest corner
+    for length in LATE_LENGTHS:
+        lates = [ramp(kit, models, corner, length, 1, side)[0] for corner in kit.corners]
+        if min(lates) >= LATE_LEAST:
+            break
+    else:
+        raise ClassquareError(f"{CELL}: no late-clock sink keeps {LATE_LEAST * 1e9:.0f} ns at every corner")
+    least, greatest = window(first_need, lead_need, max(lates))
+
+    # S2 delay: the sink count and ramp capacitor that sit furthest inside the window at every corner, then the
+    # least capacitance, because the ramp is recharged every period
+    best = None
+    for capacitor_side in CAPACITOR_SIDES:
+        for count in DELAY_COUNTS:
+            delays = [ramp(kit, models, corner, DELAY_LENGTH, count, capacitor_side)[0] for corner in kit.corners]
+            inside = min(min(delays) / least, greatest / max(delays))
+            if best is None or inside > best[0] + 1e-9:
+                best = (inside, count, capacitor_side)
+    inside, count, capacitor_side = best
+    if inside < DELAY_MARGIN:
+        raise ClassquareError(f"{CELL}: no S2 delay sits a factor {DELAY_MARGIN:g} inside {least * 1e9:.0f} to "
+                              f"{greatest * 1e9:.0f} ns at every corner")
+
+    bias = {"order": float(ORDER), "iramp_ua": IRAMP * 1e6, "first_need_us": math.ceil(first_need * 1e9) / 1e3,
+            "lead_need_us": math.ceil(lead_need * 1e9) / 1e3}
+    chosen = build(kit, length, count, capacitor_side, bias)
+    chosen.header = "\n".join([
+        f"generated by `classquare size --kit {kit.name} --cell phases`; do not edit",
+        f"delays from hand equations on the fitted device model in designs/{kit.name}/devices.toml, needs from designs/{kit.name}/memory_cell.toml",
+    ])
+    return chosen
+
+
+def predictions(kit, models, chosen):
+    """{corner: (late clock, S2 delay)} predicted for a sizing."""
+    st, sd, cd = chosen.devices["st"], chosen.devices["sd"], chosen.capacitors["cd"]
+    return {corner.name: (ramp(kit, models, corner, st.l, st.count, chosen.capacitors["ct"].w)[0],
+                          ramp(kit, models, corner, sd.l, sd.count, cd.w)[0]) for corner in kit.corners}
+
+
+def report(kit, chosen, models=None):
+    models = models or device.load(kit)
+    first_need, lead_need = chosen.bias["first_need_us"] * 1e-6, chosen.bias["lead_need_us"] * 1e-6
+    predicted = predictions(kit, models, chosen)
+    least, greatest = window(first_need, lead_need, max(late for late, _ in predicted.values()))
+    lines = [f"<!-- generated by `classquare size --kit {kit.name} --cell phases` from designs/{kit.name}/phases.toml, "
+             f"memory_cell.toml and devices.toml -->",
+             f"# phases on {kit.name}: design report", "",
+             "The late clock and the S2 delay are ramps: a MIM capacitor precharged to VDD is taken down by a sink on BIASN, "
+             "and the ramp trips when the sense PMOS turns on. Each delay is the ramp's capacitance times the sense device's "
+             "VSG at the sink's current, over that current, on the fitted device model with the corner's MIM density.", "",
+             f"The memory cell needs {first_need * 1e9:.0f} ns from S1 closing to S2 opening and {lead_need * 1e9:.0f} ns of "
+             f"S2's lead over S1 (doc/{kit.name}/memory_cell_report.md). At {DUTY[0] * 100:.0f} to {DUTY[1] * 100:.0f} % duty "
+             f"the S2 delay after CLK falls must therefore lie between {least * 1e9:.0f} and {greatest * 1e9:.0f} ns, "
+             f"and the sizing holds it a factor {DELAY_MARGIN:g} inside.", "", "## Delays", ""]
+    rows = [[corner, f"{late * 1e9:.1f}", f"{delay * 1e9:.0f}"] for corner, (late, delay) in predicted.items()]
+    lines += table(["Corner", "Late clock (ns)", "S2 delay (ns)"], rows)
+    lines += ["", "## Loads", "", f"Each line drives the gates below plus {WIRE * 1e15:g} fF of wiring, an estimate.", ""]
+    lines += table(["Line", "Drives", "Load (fF)"],
+                   [[port, f"{LINES[port][0]} {LINES[port][1]}" if LINES[port] else "outside the multiplier", f"{load * 1e15:.2f}"]
+                    for port, load in line_loads(kit).items()])
+    return "\n".join(lines) + "\n"

@@ -72,7 +72,7 @@ CELLS = {
         },
         "capacitors": {"ct": "late clock ramp", "cd": "S2 delay ramp"},
         # order: the option of the input order (thesis Table 4), 4 is Ix, 0, Iy, Ix+Iy
-        "bias": ("order", "iramp_ua", "first_need_us", "lead_need_us", "load_ff"),
+        "bias": ("order", "iramp_ua", "first_need_us", "lead_need_us"),
     },
 }
 
