@@ -91,3 +91,18 @@ def quadratic_fit(currents, outputs):
     """(c0, c1, c2) of the least-squares parabola through the outputs."""
     c2, c1, c0 = np.polyfit(currents, outputs, 2)
     return float(c0), float(c1), float(c2)
+
+
+def held_output_resistance(output_gds, output_gm, gain):
+    """Closed-loop resistance of a node held by output devices whose gates an amplifier of gain 'gain' drives."""
+    return 1 / (output_gds + gain * output_gm)
+
+
+def miller_second_pole(output_gm, miller, gates, load):
+    """Second pole (rad/s) of a Miller-compensated two-stage loop with the gates' and the load's capacitance."""
+    return output_gm * miller / (gates * miller + load * (gates + miller))
+
+
+def phase_margin(unity, second):
+    """Phase margin (degrees) of a two-pole loop with unity-gain frequency unity and second pole second."""
+    return 90 - math.degrees(math.atan(unity / second))

@@ -49,6 +49,38 @@ CELLS = {
         # r3 and k are ratios of counts; the holder's load equals the amplifier's load on BIASN
         "equal": (("m1", "ra"), ("m1", "m3"), ("m2", "rb"), ("mi", "mo"), ("ml", "mhl")),
     },
+    "steering": {
+        "devices": {
+            "sxi": ("nmos", "switch from IX to IN"),
+            "sxd": ("nmos", "switch from IX to the dump node"),
+            "syi": ("nmos", "switch from IY to IN"),
+            "syd": ("nmos", "switch from IY to the dump node"),
+            "rps": ("nmos", "reference sink on BIASN"),
+            "rp1": ("pmos", "PMOS reference diode, unit of the PMOS sources and of mp"),
+            "rp2": ("pmos", "PMOS reference diode, replica of mcp"),
+            "rns": ("pmos", "feed of the NMOS reference"),
+            "rn1": ("nmos", "NMOS reference diode, unit of mfn and of mn"),
+            "rn2": ("nmos", "NMOS reference diode, replica of mcn"),
+            "mt": ("pmos", "amplifier tail"),
+            "mpi": ("pmos", "amplifier input on IN"),
+            "mpd": ("pmos", "amplifier input on the dump node"),
+            "mnd": ("nmos", "amplifier mirror diode"),
+            "mnm": ("nmos", "amplifier mirror output"),
+            "mfp": ("pmos", "class-AB control source"),
+            "mfn": ("nmos", "class-AB control sink"),
+            "mcp": ("pmos", "class-AB control, PMOS"),
+            "mcn": ("nmos", "class-AB control, NMOS"),
+            "mp": ("pmos", "holder output source"),
+            "mn": ("nmos", "holder output sink"),
+        },
+        "capacitors": {"ccn": "Miller capacitor from the dump node to gn", "ccp": "Miller capacitor from the dump node to gp",
+                       "cd": "dump node to VSS"},
+        "bias": ("iamp_ua",),
+        # the sources, the sink and the outputs are units of the two reference diodes, and the class-AB control
+        # matches the second diode of each stack, so that the standing current is a ratio of counts
+        "equal": (("sxi", "sxd"), ("sxi", "syi"), ("sxi", "syd"), ("mpi", "mpd"), ("mnd", "mnm"), ("rp1", "rns"),
+                  ("rp1", "mt"), ("rp1", "mfp"), ("rp1", "mp"), ("rn1", "mfn"), ("rn1", "mn"), ("rp2", "mcp"), ("rn2", "mcn")),
+    },
 }
 
 
