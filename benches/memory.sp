@@ -8,19 +8,22 @@ vdd vdd 0 {vdd}
 xbias vdd 0 biasn biasp refn refp memory_bias
 xdut io vdd 0 ph1 ph2 biasn biasp refn refp memory_cell
 
-* phases of 2.5 us: write +2 uA, read, write -2 uA, read
-* S2 opens 1.7 us into a write phase, S1 opens 0.5 us later, S2 closes 0.1 us after that
-vph1 ph1 0 pwl(0 {vdd} 2.2u {vdd} 2.21u 0 5u 0 5.01u {vdd} 7.2u {vdd} 7.21u 0)
-vph2 ph2 0 pwl(0 {vdd} 1.7u {vdd} 1.71u 0 2.3u 0 2.31u {vdd} 6.7u {vdd} 6.71u 0 7.3u 0 7.31u {vdd})
-iwrite 0 io pwl(0 {iwrite} 2.5u {iwrite} 2.51u 0 5u 0 5.01u {-iwrite} 7.5u {-iwrite} 7.51u 0)
+* phases of 2.5 us from CLK's rising edges: write +2 uA, read, write -2 uA, read, at the phase generator's
+* edges at ff, -40 C and 45 % duty, where its first sub-phase is shortest (benches/phases.sp on the schematic):
+* S1 closes 43 ns after the edge, S2 opens 1.385 us after it, S1 opens 1 ns after the next edge, and S2 closes
+* and the input and the read load change 43 ns after that; the first write starts with S1 closed
+.param late=43n first=1.385u open=1n
+vph1 ph1 0 pwl(0 {vdd} {2.5u+open} {vdd} {2.5u+open+10n} 0 {5u+late} 0 {5u+late+10n} {vdd} {7.5u+open} {vdd} {7.5u+open+10n} 0)
+vph2 ph2 0 pwl(0 {vdd} {first} {vdd} {first+10n} 0 {2.5u+late} 0 {2.5u+late+10n} {vdd} {5u+first} {vdd} {5u+first+10n} 0 {7.5u+late} 0 {7.5u+late+10n} {vdd})
+iwrite 0 io pwl(0 {iwrite} {2.5u+late} {iwrite} {2.5u+late+10n} 0 {5u+late} 0 {5u+late+10n} {-iwrite} {7.5u+late} {-iwrite} {7.5u+late+10n} 0)
 
 * compliance of the write source, so that a cell that can't take the current clamps near the rails
 dlow 0 io dclamp
 dhigh io vdd dclamp
 .model dclamp d is=1e-18
 
-* read load held at vout through a 1 mS conductance that turns on in the read phases
-vread rd 0 pwl(0 0 2.5u 0 2.51u 1 5u 1 5.01u 0 7.5u 0 7.51u 1)
+* read load held at vout through a 1 mS conductance that turns on in the read phases, as the output gate does
+vread rd 0 pwl(0 0 {2.5u+late} 0 {2.5u+late+10n} 1 {5u+open} 1 {5u+open+10n} 0 {7.5u+late} 0 {7.5u+late+10n} 1)
 vout load 0 {vout_memory}
 bread load sense i=v(rd)*v(load,sense)*1m
 vsense sense io 0
