@@ -4,7 +4,7 @@ VENV := .venv
 CLASSQUARE := $(VENV)/bin/classquare
 
 # cells drawn and signed off, each sized in designs/KIT/CELL.toml
-CELLS := memory_cell squarer output
+CELLS := memory_cell squarer output phases
 NETLISTS := $(CELLS:%=build/$(KIT)/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/$(KIT)/gds/%.gds)
 

@@ -4,7 +4,8 @@ from dataclasses import dataclass, field
 from ..errors import ClassquareError
 from . import sky130 as rules
 from .primitives import (DEVICE_GAP, EDGE, NMOS_TO_TAP, STUB_WIDTH, TAP_HEIGHT, TRACK_WIDTH, VIA1_PAD,
-                         VIA2_PAD, Script, Transistor, checked_devices, generators, program, size, tap, tcl_dict)
+                         VIA2_PAD, Capacitor, Script, Transistor, check_least, check_mim, checked_devices, generators,
+                         program, size, tap, tcl_dict)
 from .sky130 import snap
 
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
@@ -33,10 +34,24 @@ COLUMN_PITCH = COLUMN_WIDTH + rules.LARGE_METAL3_SPACE
 COLUMN_MARGIN = 1.0
 LABEL_LENGTH = 0.6
 
+# capacitors above the top rail, their top plates joined by metal4 strips to their nets' columns
+CAP_TO_RAIL = 0.5
+CAPACITOR_GAP = 1.5
+PLATE_CLEARANCE = 1.0
+PLATE_STRIP_WIDTH = 1.0
+PLATE_STRIP_PITCH = PLATE_STRIP_WIDTH + rules.METAL_SPACE[4] + 0.1
+PLATE_STRIP_REACH = 0.6
+
 
 @dataclass
 class Unit(Transistor):
     instance: str = ""
+
+
+@dataclass
+class Mim(Capacitor):
+    """A MIM capacitor; net is its top plate's, bottom its bottom plate's."""
+    bottom_net: str = "VSS"
 
 
 @dataclass(frozen=True)
@@ -97,6 +112,8 @@ class Plan:
     ports: tuple
     width: float = 0.0
     height: float = 0.0
+    capacitors: list = field(default_factory=list)
+    strips: dict = field(default_factory=dict)
 
 
 def transistors(kit, sizing, terminals, finger_width=FINGER_WIDTH):
@@ -108,6 +125,74 @@ def transistors(kit, sizing, terminals, finger_width=FINGER_WIDTH):
                             instance=name if device.count == 1 else f"{name}_{index + 1}")
                        for index in range(device.count)]
     return found
+
+
+def units_of(kit, instances, finger_width=FINGER_WIDTH):
+    """{name: [unit]} of a netlist's transistors, each folded into fingers no wider than finger_width."""
+    found = {}
+    for instance in instances:
+        if instance.kind not in RAILS:
+            raise ClassquareError(f"device {instance.name} is a {instance.kind}, which a row cannot hold")
+        drain, gate, source, bulk = instance.terminals
+        if bulk != RAILS[instance.kind]:
+            raise ClassquareError(f"device {instance.name} has its bulk on {bulk}, but a row's {instance.kind} devices "
+                                  f"sit on {RAILS[instance.kind]}")
+        check_least(kit, instance.name, instance)
+        fingers = max(1, math.ceil(instance.w / finger_width - 1e-9))
+        found[instance.name] = [Unit(instance.name, instance.kind, size(instance.w / fingers), size(instance.l), fingers,
+                                     drain, gate, source, instance=instance.name)]
+    return found
+
+
+def capacitors_of(kit, instances):
+    """The netlist's MIM capacitors, top plate first as in the kit's model."""
+    found = []
+    for instance in instances:
+        check_mim(kit, instance.name, instance)
+        top, bottom = instance.terminals
+        found.append(Mim(instance.name, size(instance.w), size(instance.l), top, bottom_net=bottom))
+    return found
+
+
+def group_of(name):
+    """The gate that a device belongs to: its name less the last part, as in xs1a_n1 of gate xs1a."""
+    return name.rpartition("_")[0] or name
+
+
+def length(units, names):
+    """About the length of a row of these devices, with a gap after each."""
+    found = [unit for name in names for unit in units[name]]
+    return sum(2 * unit.half_width + gap(unit, unit) for unit in found)
+
+
+def stack(units, count, group=group_of):
+    """Up to count pairs that hold the devices in their order, a gate's devices side by side in one pair, with
+    its NMOS devices in one row and its PMOS devices in the other. Gates are split between pairs where the
+    longest row is shortest."""
+    if count < 1:
+        raise ClassquareError("a cell needs at least one pair of rows")
+    gates = {}
+    for name, found in units.items():
+        gates.setdefault(group(name), {"nmos": [], "pmos": []})[found[0].kind].append(name)
+    lengths = [(length(units, gate["nmos"]), length(units, gate["pmos"])) for gate in gates.values()]
+
+    def split(limit):
+        parts, nmos, pmos = [[]], 0.0, 0.0
+        for index, (more_nmos, more_pmos) in enumerate(lengths):
+            if parts[-1] and max(nmos + more_nmos, pmos + more_pmos) > limit:
+                parts.append([])
+                nmos = pmos = 0.0
+            parts[-1].append(index)
+            nmos, pmos = nmos + more_nmos, pmos + more_pmos
+        return parts
+
+    low, high = max(max(pair) for pair in lengths), max(sum(pair[0] for pair in lengths), sum(pair[1] for pair in lengths))
+    while high - low > 0.01:
+        middle = (low + high) / 2
+        low, high = (low, middle) if len(split(middle)) <= count else (middle, high)
+    chosen = list(gates.values())
+    return tuple(Pair(nmos=tuple(name for index in part for name in chosen[index]["nmos"]),
+                      pmos=tuple(name for index in part for name in chosen[index]["pmos"])) for part in split(high))
 
 
 def gap(one, other):
@@ -217,17 +302,67 @@ def rows_of(units, pairs):
     return found
 
 
-def joined_nets(channels, rail_nets, ports):
-    """Nets that need a metal3 column: tracks in more than one channel, a rail net on a track, a rail that repeats."""
+def joined_nets(channels, rail_nets, ports, plates=()):
+    """Nets that need a metal3 column: tracks in more than one channel, a rail net on a track, a rail that repeats,
+    a capacitor's top plate."""
     nets = [{stub.net for stub in channel.stubs} for channel in channels]
     for net in ports:
         if net not in RAILS.values() and not any(net in group for group in nets):
             raise ClassquareError(f"port {net} joins no device")
-    found = [net for net in sorted(set().union(*nets)) if sum(net in group for group in nets) > 1 or net in RAILS.values()]
+    for net in plates:
+        if not any(net in group for group in nets):
+            raise ClassquareError(f"capacitor net {net} joins no transistor")
+    found = [net for net in sorted(set().union(*nets))
+             if sum(net in group for group in nets) > 1 or net in RAILS.values() or net in plates]
     return found + [net for net in RAILS.values() if net not in found and rail_nets.count(net) > 1]
 
 
-def lay_out_x(channels, rail_nets, ports):
+def column_extents(channels, rail_nets, nets, plates=()):
+    """(lowest, highest) level of each net's column: rail j is level 2j, channel i level 2i + 1, and the
+    capacitors' strips lie above them all."""
+    found = {}
+    for net in nets:
+        levels = [2 * index + 1 for index, channel in enumerate(channels) if any(stub.net == net for stub in channel.stubs)]
+        levels += [2 * index for index, rail in enumerate(rail_nets) if rail == net]
+        levels += [2 * len(channels) + 1] if net in plates else []
+        found[net] = (min(levels), max(levels))
+    return found
+
+
+def column_slots(extents, quiet=()):
+    """{net: slot from the rows}: columns that never meet share a slot, by the left-edge rule over their levels.
+    A quiet net keeps a slot of its own, one slot clear of the others."""
+    tops, found = [], {}
+    for net in sorted((net for net in extents if net not in quiet), key=lambda net: (extents[net], net)):
+        low, high = extents[net]
+        slot = next((number for number, top in enumerate(tops) if top < low), len(tops))
+        tops[slot:slot + 1] = [high]
+        found[net] = slot
+    first = len(tops) + 1 if tops else 0
+    for number, net in enumerate(sorted(net for net in extents if net in quiet)):
+        found[net] = first + number
+    return found
+
+
+def spread(numbers, spans, quiet, loud):
+    """Track numbers with a free track left between a quiet net and a loud one whose spans overlap."""
+    tracks = {}
+    for net, number in numbers.items():
+        tracks.setdefault(number, []).append(net)
+
+    def beside(one, other):
+        return any(((a in quiet and b in loud) or (a in loud and b in quiet))
+                   and spans[a][0] < spans[b][1] and spans[b][0] < spans[a][1] for a in one for b in other)
+
+    found, number, previous = {}, 0, []
+    for track in sorted(tracks):
+        number += 2 if beside(previous, tracks[track]) else 1
+        found.update({net: number for net in tracks[track]})
+        previous = tracks[track]
+    return found
+
+
+def lay_out_x(channels, rail_nets, ports, plates=(), quiet=(), loud=(), least_right=0.0):
     """Place the rows along x and assign each channel's tracks; returns the columns and the width. A lower row
     slides on, one device at a time, where its channel's vertical constraints close a cycle."""
     start = EDGE + rules.NWELL_ENCLOSES_HV + WELL_MARGIN
@@ -235,11 +370,12 @@ def lay_out_x(channels, rail_nets, ports):
     for _ in range(SLIDE_LIMIT):
         right = max(max(place_row(channel.lower, start, shifts[index]), place_row(channel.upper, start, {}))
                     for index, channel in enumerate(channels))
-        right += rules.NWELL_ENCLOSES_HV + WELL_MARGIN
+        right = max(right + rules.NWELL_ENCLOSES_HV + WELL_MARGIN, least_right)
         for channel in channels:
             channel.stubs = stubs(channel.lower, False) + stubs(channel.upper, True)
-        joined = joined_nets(channels, rail_nets, ports)
-        columns = {net: snap(right + COLUMN_MARGIN + number * COLUMN_PITCH) for number, net in enumerate(joined)}
+        joined = joined_nets(channels, rail_nets, ports, plates)
+        slots = column_slots(column_extents(channels, rail_nets, joined, plates), quiet)
+        columns = {net: snap(right + COLUMN_MARGIN + slots[net] * COLUMN_PITCH) for net in joined}
         width = snap(max(columns.values()) + COLUMN_WIDTH / 2 + COLUMN_MARGIN if columns else right + EDGE)
 
         # a port's track runs out to the nearer side in the first channel that holds it
@@ -255,7 +391,7 @@ def lay_out_x(channels, rail_nets, ports):
             if numbers is None:
                 cycle = index, cyclic
                 break
-            channel.tracks = numbers
+            channel.tracks = spread(numbers, channel.spans, quiet, loud) if quiet else numbers
         if cycle is None:
             return columns, width
         index, cyclic = cycle
@@ -275,8 +411,10 @@ def well_of(units, bottom, top):
                 snap(max(unit.x + unit.half_width for unit in units) + rules.NWELL_ENCLOSES_HV + WELL_MARGIN), snap(top))
 
 
-def plan(units, pairs, ports):
-    """Place the rows, tracks, rails and wells of a cell; units is {name: [units]} from transistors()."""
+def plan(units, pairs, ports, capacitors=(), quiet=(), loud=()):
+    """Place the rows, tracks, rails and wells of a cell, and its capacitors above the top rail; units is
+    {name: [units]} from transistors() or units_of(). Tracks of quiet nets keep a free track between them and
+    those of loud nets."""
     if not pairs:
         raise ClassquareError("a cell needs at least one pair of rows")
     rows = rows_of(units, pairs)
@@ -285,7 +423,19 @@ def plan(units, pairs, ports):
             raise ClassquareError("every pair needs devices in both rows")
     channels = [Channel(lower, upper) for lower, upper in rows]
     rail_nets = [RAILS[rows[0][0][0].kind]] + [RAILS[upper[0].kind] for _, upper in rows]
-    columns, width = lay_out_x(channels, rail_nets, ports)
+
+    # capacitors from the left, clear of the columns
+    capacitors = list(capacitors)
+    x = EDGE + rules.CAP_PLATE_MARGIN
+    for capacitor in capacitors:
+        if capacitor.bottom_net != rail_nets[-1]:
+            raise ClassquareError(f"capacitor {capacitor.name} has its bottom plate on {capacitor.bottom_net}, "
+                                  f"but the top rail is {rail_nets[-1]}")
+        capacitor.x = snap(x + capacitor.w / 2)
+        x = capacitor.reach[1] + CAPACITOR_GAP + rules.CAP_PLATE_MARGIN
+    least_right = max((capacitor.reach[1] + rules.CAPM_TO_METAL3 for capacitor in capacitors), default=0.0)
+    plates = {capacitor.net for capacitor in capacitors}
+    columns, width = lay_out_x(channels, rail_nets, ports, plates, set(quiet), set(loud), least_right)
 
     # from the bottom: a rail, then each pair's lower row, channel, upper row and the rail above it
     first = rows[0][0][0].kind
@@ -326,8 +476,20 @@ def plan(units, pairs, ports):
             rail.left = min(well.left for well in beside) + rules.NWELL_ENCLOSES_HV
             rail.right = max(well.right for well in beside) - rules.NWELL_ENCLOSES_HV
     height = snap(y + (rules.NWELL_ENCLOSES_HV if rails[-1].net == RAILS["pmos"] else 0.0))
+
+    # capacitors on the top rail; the leftmost one's strip runs highest, so that no strip crosses another
+    strips = {}
+    if capacitors:
+        bottom = rails[-1].bottom + TAP_HEIGHT + CAP_TO_RAIL
+        for capacitor in capacitors:
+            capacitor.y = snap(bottom + capacitor.l / 2)
+        level = max(capacitor.top for capacitor in capacitors) + PLATE_CLEARANCE
+        for capacitor in sorted(capacitors, key=lambda capacitor: -capacitor.x):
+            strips[capacitor.name] = snap(level)
+            level += PLATE_STRIP_PITCH
+        height = snap(max(strips.values()) + PLATE_STRIP_WIDTH / 2 + EDGE)
     everything = [unit for name in units for unit in units[name]]
-    return Plan(everything, channels, rails, wells, columns, tuple(ports), width, height)
+    return Plan(everything, channels, rails, wells, columns, tuple(ports), width, height, capacitors, strips)
 
 
 def draw_stub(script, x, y0, y1):
@@ -367,7 +529,8 @@ def draw_columns(script, plan):
     for net, x in plan.columns.items():
         ys = [channel.tracks[net] for channel in plan.channels if net in channel.tracks]
         feet = [rail.y for rail in plan.rails if rail.net == net]
-        ends = ys + feet
+        feet_above = [plan.strips[capacitor.name] for capacitor in plan.capacitors if capacitor.net == net]
+        ends = ys + feet + feet_above
         script.rect(rules.METAL[3], x - COLUMN_WIDTH / 2, min(ends) - COLUMN_WIDTH / 2, x + COLUMN_WIDTH / 2,
                     max(ends) + COLUMN_WIDTH / 2)
         for y in ys:
@@ -375,6 +538,26 @@ def draw_columns(script, plan):
         for y in feet:
             script.via(1, x, y)
             script.via(2, x, y)
+
+
+def draw_capacitors(script, plan):
+    rail = plan.rails[-1]
+    half = PLATE_STRIP_WIDTH / 2
+    for capacitor in plan.capacitors:
+        # top plate: a metal4 strip from the via3 on its net's column, over and down onto the plate
+        column, strip = plan.columns[capacitor.net], plan.strips[capacitor.name]
+        script.via(3, column, strip)
+        script.rect(rules.METAL[4], capacitor.x - half, strip - half, column + half, strip + half)
+        script.rect(rules.METAL[4], capacitor.x - half, capacitor.top - rules.CAP_TOP_INSET - PLATE_STRIP_REACH,
+                    capacitor.x + half, strip)
+
+        # bottom plate: the metal3 of its contact down onto the rail
+        left, right = capacitor.right + rules.CAP_PLATE_MARGIN, capacitor.reach[1]
+        middle, reach = (left + right) / 2, (right - left) / 2
+        script.rect(rules.METAL[3], left, rail.bottom, right, capacitor.bottom + PLATE_STRIP_REACH)
+        script.around(rules.VIA[2], middle, rail.y, reach - 0.1, rules.VIA_SIZE[2] / 2)
+        script.around(rules.VIA[1], middle, rail.y, reach - 0.1, rules.VIA_SIZE[1] / 2)
+        script.around(rules.METAL[2], middle, rail.y, reach - 0.04, TAP_HEIGHT / 2 - 0.05)
 
 
 def draw_ports(script, plan):
@@ -401,12 +584,17 @@ def tcl(kit, cell, plan, gds):
         first.setdefault(unit.name, unit)
     for name, unit in first.items():
         script.add(f"device {cell}_{name} {makers[unit.kind]} {{{tcl_dict(unit.parameters())}}}")
+    for capacitor in plan.capacitors:
+        script.add(f"device {cell}_{capacitor.name} {makers['mim']} {{w {capacitor.w:g} l {capacitor.l:g}}}")
     script.add(f"cellname create {cell}")
     script.add(f"load {cell}")
     script.add("cellname delete (UNNAMED)")
     for unit in plan.units:
         x, y = unit.origin
         script.add(f"place {cell}_{unit.name} {unit.instance} {snap(x)} {snap(y)}")
+    for capacitor in plan.capacitors:
+        x, y = capacitor.origin
+        script.add(f"place {cell}_{capacitor.name} {capacitor.name} {snap(x)} {snap(y)}")
 
     # wells, taps and rails
     draw_rails(script, plan)
@@ -415,6 +603,7 @@ def tcl(kit, cell, plan, gds):
     for channel in plan.channels:
         draw_channel(script, channel)
     draw_columns(script, plan)
+    draw_capacitors(script, plan)
 
     # ports
     draw_ports(script, plan)
