@@ -5,8 +5,10 @@ CLASSQUARE := $(VENV)/bin/classquare
 
 # cells drawn and signed off, each sized in designs/KIT/CELL.toml
 CELLS := memory_cell squarer output steering phases
+# cells with a layout generator; the steering cell's layout is not drawn yet (signoff/pending)
+DRAWN := memory_cell squarer output phases
 NETLISTS := $(CELLS:%=build/$(KIT)/netlist/%.spice)
-LAYOUTS := $(CELLS:%=build/$(KIT)/gds/%.gds)
+LAYOUTS := $(DRAWN:%=build/$(KIT)/gds/%.gds)
 
 .PHONY: all netlists layout signoff test size study characterise report clean
 
@@ -21,7 +23,7 @@ $(CLASSQUARE): pyproject.toml
 build/$(KIT)/netlist/%.spice: $(CLASSQUARE) designs/$(KIT)/%.toml $(wildcard templates/$(KIT)/*.j2)
 	$(CLASSQUARE) render --kit $(KIT) --cell $*
 
-build/$(KIT)/gds/%.gds: $(CLASSQUARE) designs/$(KIT)/%.toml $(wildcard classquare/layout/*.py)
+build/$(KIT)/gds/%.gds: $(CLASSQUARE) designs/$(KIT)/%.toml $(wildcard classquare/layout/*.py) $(wildcard templates/$(KIT)/*.j2)
 	$(CLASSQUARE) draw --kit $(KIT) --cell $*
 
 netlists: $(NETLISTS)

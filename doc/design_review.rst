@@ -39,7 +39,7 @@ First review
      - A 1:1 output mirror cannot pass a product of either sign, and a biased mirror adds its mismatch to the offset.
      - serious
      - A transmission gate from the summing node to IOUT, no standing bias in the output path.
-     - Not built: the output cell and the grid bench (step 3).
+     - The output cell (doc/output.md): two transmission gates and nothing else in the path. The grid bench is not built yet.
    * - 6
      - A triode memory transistor needs more headroom than the window leaves.
      - serious if adopted
@@ -58,8 +58,8 @@ First review
    * - 9
      - A 100 ns gap between S2 and S1 was 1.25 tau, so 29 % of the kick was frozen in.
      - minor
-     - S1 opens 0.5 us after S2, at least five computed time constants at the smallest current and every corner.
-     - The design report's tau column; benches/memory.sp at every corner.
+     - S2's lead over S1 is at least five computed time constants of C1 at the smallest current and the worst corner.
+     - The design report's settling table; row phases_s2_lead; benches/memory.sp at every corner.
    * - 10
      - Doubling the V2 stack's diodes lowers the squarer current, so that fault could not fail the current row.
      - minor
@@ -154,22 +154,22 @@ Before the squarer and the phases, steering and output cells were built, the wor
      - Nothing disconnected memory cell 2 from the summing node, so the output phase gave f(x+y) - f(y): 100 nA at (2, 0) against the 20 nA offset limit.
      - serious
      - The output cell holds cell 2's gate, driven by the generator, switching only while cell 1 holds.
-     - Not built: the phases and output cells (issue 7), then the grid bench's offset rows.
+     - The output cell's cell 2 gate (doc/output.md) with rows output_cell2_leakage and output_cell2_on_resistance; the generator's G2 with row phases_cell2_gate (G2 switches at least 20 ns inside cell 1's hold); the grid bench's offset rows are not built yet.
    * - 19
      - S2 opening at CLK's falling edge leaves about 1.23 us of settling where the memory bench assumes 1.7 us (0.33 % residual at ss and 125 C, 0.56 % at a 45 % high time).
      - serious
      - CLK duty of 45 to 55 %, the first sub-phase covering seven time constants of C1 and C2 and S2's lead five of C1, the memory bench at the generator's edges.
-     - Not built: the phases bench (issue 7).
+     - The memory cell's C1 and C2 are sized from the sub-phases (doc/sky130/memory_cell_report.md), the generator's S2 delay from the cell's needs (doc/sky130/phases_report.md), rows phases_first_subphase and phases_s2_lead at 45 and 55 % duty, and benches/memory.sp at the generator's edges at ff, -40 C and 45 % duty.
    * - 20
      - The dump holder was asked for 2 uA, but one phase of every order sends both inputs to the dump (4 uA).
      - serious
      - Holder range 4 uA, and the steering bench drives all nine joint combinations.
-     - Not built: the steering bench (issue 7).
+     - The steering cell's holder (doc/steering.md) and benches/steering.sp over the nine joint inputs, row steering_dump_node.
    * - 21
      - The steering bench's stand-in, a bare diode of M1's size, sat far from the squarer's input node.
      - serious
      - The sized squarer's netlist is the steering bench's load.
-     - Not built: the steering bench (issue 7); the squarer's netlist now exists (build/sky130/netlist/squarer.spice).
+     - benches/steering.sp includes the sized squarer's netlist and its bias stand-in as the load.
    * - 22
      - The law and the gate held only at r3 = 1. At r3 = 0.6 the zero-input output and the Ii^2 coefficient are 20 % under the paper's form and full scale falls to 160 nA.
      - serious

@@ -81,8 +81,8 @@ X{{ name }}_c {{ name }}_r VSS {{ mim }} w={{ capacitor.w }} l={{ capacitor.l }}
 {{- inv("xab", "ab", "a") }}
 {{- inv("xbb", "bb", "b") }}
 
-* the first late clock edge after RESET_N rises starts the count; phase 4 before it is not a product
-{{- nand("xedge", "edgeb", ["ckd", "kill"]) }}
+* the first kill window after RESET_N rises starts the count; phase 4 before it is not a product
+{{- nand("xedge", "edgeb", ["kill", "RESET_N"]) }}
 {{- nand("xrun", "run", ["edgeb", "idle"]) }}
 {{- nand("xidle", "idle", ["run", "RESET_N"]) }}
 
