@@ -201,14 +201,21 @@ class Holder:
         return {"first": first, "gain": gain, "open": 1 / output_gds, "closed": equations.held_output_resistance(output_gds, output_gm, first)}
 
     def reach(self, solution):
-        """Largest currents the outputs can sink and source at the edges of the amplifier's swing (A)."""
-        nodes, points = solution["nodes"], solution["points"]
-        dump, vdd = nodes["dump"], self.vdd
-        highest = nodes["t"] - points["mpi"].vdsat
-        lowest = points["mnm"].vdsat
-        high, low = self.control(highest, dump), self.control(lowest, dump)
-        return {"sink": high["mn"] - high["mp"], "source": low["mp"] - low["mn"], "gn_high": highest, "gn_low": lowest,
-                "gp_low": low["gp"]}
+        """Currents the outputs sink and source (A) with the dump node DUMP_LIMIT from IN, where one side of the
+        amplifier takes the whole tail and drives the output gates to the edge of its swing."""
+        units, vdd, vin = self.units, self.vdd, self.vin
+        total = solution["amplifier"]["mt"]
+        tail = vin + units["mpi"].vgs(total, vdd - solution["nodes"]["t"], 1.0)
+        for _ in range(SOLVE_LIMIT):
+            updated = vin + units["mpi"].vgs(total, vdd - tail, 1.0)
+            if abs(updated - tail) < SOLVE_TOLERANCE:
+                break
+            tail = updated
+        highest = tail - units["mpi"].vdsat(updated - vin, vdd - tail)
+        lowest = units["mnm"].vdsat(diode(units["mnd"], total), 0.0)
+        high = self.control(highest, vin + DUMP_LIMIT)
+        low = self.control(lowest, vin - DUMP_LIMIT)
+        return {"sink": high["mn"] - high["mp"], "source": low["mp"] - low["mn"], "gn_high": highest, "gn_low": lowest}
 
     def stability(self, solution):
         """(unity-gain frequency, second pole, phase margin in degrees, coupling of the gates to the dump node)."""
@@ -346,8 +353,8 @@ def report(kit, chosen, models=None):
 
     lines += ["", "## Holder", "",
               f"The loop gain is the amplifier's gain at gn times the outputs' gm over their gds. The closed-loop output "
-              f"resistance is the open one over one plus the loop gain. The reach is what the outputs give with gn at the "
-              f"edges of the amplifier's swing. The standing current is the cell's VDD current with no dump current, and its "
+              f"resistance is the open one over one plus the loop gain. The reach is what the outputs give with the dump node "
+              f"{DUMP_LIMIT * 1e3:g} mV from IN, where the amplifier drives the output gates to the edge of its swing. The standing current is the cell's VDD current with no dump current, and its "
               f"limit is {STANDING_LIMIT * 1e6:g} uA.", ""]
     rows = []
     for corner, (holder, solutions) in analysis.items():

@@ -91,3 +91,21 @@ def test_settling_check_takes_the_worst_in_either_order():
     assert equations.check_settling({"tt": 60e-9, "ss_hot": math.nan}, 0.5e-6)[:2] == (False, "ss_hot")
     with pytest.raises(ValueError):
         equations.check_settling({}, 0.5e-6)
+
+
+def test_held_output_resistance_against_hand_calculation():
+    # 10 nS of gds and 4 uS of gm behind an amplifier of gain 40: 1 / (10 nS + 160 uS)
+    assert equations.held_output_resistance(10e-9, 4e-6, 40) == pytest.approx(1 / 160.01e-6)
+    assert equations.held_output_resistance(10e-9, 4e-6, 0) == pytest.approx(100e6)
+
+
+def test_miller_second_pole_against_hand_calculation():
+    # with no gate capacitance the pole is gm over the load, and a Miller capacitor much larger than the gates
+    # leaves gm over the load and the gates together
+    assert equations.miller_second_pole(10e-6, 100e-15, 0.0, 1e-12) == pytest.approx(1e7)
+    assert equations.miller_second_pole(10e-6, 1e-9, 20e-15, 1e-12) == pytest.approx(10e-6 / 1.02e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("unity, second, margin", [(1.0, 1.0, 45.0), (1.0, math.sqrt(3), 60.0), (math.sqrt(3), 1.0, 30.0)])
+def test_phase_margin_of_two_poles(unity, second, margin):
+    assert equations.phase_margin(unity, second) == pytest.approx(margin)

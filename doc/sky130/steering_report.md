@@ -18,14 +18,14 @@ A switch must drop at most 50 mV at 4 uA with both ends at 1.474 V, the highest 
 
 ## Holder
 
-The loop gain is the amplifier's gain at gn times the outputs' gm over their gds. The closed-loop output resistance is the open one over one plus the loop gain. The reach is what the outputs give with gn at the edges of the amplifier's swing. The standing current is the cell's VDD current with no dump current, and its limit is 0.5 uA.
+The loop gain is the amplifier's gain at gn times the outputs' gm over their gds. The closed-loop output resistance is the open one over one plus the loop gain. The reach is what the outputs give with the dump node 300 mV from IN, where the amplifier drives the output gates to the edge of its swing. The standing current is the cell's VDD current with no dump current, and its limit is 0.5 uA.
 
 | Corner | Standing (uA) | Offset (mV) | Loop gain | Open Rout (MOhm) | Closed Rout (kOhm) | Sink reach (uA) | Source reach (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.381 | +8.1 | 11045 | 38 | 3.47 | 499.6 | 412.5 |
-| ss_hot | 0.412 | +13.4 | 8580 | 42 | 4.92 | 305.5 | 324.2 |
-| ff_cold | 0.346 | +5.2 | 12494 | 35 | 2.84 | 693.2 | 513.8 |
-| ss_cold | 0.395 | +2.0 | 14443 | 37 | 2.55 | 695.5 | 462.4 |
+| tt | 0.381 | +8.1 | 11045 | 38 | 3.47 | 523.7 | 419.2 |
+| ss_hot | 0.412 | +13.4 | 8580 | 42 | 4.92 | 322.8 | 329.0 |
+| ff_cold | 0.346 | +5.2 | 12494 | 35 | 2.84 | 728.8 | 522.0 |
+| ss_cold | 0.395 | +2.0 | 14443 | 37 | 2.55 | 726.1 | 468.9 |
 
 ## Currents and nodes
 
