@@ -101,3 +101,39 @@ def test_bad_rows_are_refused(kit, pairs, named):
 def test_port_on_no_device_is_refused(kit):
     with pytest.raises(ClassquareError, match="port C joins no device"):
         planned(kit, ports=(*PORTS, "C"))
+
+
+def test_stack_keeps_each_gate_in_one_pair(kit):
+    terminals = {"inv_n": ("Y", "A", "VSS"), "inv_p": ("Y", "A", "VDD"),
+                 "nand_n1": ("Z", "Y", "nand_1"), "nand_n2": ("nand_1", "B", "VSS"), "nand_p1": ("Z", "Y", "VDD"),
+                 "nand_p2": ("Z", "B", "VDD"), "buf_n": ("Q", "Z", "VSS"), "buf_p": ("Q", "Z", "VDD")}
+    chosen = sizing.Sizing("sky130", "test", {name: sizing.Device(name, "pmos" if "_p" in name else "nmos", 0.42, 0.5)
+                                              for name in terminals}, {}, {})
+    units = rows.transistors(kit, chosen, terminals)
+    pairs = rows.stack(units, 2)
+    assert pairs == (rows.Pair(nmos=("inv_n", "nand_n1", "nand_n2"), pmos=("inv_p", "nand_p1", "nand_p2")),
+                     rows.Pair(nmos=("buf_n",), pmos=("buf_p",)))
+    assert len(rows.stack(units, 3)) == 3
+    assert len(rows.plan(units, pairs, ("A", "B", "Q", "VDD", "VSS")).channels) == 2
+
+
+def test_columns_that_never_meet_share_a_slot():
+    slots = rows.column_slots({"a": (1, 3), "b": (5, 7), "c": (2, 6), "q": (1, 1)}, quiet={"q"})
+    assert slots == {"a": 0, "c": 1, "b": 0, "q": 3}
+
+
+def test_capacitor_joins_its_column_and_its_rail(kit):
+    chosen = sizing.Sizing("sky130", "test", devices(TERMINALS), {}, {})
+    capacitor = rows.Mim("c1", 2.0, 2.0, "Z")
+    plan = rows.plan(rows.transistors(kit, chosen, TERMINALS), PAIRS, PORTS, [capacitor])
+    assert capacitor.bottom > plan.rails[-1].y and plan.height > plan.strips["c1"] > capacitor.top
+    assert capacitor.right + 1.34 < min(plan.columns.values())
+    script = rows.tcl(kit, "test", plan, "test.gds")
+    assert re.search(r"^ *device test_c1 \S+cap_mim_m3_1\S* \{w 2 l 2\}$", script, re.M)
+    assert re.search(rf"^ *rect via3 .* {plan.strips['c1'] + 0.16:g}$", script, re.M)
+
+
+def test_capacitor_off_the_top_rail_is_refused(kit):
+    chosen = sizing.Sizing("sky130", "test", devices(TERMINALS), {}, {})
+    with pytest.raises(ClassquareError, match="capacitor c1 has its bottom plate on VDD, but the top rail is VSS"):
+        rows.plan(rows.transistors(kit, chosen, TERMINALS), PAIRS, PORTS, [rows.Mim("c1", 2.0, 2.0, "Z", bottom_net="VDD")])

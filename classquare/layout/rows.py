@@ -176,23 +176,32 @@ def stack(units, count, group=group_of):
         gates.setdefault(group(name), {"nmos": [], "pmos": []})[found[0].kind].append(name)
     lengths = [(length(units, gate["nmos"]), length(units, gate["pmos"])) for gate in gates.values()]
 
+    def longest(part):
+        return max(sum(lengths[index][0] for index in part), sum(lengths[index][1] for index in part))
+
     def split(limit):
-        parts, nmos, pmos = [[]], 0.0, 0.0
-        for index, (more_nmos, more_pmos) in enumerate(lengths):
-            if parts[-1] and max(nmos + more_nmos, pmos + more_pmos) > limit:
+        parts = [[]]
+        for index in range(len(lengths)):
+            if parts[-1] and longest(parts[-1] + [index]) > limit:
                 parts.append([])
-                nmos = pmos = 0.0
             parts[-1].append(index)
-            nmos, pmos = nmos + more_nmos, pmos + more_pmos
         return parts
 
-    low, high = max(max(pair) for pair in lengths), max(sum(pair[0] for pair in lengths), sum(pair[1] for pair in lengths))
+    low, high = max(max(pair) for pair in lengths), longest(range(len(lengths)))
     while high - low > 0.01:
         middle = (low + high) / 2
         low, high = (low, middle) if len(split(middle)) <= count else (middle, high)
+    parts = split(high)
+
+    # the fewest pairs under the limit may be fewer than asked for; the longest then splits again
+    while len(parts) < count and any(len(part) > 1 for part in parts):
+        part = max((part for part in parts if len(part) > 1), key=longest)
+        cut = min(range(1, len(part)), key=lambda cut: max(longest(part[:cut]), longest(part[cut:])))
+        index = parts.index(part)
+        parts[index:index + 1] = [part[:cut], part[cut:]]
     chosen = list(gates.values())
     return tuple(Pair(nmos=tuple(name for index in part for name in chosen[index]["nmos"]),
-                      pmos=tuple(name for index in part for name in chosen[index]["pmos"])) for part in split(high))
+                      pmos=tuple(name for index in part for name in chosen[index]["pmos"])) for part in parts)
 
 
 def gap(one, other):
@@ -378,13 +387,13 @@ def lay_out_x(channels, rail_nets, ports, plates=(), quiet=(), loud=(), least_ri
         columns = {net: snap(right + COLUMN_MARGIN + slots[net] * COLUMN_PITCH) for net in joined}
         width = snap(max(columns.values()) + COLUMN_WIDTH / 2 + COLUMN_MARGIN if columns else right + EDGE)
 
-        # a port's track runs out to the nearer side in the first channel that holds it
+        # a port's track runs out in the first channel that holds it, to the side of its column or else the nearer side
         cycle, labelled = None, set()
         for index, channel in enumerate(channels):
             ends = {net: [x - VIA2_PAD, x + VIA2_PAD] for net, x in columns.items()}
             for net, (low, high) in spans_of(channel.stubs, {}).items():
                 if net in ports and net not in labelled:
-                    ends.setdefault(net, []).append(0.0 if (low + high) / 2 < width / 2 else width)
+                    ends.setdefault(net, []).append(width if net in columns or (low + high) / 2 >= width / 2 else 0.0)
                     labelled.add(net)
             channel.spans = spans_of(channel.stubs, ends)
             numbers, cyclic = assign_tracks(channel.stubs, channel.spans)
