@@ -111,10 +111,20 @@ def test_stack_keeps_each_gate_in_one_pair(kit):
                                               for name in terminals}, {}, {})
     units = rows.transistors(kit, chosen, terminals)
     pairs = rows.stack(units, 2)
-    assert pairs == (rows.Pair(nmos=("inv_n", "nand_n1", "nand_n2"), pmos=("inv_p", "nand_p1", "nand_p2")),
-                     rows.Pair(nmos=("buf_n",), pmos=("buf_p",)))
+    assert pairs == (rows.Pair(nmos=("inv_n", "nand_n1", "nand_n2"), pmos=("inv_p", "nand_p1", "nand_p2"),
+                               aligned=(("inv_n", "inv_p"), ("nand_n1", "nand_p1"))),
+                     rows.Pair(nmos=("buf_n",), pmos=("buf_p",), aligned=(("buf_n", "buf_p"),)))
     assert len(rows.stack(units, 3)) == 3
-    assert len(rows.plan(units, pairs, ("A", "B", "Q", "VDD", "VSS")).channels) == 2
+    assert [pair.aligned for pair in rows.stack(units, 2, align=False)] == [(), ()]
+
+    # each gate starts at the same x in both rows, but for a slide or two that breaks a cycle
+    plan = rows.plan(units, pairs, ("A", "B", "Q", "VDD", "VSS"))
+    assert len(plan.channels) == 2
+    edges = {unit.name: unit.x - unit.half_width for unit in plan.units}
+    for pair in pairs:
+        for nmos, pmos in pair.aligned:
+            slides = abs(edges[nmos] - edges[pmos]) / rows.SLIDE_STEP
+            assert slides < 3 and slides == pytest.approx(round(slides), abs=0.05), nmos
 
 
 def test_columns_that_never_meet_share_a_slot():

@@ -56,9 +56,11 @@ class Mim(Capacitor):
 
 @dataclass(frozen=True)
 class Pair:
-    """An NMOS row and a PMOS row, left to right by device name, with a routing channel between them."""
+    """An NMOS row and a PMOS row, left to right by device name, with a routing channel between them. Each
+    (NMOS, PMOS) name in aligned starts its own device in both rows at the same x."""
     nmos: tuple
     pmos: tuple
+    aligned: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -92,6 +94,7 @@ class Channel:
     stubs: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)
     spans: dict = field(default_factory=dict)
+    aligned: list = field(default_factory=list)
 
 
 @dataclass(frozen=True)
@@ -165,10 +168,10 @@ def length(units, names):
     return sum(2 * unit.half_width + gap(unit, unit) for unit in found)
 
 
-def stack(units, count, group=group_of):
+def stack(units, count, group=group_of, align=True):
     """Up to count pairs that hold the devices in their order, a gate's devices side by side in one pair, with
     its NMOS devices in one row and its PMOS devices in the other. Gates are split between pairs where the
-    longest row is shortest."""
+    longest row is shortest. With align, each gate starts at the same x in both rows."""
     if count < 1:
         raise ClassquareError("a cell needs at least one pair of rows")
     gates = {}
@@ -177,6 +180,8 @@ def stack(units, count, group=group_of):
     lengths = [(length(units, gate["nmos"]), length(units, gate["pmos"])) for gate in gates.values()]
 
     def longest(part):
+        if align:
+            return sum(max(lengths[index]) for index in part)
         return max(sum(lengths[index][0] for index in part), sum(lengths[index][1] for index in part))
 
     def split(limit):
@@ -201,7 +206,10 @@ def stack(units, count, group=group_of):
         parts[index:index + 1] = [part[:cut], part[cut:]]
     chosen = list(gates.values())
     return tuple(Pair(nmos=tuple(name for index in part for name in chosen[index]["nmos"]),
-                      pmos=tuple(name for index in part for name in chosen[index]["pmos"])) for part in parts)
+                      pmos=tuple(name for index in part for name in chosen[index]["pmos"]),
+                      aligned=tuple((chosen[index]["nmos"][0], chosen[index]["pmos"][0]) for index in part
+                                    if align and chosen[index]["nmos"] and chosen[index]["pmos"]))
+                 for part in parts)
 
 
 def gap(one, other):
@@ -371,14 +379,32 @@ def spread(numbers, spans, quiet, loud):
     return found
 
 
+def aligned_shifts(channel, start):
+    """Shifts of the lower and upper rows that start each aligned pair of devices at the same x."""
+    lower, upper = {}, {}
+    for low, high in channel.aligned:
+        place_row(channel.lower, start, lower)
+        place_row(channel.upper, start, upper)
+        one, other = channel.lower[low], channel.upper[high]
+        behind = (other.x - other.half_width) - (one.x - one.half_width)
+        if behind > 0:
+            lower[low] = lower.get(low, 0.0) + behind
+        elif behind < 0:
+            upper[high] = upper.get(high, 0.0) - behind
+    return lower, upper
+
+
 def lay_out_x(channels, rail_nets, ports, plates=(), quiet=(), loud=(), least_right=0.0):
     """Place the rows along x and assign each channel's tracks; returns the columns and the width. A lower row
     slides on, one device at a time, where its channel's vertical constraints close a cycle."""
     start = EDGE + rules.NWELL_ENCLOSES_HV + WELL_MARGIN
+    bases = [aligned_shifts(channel, start) for channel in channels]
     shifts = [{} for _ in channels]
     for _ in range(SLIDE_LIMIT):
-        right = max(max(place_row(channel.lower, start, shifts[index]), place_row(channel.upper, start, {}))
-                    for index, channel in enumerate(channels))
+        right = 0.0
+        for channel, (lower, upper), slides in zip(channels, bases, shifts):
+            moved = {index: lower.get(index, 0.0) + slides.get(index, 0.0) for index in {*lower, *slides}}
+            right = max(right, place_row(channel.lower, start, moved), place_row(channel.upper, start, upper))
         right = max(right + rules.NWELL_ENCLOSES_HV + WELL_MARGIN, least_right)
         for channel in channels:
             channel.stubs = stubs(channel.lower, False) + stubs(channel.upper, True)
@@ -431,6 +457,10 @@ def plan(units, pairs, ports, capacitors=(), quiet=(), loud=()):
         if not lower or not upper:
             raise ClassquareError("every pair needs devices in both rows")
     channels = [Channel(lower, upper) for lower, upper in rows]
+    for pair, channel in zip(pairs, channels):
+        for names in pair.aligned:
+            found = [next(index for index, unit in enumerate(row) if unit.name in names) for row in (channel.lower, channel.upper)]
+            channel.aligned.append(tuple(found))
     rail_nets = [RAILS[rows[0][0][0].kind]] + [RAILS[upper[0].kind] for _, upper in rows]
 
     # capacitors from the left, clear of the columns
