@@ -56,9 +56,11 @@ class Mim(Capacitor):
 
 @dataclass(frozen=True)
 class Pair:
-    """An NMOS row and a PMOS row, left to right by device name, with a routing channel between them."""
+    """An NMOS row and a PMOS row, left to right by device name, with a routing channel between them. Each
+    (NMOS, PMOS) name in aligned starts its own device in both rows at the same x."""
     nmos: tuple
     pmos: tuple
+    aligned: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -92,6 +94,7 @@ class Channel:
     stubs: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)
     spans: dict = field(default_factory=dict)
+    aligned: list = field(default_factory=list)
 
 
 @dataclass(frozen=True)
@@ -165,10 +168,10 @@ def length(units, names):
     return sum(2 * unit.half_width + gap(unit, unit) for unit in found)
 
 
-def stack(units, count, group=group_of):
+def stack(units, count, group=group_of, align=True):
     """Up to count pairs that hold the devices in their order, a gate's devices side by side in one pair, with
     its NMOS devices in one row and its PMOS devices in the other. Gates are split between pairs where the
-    longest row is shortest."""
+    longest row is shortest. With align, each gate starts at the same x in both rows."""
     if count < 1:
         raise ClassquareError("a cell needs at least one pair of rows")
     gates = {}
@@ -176,23 +179,37 @@ def stack(units, count, group=group_of):
         gates.setdefault(group(name), {"nmos": [], "pmos": []})[found[0].kind].append(name)
     lengths = [(length(units, gate["nmos"]), length(units, gate["pmos"])) for gate in gates.values()]
 
+    def longest(part):
+        if align:
+            return sum(max(lengths[index]) for index in part)
+        return max(sum(lengths[index][0] for index in part), sum(lengths[index][1] for index in part))
+
     def split(limit):
-        parts, nmos, pmos = [[]], 0.0, 0.0
-        for index, (more_nmos, more_pmos) in enumerate(lengths):
-            if parts[-1] and max(nmos + more_nmos, pmos + more_pmos) > limit:
+        parts = [[]]
+        for index in range(len(lengths)):
+            if parts[-1] and longest(parts[-1] + [index]) > limit:
                 parts.append([])
-                nmos = pmos = 0.0
             parts[-1].append(index)
-            nmos, pmos = nmos + more_nmos, pmos + more_pmos
         return parts
 
-    low, high = max(max(pair) for pair in lengths), max(sum(pair[0] for pair in lengths), sum(pair[1] for pair in lengths))
+    low, high = max(max(pair) for pair in lengths), longest(range(len(lengths)))
     while high - low > 0.01:
         middle = (low + high) / 2
         low, high = (low, middle) if len(split(middle)) <= count else (middle, high)
+    parts = split(high)
+
+    # the fewest pairs under the limit may be fewer than asked for; the longest then splits again
+    while len(parts) < count and any(len(part) > 1 for part in parts):
+        part = max((part for part in parts if len(part) > 1), key=longest)
+        cut = min(range(1, len(part)), key=lambda cut: max(longest(part[:cut]), longest(part[cut:])))
+        index = parts.index(part)
+        parts[index:index + 1] = [part[:cut], part[cut:]]
     chosen = list(gates.values())
     return tuple(Pair(nmos=tuple(name for index in part for name in chosen[index]["nmos"]),
-                      pmos=tuple(name for index in part for name in chosen[index]["pmos"])) for part in split(high))
+                      pmos=tuple(name for index in part for name in chosen[index]["pmos"]),
+                      aligned=tuple((chosen[index]["nmos"][0], chosen[index]["pmos"][0]) for index in part
+                                    if align and chosen[index]["nmos"] and chosen[index]["pmos"]))
+                 for part in parts)
 
 
 def gap(one, other):
@@ -362,14 +379,32 @@ def spread(numbers, spans, quiet, loud):
     return found
 
 
+def aligned_shifts(channel, start):
+    """Shifts of the lower and upper rows that start each aligned pair of devices at the same x."""
+    lower, upper = {}, {}
+    for low, high in channel.aligned:
+        place_row(channel.lower, start, lower)
+        place_row(channel.upper, start, upper)
+        one, other = channel.lower[low], channel.upper[high]
+        behind = (other.x - other.half_width) - (one.x - one.half_width)
+        if behind > 0:
+            lower[low] = lower.get(low, 0.0) + behind
+        elif behind < 0:
+            upper[high] = upper.get(high, 0.0) - behind
+    return lower, upper
+
+
 def lay_out_x(channels, rail_nets, ports, plates=(), quiet=(), loud=(), least_right=0.0):
     """Place the rows along x and assign each channel's tracks; returns the columns and the width. A lower row
     slides on, one device at a time, where its channel's vertical constraints close a cycle."""
     start = EDGE + rules.NWELL_ENCLOSES_HV + WELL_MARGIN
+    bases = [aligned_shifts(channel, start) for channel in channels]
     shifts = [{} for _ in channels]
     for _ in range(SLIDE_LIMIT):
-        right = max(max(place_row(channel.lower, start, shifts[index]), place_row(channel.upper, start, {}))
-                    for index, channel in enumerate(channels))
+        right = 0.0
+        for channel, (lower, upper), slides in zip(channels, bases, shifts):
+            moved = {index: lower.get(index, 0.0) + slides.get(index, 0.0) for index in {*lower, *slides}}
+            right = max(right, place_row(channel.lower, start, moved), place_row(channel.upper, start, upper))
         right = max(right + rules.NWELL_ENCLOSES_HV + WELL_MARGIN, least_right)
         for channel in channels:
             channel.stubs = stubs(channel.lower, False) + stubs(channel.upper, True)
@@ -378,13 +413,13 @@ def lay_out_x(channels, rail_nets, ports, plates=(), quiet=(), loud=(), least_ri
         columns = {net: snap(right + COLUMN_MARGIN + slots[net] * COLUMN_PITCH) for net in joined}
         width = snap(max(columns.values()) + COLUMN_WIDTH / 2 + COLUMN_MARGIN if columns else right + EDGE)
 
-        # a port's track runs out to the nearer side in the first channel that holds it
+        # a port's track runs out in the first channel that holds it, to the side of its column or else the nearer side
         cycle, labelled = None, set()
         for index, channel in enumerate(channels):
             ends = {net: [x - VIA2_PAD, x + VIA2_PAD] for net, x in columns.items()}
             for net, (low, high) in spans_of(channel.stubs, {}).items():
                 if net in ports and net not in labelled:
-                    ends.setdefault(net, []).append(0.0 if (low + high) / 2 < width / 2 else width)
+                    ends.setdefault(net, []).append(width if net in columns or (low + high) / 2 >= width / 2 else 0.0)
                     labelled.add(net)
             channel.spans = spans_of(channel.stubs, ends)
             numbers, cyclic = assign_tracks(channel.stubs, channel.spans)
@@ -422,6 +457,10 @@ def plan(units, pairs, ports, capacitors=(), quiet=(), loud=()):
         if not lower or not upper:
             raise ClassquareError("every pair needs devices in both rows")
     channels = [Channel(lower, upper) for lower, upper in rows]
+    for pair, channel in zip(pairs, channels):
+        for names in pair.aligned:
+            found = [next(index for index, unit in enumerate(row) if unit.name in names) for row in (channel.lower, channel.upper)]
+            channel.aligned.append(tuple(found))
     rail_nets = [RAILS[rows[0][0][0].kind]] + [RAILS[upper[0].kind] for _, upper in rows]
 
     # capacitors from the left, clear of the columns
