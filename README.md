@@ -1,6 +1,6 @@
 # classquare
 
-classquare sizes switched-current (SI) circuits from hand equations, renders their netlists from Jinja2 templates, checks them in ngspice and draws them as Magic Tcl. Its proof is the four-phase quarter-square SI multiplier on SKY130 and SG13G2 at 3.3 V and microwatt bias, and a compute-in-memory column read through the same memory cell. The cells built so far are the SI memory cell (doc/memory_cell.md) and the squarer (doc/squarer.md) on SKY130.
+classquare sizes switched-current (SI) circuits from hand equations, renders their netlists from Jinja2 templates, checks them in ngspice and draws them as Magic Tcl. Its proof is the four-phase quarter-square SI multiplier on SKY130 and SG13G2 at 3.3 V and microwatt bias, and a compute-in-memory column read through the same memory cell. The cells built so far on SKY130 are the SI memory cell (doc/memory_cell.md), the squarer (doc/squarer.md), the output cell (doc/output.md), the phase generator (doc/phases.md) and the input steering, whose layout is not drawn yet (signoff/pending).
 
 ## On a fresh machine
 
@@ -27,10 +27,11 @@ The process kits are found through `$PDK_ROOT` (sky130A, ihp-sg13g2).
 |---|---|
 | `classquare characterise --kit sky130` | designs/sky130/devices.toml, the fitted device model |
 | `classquare size --kit sky130` | designs/sky130/memory_cell.toml and doc/sky130/memory_cell_report.md |
-| `classquare size --kit sky130 --cell squarer` (with the memory cell, `make size`) | designs/sky130/squarer.toml and doc/sky130/squarer_report.md, by optuna (3 minutes on six cores) |
+| `classquare size --kit sky130 --cell squarer` | designs/sky130/squarer.toml and doc/sky130/squarer_report.md, by optuna (3 minutes on six cores) |
+| `classquare size --kit sky130 --cell CELL` for output, steering and phases (all cells: `make size`) | designs/sky130/CELL.toml and doc/sky130/CELL_report.md; phases reads the memory cell's sizing, so it is sized after it |
 | `classquare study --kit sky130 --cell squarer` (`make study`) | doc/sky130/squarer_study.md, the squarer's recorded attempts and TPE against random search (about 30 minutes on eight cores) |
-| `classquare render --kit sky130 [--cell squarer]` (`make netlists`) | build/sky130/netlist/CELL.spice and the bench's bias stand-in |
-| `classquare draw --kit sky130 [--cell squarer]` (`make layout`) | build/sky130/layout/CELL.tcl and .mag, build/sky130/gds/CELL.gds |
+| `classquare render --kit sky130 [--cell CELL]` (`make netlists`) | build/sky130/netlist/CELL.spice and the bench's bias stand-in |
+| `classquare draw --kit sky130 [--cell CELL]` (`make layout`) | build/sky130/layout/CELL.tcl and .mag, build/sky130/gds/CELL.gds |
 | `make signoff` | build/signoff/multiplier_sky130/report.json |
 
 A wrong kit name, a garbled or missing sizing file and a missing tool stop a command with an error that names them, and leave what was built before in place.

@@ -69,4 +69,6 @@ The figures below are from `signoff sim signoff/multiplier_sky130.toml phases --
 | phases_count | exactly 4 | 4 | every run |
 | phases_supply | at most 0.2 uA | 0.213 uA | ss_hot, 55 % (0.196 to 0.213 uA) |
 
-The supply row is missed. About two thirds of the current is the generator's own switching every period (the two clocks, the ramps and the flip-flops' clock lines), not its loads. The attempts are listed in signoff/pending.
+On the extracted layout (`signoff run signoff/multiplier_sky130.toml` at commit 06e0c6a, before the layout generator's last two commits were merged) the gap, first sub-phase, cell 2 gate and count rows are met (307 ns, 376 ns, 308 ns and 4), but S2's lead is missed (-212 ns at tt and 55 %) and the supply is 1.04 to 1.08 uA. The layout adds 581 fF of wiring, 9 fF of it on the late clock's ramp, and couples BIASN to ckb, so both ramps run slower than on the schematic.
+
+The supply row is missed on the schematic too. About two thirds of the current is the generator's own switching every period (the two clocks, the ramps and the flip-flops' clock lines), not its loads. The attempts are listed in signoff/pending.
