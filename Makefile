@@ -21,7 +21,7 @@ $(CLASSQUARE): pyproject.toml
 build/$(KIT)/netlist/%.spice: $(CLASSQUARE) designs/$(KIT)/%.toml $(wildcard templates/$(KIT)/*.j2)
 	$(CLASSQUARE) render --kit $(KIT) --cell $*
 
-build/$(KIT)/gds/%.gds: $(CLASSQUARE) designs/$(KIT)/%.toml $(wildcard classquare/layout/*.py)
+build/$(KIT)/gds/%.gds: $(CLASSQUARE) designs/$(KIT)/%.toml $(wildcard templates/$(KIT)/*.j2) $(wildcard classquare/layout/*.py)
 	$(CLASSQUARE) draw --kit $(KIT) --cell $*
 
 netlists: $(NETLISTS)

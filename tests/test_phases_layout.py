@@ -1,3 +1,4 @@
+import dataclasses
 import re
 from collections import Counter
 
@@ -6,6 +7,7 @@ import pytest
 from classquare import render, sizing
 from classquare.errors import ClassquareError
 from classquare.layout import draw, netlist, rows
+from classquare.layout import sky130 as rules
 from classquare.layout import phases as layout
 
 from .conftest import ROOT, require
@@ -86,6 +88,21 @@ def test_terminals_follow_the_netlist(rendered, plan):
             assert found[name] == tuple(nets[:3]), name
 
 
+def test_layout_follows_a_changed_netlist(monkeypatch, kit, committed, rendered):
+    wider = dict(committed.devices, lp=dataclasses.replace(committed.devices["lp"], w=5.0))
+    changed = sizing.Sizing(committed.kit, committed.cell, wider, committed.capacitors, committed.bias)
+    folded = [unit for unit in layout.plan(kit, changed).units if unit.name == "xrst_p"]
+    assert [(unit.w, unit.fingers) for unit in folded] == [(2.5, 2)]
+
+    extra = ("Xxtra_n OEB CLK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5\n"
+             "Xxtra_p OEB CLK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5\n.ends phases")
+    text = rendered.replace(".ends phases", extra)
+    monkeypatch.setattr(render, "texts", lambda *args, **options: {"phases": text})
+    names = {unit.name for unit in layout.plan(kit, committed).units}
+    assert {"xtra_n", "xtra_p", "xrst_p"} <= names
+    assert len(names) == len(re.findall(r"^X.* sky130_fd_pr__[np]fet_g5v0d10v5 ", text, re.M))
+
+
 def test_each_gate_stays_in_one_pair(plan):
     assert len(plan.channels) == layout.PAIRS
     pair_of = {}
@@ -111,7 +128,7 @@ def test_capacitors_sit_clear_of_the_columns(plan):
     first = min(plan.columns.values()) - rows.COLUMN_WIDTH / 2
     for capacitor in plan.capacitors:
         assert capacitor.bottom > plan.rails[-1].y
-        assert capacitor.right + 1.34 <= first
+        assert capacitor.right + rules.CAPM_TO_METAL3 <= first
 
 
 @pytest.mark.parametrize("case, named", [

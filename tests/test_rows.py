@@ -147,3 +147,9 @@ def test_capacitor_off_the_top_rail_is_refused(kit):
     chosen = sizing.Sizing("sky130", "test", devices(TERMINALS), {}, {})
     with pytest.raises(ClassquareError, match="capacitor c1 has its bottom plate on VDD, but the top rail is VSS"):
         rows.plan(rows.transistors(kit, chosen, TERMINALS), PAIRS, PORTS, [rows.Mim("c1", 2.0, 2.0, "Z", bottom_net="VDD")])
+
+
+def test_aligned_devices_off_their_pair_are_refused(kit):
+    pairs = (rows.Pair(nmos=("n1", "n2", "n3"), pmos=("p1", "p2", "p3"), aligned=(("n1", "p4"),)), *PAIRS[1:])
+    with pytest.raises(ClassquareError, match="aligned devices n1 and p4 are not one in each row of their pair"):
+        planned(kit, pairs=pairs)

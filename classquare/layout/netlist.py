@@ -15,7 +15,6 @@ class Instance:
     terminals: tuple
     w: float
     l: float
-    line: int
 
 
 @dataclass(frozen=True)
@@ -62,7 +61,7 @@ def instance(kit, models, number, line):
     wanted = 2 if kind == "mim" else 4
     if len(terminals) != wanted:
         raise ClassquareError(f"netlist line {number} gives {model} {len(terminals)} terminals, not {wanted}: {line}")
-    return Instance(name, kind, terminals, sizes["w"], sizes["l"], number)
+    return Instance(name, kind, terminals, sizes["w"], sizes["l"])
 
 
 def read(kit, text, cell):

@@ -6,7 +6,7 @@ CELL = "phases"
 # an odd count leaves VSS on the top rail, where the ramp capacitors' bottom plates land
 PAIRS = 5
 
-# BIASN sets the ramps' currents, so its tracks keep a free track from the clocks'
+# BIASN sets the ramp currents, and its tracks keep a free track between them and the clocks' tracks
 QUIET = ("BIASN",)
 CLOCKS = ("CLK", "ck", "ckb", "ckd", "ckdb")
 

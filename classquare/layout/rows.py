@@ -50,7 +50,7 @@ class Unit(Transistor):
 
 @dataclass
 class Mim(Capacitor):
-    """A MIM capacitor; net is its top plate's, bottom its bottom plate's."""
+    """A MIM capacitor with its top plate on net and its bottom plate on bottom_net."""
     bottom_net: str = "VSS"
 
 
@@ -198,7 +198,7 @@ def stack(units, count, group=group_of, align=True):
         low, high = (low, middle) if len(split(middle)) <= count else (middle, high)
     parts = split(high)
 
-    # the fewest pairs under the limit may be fewer than asked for; the longest then splits again
+    # split the longest pair again while there are fewer pairs than asked for
     while len(parts) < count and any(len(part) > 1 for part in parts):
         part = max((part for part in parts if len(part) > 1), key=longest)
         cut = min(range(1, len(part)), key=lambda cut: max(longest(part[:cut]), longest(part[cut:])))
@@ -459,8 +459,10 @@ def plan(units, pairs, ports, capacitors=(), quiet=(), loud=()):
     channels = [Channel(lower, upper) for lower, upper in rows]
     for pair, channel in zip(pairs, channels):
         for names in pair.aligned:
-            found = [next(index for index, unit in enumerate(row) if unit.name in names) for row in (channel.lower, channel.upper)]
-            channel.aligned.append(tuple(found))
+            found = [[index for index, unit in enumerate(row) if unit.name in names] for row in (channel.lower, channel.upper)]
+            if not all(found):
+                raise ClassquareError(f"aligned devices {' and '.join(names)} are not one in each row of their pair")
+            channel.aligned.append((found[0][0], found[1][0]))
     rail_nets = [RAILS[rows[0][0][0].kind]] + [RAILS[upper[0].kind] for _, upper in rows]
 
     # capacitors from the left, clear of the columns
@@ -516,7 +518,8 @@ def plan(units, pairs, ports, capacitors=(), quiet=(), loud=()):
             rail.right = max(well.right for well in beside) - rules.NWELL_ENCLOSES_HV
     height = snap(y + (rules.NWELL_ENCLOSES_HV if rails[-1].net == RAILS["pmos"] else 0.0))
 
-    # capacitors on the top rail; the leftmost one's strip runs highest, so that no strip crosses another
+    # capacitors over the top rail
+    # The leftmost capacitor's strip runs highest, because a lower one would cross the strips down to the others.
     strips = {}
     if capacitors:
         bottom = rails[-1].bottom + TAP_HEIGHT + CAP_TO_RAIL
