@@ -102,10 +102,11 @@ X{{ name }}_c {{ name }}_r VSS {{ mim }} w={{ capacitor.w }} l={{ capacitor.l }}
 {{- inv("xoe2", "OE", "OEB") }}
 {{- inv("xva", "VALID", "OEB") }}
 
-* S2 opens a bias-referenced delay after CLK falls and closes after the late clock
+* S2 opens a bias-referenced delay after CLK falls and closes after the late clock; the delay idles in phase 4
 {{- nand("xpre", "preb", ["ck", "ckd"]) }}
 {{- inv("xpr", "pre", "preb") }}
-{{- ramp("dl", "dly", "dlyb", "ckb", "pre", "preb", d.sd, c.cd) }}
+{{- nor("xgo", "go", ["ck", "read"]) }}
+{{- ramp("dl", "dly", "dlyb", "go", "pre", "preb", d.sd, c.cd) }}
 {{- nor("xlate", "late", ["dlyb", "pre"]) }}
 {{- inv("xw1", "w1", "w1b") }}
 {{- nand("xs2a", "S2A", ["late", "w1"]) }}
