@@ -283,3 +283,65 @@ def test_cli_size_names_the_missing_squarer_and_keeps_the_last_sizing(tmp_path, 
     assert cli.main(["size", "--kit", "sky130", "--cell", "steering"]) == 2
     assert "designs/sky130/squarer.toml does not exist" in capsys.readouterr().err
     assert kept.read_text() == SIZING.read_text()
+
+
+# layout
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory, kit, committed):
+    require("magic")
+    from classquare.layout import draw
+
+    out = tmp_path_factory.mktemp("build")
+    return out, draw.draw(kit, committed, out_root=out)
+
+
+@pytest.mark.magic
+def test_every_port_is_labelled_on_metal(drawn):
+    from classquare.layout import steering as layout
+
+    out, paths = drawn
+    assert out / "sky130/gds/steering.gds" in paths
+    text = (out / "sky130/layout/steering.mag").read_text()
+    found = {name: (layer, int(index)) for layer, name, index in re.findall(r"^[rf]label (\S+) .* (\S+)\nport (\d+) ", text, re.M)}
+    assert set(found) == set(layout.PORTS)
+    for index, name in enumerate(layout.PORTS, start=1):
+        layer, number = found[name]
+        assert number == index and layer in ("metal1", "metal2"), name
+
+
+def test_layout_ports_follow_the_template():
+    from classquare.layout import steering as layout
+
+    header = (ROOT / "templates/sky130/steering.spice.j2").read_text().split("\n")[1]
+    assert header.split()[4:] == list(layout.PORTS)
+
+
+def test_layout_holds_every_unit_and_keeps_the_capacitors_clear(kit, committed):
+    from classquare.layout import rows
+    from classquare.layout import sky130 as rules
+    from classquare.layout import steering as layout
+
+    planned = layout.plan(kit, committed)
+    counts = {}
+    for unit in planned.rows.units:
+        counts[unit.name] = counts.get(unit.name, 0) + 1
+    assert counts == {name: device.count for name, device in committed.devices.items()}
+    left = min(planned.rows.columns.values()) - rows.COLUMN_WIDTH / 2
+    for capacitor in planned.capacitors:
+        entry = committed.capacitors[capacitor.name]
+        assert (capacitor.w, capacitor.l) == (entry.w, entry.l)
+        assert capacitor.reach[1] + rules.CAPM_TO_METAL3 <= left + 1e-9
+        assert capacitor.bottom > planned.rows.height
+    assert len({level for levels in planned.levels.values() for level in levels}) == 2 * len(planned.capacitors)
+    for net in {net for plates in layout.PLATES.values() for net in plates}:
+        assert net in planned.rows.columns, net
+
+
+def test_layout_refuses_a_sizing_without_a_device(kit, committed):
+    from classquare.layout import steering as layout
+
+    devices = {name: device for name, device in committed.devices.items() if name != "mcn"}
+    chosen = sizing.Sizing(committed.kit, committed.cell, devices, committed.capacitors, committed.bias)
+    with pytest.raises(ClassquareError, match="needs exactly the devices"):
+        layout.plan(kit, chosen)
