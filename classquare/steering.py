@@ -29,7 +29,7 @@ MARGIN = 0.1
 UNITS = {"rps": (0.42, 16), "rp1": (1.6, 1), "rp2": (1, 1), "rn1": (1.6, 1), "rn2": (1, 1), "mpi": (2, 4), "mnd": (1, 4)}
 COUNTS = {"rns": 1, "mt": 2, "mfp": 2, "mfn": 2}
 OUTPUT_COUNTS = range(1, 9)
-# Miller capacitors and the dump node's capacitor (um a side); the bench's edges set them, see doc/steering.md
+# Miller capacitors and the dump node's capacitor, sides in um, chosen in transient runs of the bench
 SIDES = {"ccn": 8, "ccp": 8, "cd": 30}
 
 SAME = {"rns": "rp1", "mt": "rp1", "mfp": "rp1", "mp": "rp1", "mfn": "rn1", "mn": "rn1", "mcp": "rp2", "mcn": "rn2",

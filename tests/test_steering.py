@@ -7,7 +7,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from classquare import cli, equations, ngspice, render, sizing, steering
+from classquare import cli, ngspice, render, sizing, steering
 from classquare.errors import ClassquareError
 
 from .conftest import ROOT, assert_same_but_last_digit, bench_deck, require
@@ -136,7 +136,7 @@ def test_holder_against_ngspice_op(analysis, operating_points):
         solution = holder.solve(current)
         for name in ("gn", "gp"):
             assert solution["nodes"][name] == pytest.approx(found[f"node_{name}"], abs=0.05), (name, current)
-        assert solution["nodes"]["dump"] - solution["nodes"]["in"] == pytest.approx(found["node_dump"] - found["node_in"], abs=0.01)
+        assert solution["nodes"]["dump"] - solution["nodes"]["in"] == pytest.approx(found["node_dump"] - found["node_in"], abs=0.003)
     assert holder.solve(0.0)["supply"] == pytest.approx(operating_points[0.0]["supply"], rel=0.15)
 
 
