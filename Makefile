@@ -5,10 +5,8 @@ CLASSQUARE := $(VENV)/bin/classquare
 
 # cells drawn and signed off, each sized in designs/KIT/CELL.toml
 CELLS := memory_cell squarer output steering phases
-# cells with a layout generator; the steering cell's layout is not drawn yet (signoff/pending)
-DRAWN := memory_cell squarer output phases
 NETLISTS := $(CELLS:%=build/$(KIT)/netlist/%.spice)
-LAYOUTS := $(DRAWN:%=build/$(KIT)/gds/%.gds)
+LAYOUTS := $(CELLS:%=build/$(KIT)/gds/%.gds)
 
 .PHONY: all netlists layout signoff test size study characterise report clean
 
