@@ -164,12 +164,12 @@ Before the squarer and the phases, steering and output cells were built, the wor
      - The dump holder was asked for 2 uA, but one phase of every order sends both inputs to the dump (4 uA).
      - serious
      - Holder range 4 uA, and the steering bench drives all nine joint combinations.
-     - The steering cell's holder (doc/steering.md) and benches/steering.sp over the nine joint inputs, row steering_dump_node.
+     - benches/steering.sp drives all nine joint combinations through the four phases; rows steering_dump_node and steering_standing_current on the extracted cell (doc/steering.md), and the holder's reach at 4 uA in doc/sky130/steering_report.md.
    * - 21
      - The steering bench's stand-in, a bare diode of M1's size, sat far from the squarer's input node.
      - serious
      - The sized squarer's netlist is the steering bench's load.
-     - benches/steering.sp includes the sized squarer's netlist and its bias stand-in as the load.
+     - benches/steering.sp loads the steering cell with the sized squarer's netlist and its bias stand-in; signoff supplies both cells' extracted netlists.
    * - 22
      - The law and the gate held only at r3 = 1. At r3 = 0.6 the zero-input output and the Ii^2 coefficient are 20 % under the paper's form and full scale falls to 160 nA.
      - serious

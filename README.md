@@ -1,6 +1,6 @@
 # classquare
 
-classquare sizes switched-current (SI) circuits from hand equations, renders their netlists from Jinja2 templates, checks them in ngspice and draws them as Magic Tcl. Its proof is the four-phase quarter-square SI multiplier on SKY130 and SG13G2 at 3.3 V and microwatt bias, and a compute-in-memory column read through the same memory cell. The cells built so far on SKY130 are the SI memory cell (doc/memory_cell.md), the squarer (doc/squarer.md), the output cell (doc/output.md), the phase generator (doc/phases.md) and the input steering, whose layout is not drawn yet (signoff/pending).
+classquare sizes switched-current (SI) circuits from hand equations, renders their netlists from Jinja2 templates, checks them in ngspice and draws them as Magic Tcl. Its proof is the four-phase quarter-square SI multiplier on SKY130 and SG13G2 at 3.3 V and microwatt bias, and a compute-in-memory column read through the same memory cell. The cells built so far on SKY130 are the SI memory cell (doc/memory_cell.md), the squarer (doc/squarer.md), the output cell (doc/output.md), the phase generator (doc/phases.md) and the input steering (doc/steering.md).
 
 ## On a fresh machine
 
