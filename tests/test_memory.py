@@ -51,6 +51,23 @@ def test_report_flags_a_slow_gate(kit, models, committed):
     assert line.endswith("| FAIL |") and "| ss_hot |" in line
 
 
+def test_report_flags_a_slow_first_sub_phase(kit, models, committed):
+    slow = changed(committed, capacitors={"c2": dataclasses.replace(committed.capacitors["c2"], w=22, l=22)})
+    line = next(line for line in memory.report(kit, slow, models).split("\n") if line.startswith("| 7 tau"))
+    assert line.endswith("| FAIL |") and "| ss_hot |" in line
+
+
+def test_needs_by_hand(kit, models, committed):
+    cell = memory.Corner(kit, models, committed, kit.corner("ss_hot"))
+    gm = memory.smallest_memory({write: cell.phases(write) for write in memory.WRITE_CURRENTS}).gm
+    both = kit.mim_capacitance(16, 16, kit.corner("ss_hot")) + kit.mim_capacitance(15, 15, kit.corner("ss_hot")) + cell.gate_capacitance()
+    first, lead = memory.needs(memory.analyse(kit, models, committed))
+    assert (committed.capacitors["c1"].w, committed.capacitors["c2"].w) == (16, 15)
+    assert first == pytest.approx(7 * both / gm, rel=1e-9)
+    assert lead == pytest.approx(5 * (both - kit.mim_capacitance(15, 15, kit.corner("ss_hot"))) / gm, rel=1e-9)
+    assert kit.mim_capacitance(16, 16, kit.corner("ss_hot")) == pytest.approx(2.231e-15 * 16.15 ** 2, rel=1e-3)
+
+
 @pytest.mark.parametrize("vdsat, passes", [(0.5 - 1e-6, True), (0.5, True), (0.5 + 1e-6, False)])
 def test_reference_rule_at_its_limit(vdsat, passes):
     point = points.Point(4e-6, 1e-5, 1e-8, 1e-6, 1.5, 0.0, 1.0, vdsat)

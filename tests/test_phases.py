@@ -167,3 +167,28 @@ def test_missing_and_garbled_sizing_and_wrong_kit(tmp_path, sky130):
         sizing.parse(garbled, sky130)
     with pytest.raises(ClassquareError, match="unknown kit 'nokit'"):
         kits.load("nokit")
+
+
+@pytest.mark.parametrize("index", [4, 6])
+def test_shortest_lead_is_found_in_either_write(tmp_path, sky130, phase_netlists, index):
+    figures = standin_figures(sky130, tmp_path, phase_netlists, edges({("S2A", index): 0.2e-6}))
+    assert figures["lead_us"] == pytest.approx(0.802, abs=0.001)
+
+
+@pytest.mark.parametrize("shift, passes", [(-39e-9, False), (-37e-9, True)])
+def test_cell2_gate_just_either_side_of_its_row(tmp_path, sky130, phase_netlists, shift, passes):
+    figures = standin_figures(sky130, tmp_path, phase_netlists, edges({("G2", 5): shift}))
+    assert figures["g2_ns"] == pytest.approx(60 + shift * 1e9 - 2, abs=0.5)
+    assert (figures["g2_ns"] >= limits()["g2_ns"]["min"]) == passes
+
+
+def test_valid_a_phase_early_fails_the_count(tmp_path, sky130, phase_netlists):
+    figures = standin_figures(sky130, tmp_path, phase_netlists, edges({("VALID", 7): -PERIOD}))
+    assert figures["valid_phases"] == 3
+    assert figures["valid_phases"] < limits()["valid_phases"]["min"]
+
+
+def test_window_of_the_s2_delay_by_hand():
+    least, greatest = phases.window(1.2e-6, 0.468e-6, 60e-9)
+    assert least == pytest.approx(1.2e-6 - 0.45 * 2.5e-6 + 60e-9)
+    assert greatest == pytest.approx(0.45 * 2.5e-6 - 0.468e-6)
