@@ -4,7 +4,7 @@ The phase generator runs the multiplier from one 400 kHz clock. One phase is one
 
 ## Circuit
 
-A two-bit Johnson counter (flip-flops fa and fb, states 00, 10, 11, 01 for phases 1 to 4) steps on a late clock. The late clock is CLK delayed by a ramp: a MIM capacitor precharged to VDD is taken down by a sink on BIASN when CLK rises, and the ramp trips when its sense PMOS turns on. A dynamic node behind the sense device turns on a hold device that pulls the ramp down, so the receiver's input moves fast and draws little current. The S2 delay is the same ramp with a smaller sink, started when CLK falls.
+A two-bit Johnson counter (flip-flops fa and fb, states 00, 10, 11, 01 for phases 1 to 4) steps on a late clock. The late clock is CLK delayed by a ramp: a MIM capacitor precharged to VDD is taken down by a sink on BIASN when CLK rises, and the ramp trips when its sense PMOS turns on. A dynamic node behind the sense device turns on a hold device that pulls the ramp down, so the receiver's input moves fast and draws little current. The S2 delay is the same ramp with a smaller sink, started when CLK falls in the three write phases. It idles in phase 4 to save its recharge.
 
 Cell 1 writes in phases 1 and 3, cell 2 in phase 2, and the output is read in phase 4. A kill window from CLK's rising edge to the late clock's edge holds every memory switch and the output gate open, so S1 opens as CLK rises and the next switch closes only after the late clock. Cell 2's gate and the steering come from the counter, which moves on the late clock, so they change only after S1 has opened. S2 opens the S2 delay after CLK falls and closes after the late clock, once S1 has opened. Because each delay is a capacitance, a voltage and a current set by BIASN, it tracks the bias and not the logic's speed.
 
@@ -30,14 +30,14 @@ The input order is a parameter of the sizing (`order`, the option of the thesis'
 
 ## Timing
 
-Edges are given from the CLK rising edge that starts the phase, at VDD/2, as read at tt and 45 % duty from `signoff sim signoff/multiplier_sky130.toml phases --schematic` at commit 22f2a42. The late clock is 59 ns there (42 ns at ff and -40 C, 71 ns at ss and 125 C).
+Edges are given from the CLK rising edge that starts the phase, at VDD/2, as read at tt and 45 % duty from `signoff sim signoff/multiplier_sky130.toml phases --schematic` at commit 0f4a44d. The late clock is 59 ns there (42 ns at ff and -40 C, 71 ns at ss and 125 C).
 
 | Phase | At the rising edge (+1 ns) | After the late clock (+59 ns) | After CLK falls (+1.125 us) and the S2 delay |
 |---|---|---|---|
-| 1 (Ix) | OE, VALID fall | S1A rises, YS falls | S2A falls at +1.44 us |
-| 2 (0) | S1A falls | S2A rises, S1B rises, G2 rises, XS falls | S2B falls at +1.44 us |
-| 3 (Iy) | S1B falls | S2B rises, S1A rises, YS rises | S2A falls at +1.44 us |
-| 4 (Ix+Iy) | S1A falls | S2A rises, OE and VALID rise, G2 falls, XS rises | none |
+| 1 (Ix) | OE, VALID fall | S1A rises, YS falls | S2A falls at +1.41 us |
+| 2 (0) | S1A falls | S2A rises, S1B rises, G2 rises, XS falls | S2B falls at +1.41 us |
+| 3 (Iy) | S1B falls | S2B rises, S1A rises, YS rises | S2A falls at +1.41 us |
+| 4 (Ix+Iy) | S1A falls | S2A rises, OE and VALID rise, G2 falls, XS rises | none, the S2 delay idles |
 
 The memory cell needs seven time constants of C1 and C2 from S1 closing to S2 opening, and five of C1 in S2's lead over S1, at its worst corner and smallest current (1.20 us and 0.468 us, doc/sky130/memory_cell_report.md). The design report gives the window that these leave for the S2 delay over the duty range.
 
@@ -58,16 +58,16 @@ Every row is run at 45 and 55 % duty at the three locked corners. The bench read
 
 ## Results
 
-The figures below are from `signoff sim signoff/multiplier_sky130.toml phases --schematic` at commit 22f2a42, over the three corners and both duties.
+The figures below are from `signoff sim signoff/multiplier_sky130.toml phases --schematic` at commit 0f4a44d, over the three corners and both duties.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| phases_gap | at least 20 ns | 42.2 ns | ff_cold, 55 % |
-| phases_first_subphase | at least 0 | 141 ns | ff_cold, 45 % |
-| phases_s2_lead | at least 0 | 333 ns | ss_hot, 55 % |
-| phases_cell2_gate | at least 20 ns | 42.3 ns | ff_cold, 55 % |
+| phases_gap | at least 20 ns | 42.1 ns | ff_cold, 45 % |
+| phases_first_subphase | at least 0 | 107 ns | ff_cold, 45 % |
+| phases_s2_lead | at least 0 | 373 ns | ss_hot, 55 % |
+| phases_cell2_gate | at least 20 ns | 42.2 ns | ff_cold, 45 % |
 | phases_count | exactly 4 | 4 | every run |
-| phases_supply | at most 0.2 uA | 0.213 uA | ss_hot, 55 % (0.196 to 0.213 uA) |
+| phases_supply | at most 0.2 uA | 0.203 uA | ss_hot, 45 % (0.189 to 0.203 uA) |
 
 On the extracted layout (`signoff run signoff/multiplier_sky130.toml` at commit 06e0c6a, before the layout generator's last two commits were merged) the gap, first sub-phase, cell 2 gate and count rows are met (307 ns, 376 ns, 308 ns and 4), but S2's lead is missed (-212 ns at tt and 55 %) and the supply is 1.04 to 1.08 uA. The layout adds 581 fF of wiring, 9 fF of it on the late clock's ramp, and couples BIASN to ckb, so both ramps run slower than on the schematic.
 
