@@ -47,9 +47,11 @@ X{{ name }} {{ d }} {{ g }} {{ s }} VDD {{ pmos }} w={{ device.w }} l={{ device.
 {{- inv(name ~ "_sf", name ~ "_sr", q) }}
 {{- gate(name ~ "_tf", name ~ "_sr", name ~ "_s", clock_b, clock) }}
 {%- endmacro %}
+{#- the ramp stops where it trips, so that its precharge restores only that swing, not the whole supply #}
 {%- macro ramp(name, out, out_b, start, reset, reset_b, sink, capacitor) %}
 {{- pmos_(name ~ "_pre", name ~ "_r", reset_b, "VDD", d.lp) }}
-{{- nmos_(name ~ "_go", name ~ "_r", start, name ~ "_x", d.ln) }}
+{{- nmos_(name ~ "_stop", name ~ "_r", out_b, name ~ "_e", d.ln) }}
+{{- nmos_(name ~ "_go", name ~ "_e", start, name ~ "_x", d.ln) }}
 {%- for index in range(sink.count) %}
 {{- nmos_(name ~ "_sink" ~ (index + 1), name ~ "_x" if loop.first else name ~ "_x" ~ index, "BIASN", "VSS" if loop.last else name ~ "_x" ~ (index + 1), sink) }}
 {%- endfor %}
