@@ -4,7 +4,7 @@ The phase generator runs the multiplier from one 400 kHz clock. One phase is one
 
 ## Circuit
 
-A two-bit Johnson counter (flip-flops fa and fb, states 00, 10, 11, 01 for phases 1 to 4) steps on a late clock. The late clock is CLK delayed by a ramp: a MIM capacitor precharged to VDD is taken down by a sink on BIASN when CLK rises, and the ramp trips when its sense PMOS turns on. A dynamic node behind the sense device turns on a hold device that pulls the ramp down, so the receiver's input moves fast and draws little current. The S2 delay is the same ramp with a smaller sink, started when CLK falls in the three write phases. It idles in phase 4 to save its recharge.
+A two-bit Johnson counter (flip-flops fa and fb, states 00, 10, 11, 01 for phases 1 to 4) steps on a late clock. The late clock is CLK delayed by a ramp: a MIM capacitor precharged to VDD is taken down by a sink on BIASN when CLK rises, and the ramp trips when its sense PMOS turns on. A dynamic node behind the sense device turns on a hold device that pulls the ramp down, so the receiver's input moves fast and draws little current. The S2 delay is the same ramp with a smaller sink, started when CLK falls in the three write phases. It idles in phase 4 to save its recharge. Each ramp stops where it trips, because a device in series opens once the receiver has switched, so the precharge restores only the swing and not the whole supply.
 
 Cell 1 writes in phases 1 and 3, cell 2 in phase 2, and the output is read in phase 4. A kill window from CLK's rising edge to the late clock's edge holds every memory switch and the output gate open, so S1 opens as CLK rises and the next switch closes only after the late clock. Cell 2's gate and the steering come from the counter, which moves on the late clock, so they change only after S1 has opened. S2 opens the S2 delay after CLK falls and closes after the late clock, once S1 has opened. Because each delay is a capacitance, a voltage and a current set by BIASN, it tracks the bias and not the logic's speed.
 
@@ -30,7 +30,7 @@ The input order is a parameter of the sizing (`order`, the option of the thesis'
 
 ## Timing
 
-Edges are given from the CLK rising edge that starts the phase, at VDD/2, as read at tt and 45 % duty from `signoff sim signoff/multiplier_sky130.toml phases --schematic` at commit 0f4a44d. The late clock is 59 ns there (42 ns at ff and -40 C, 71 ns at ss and 125 C).
+Edges are given from the CLK rising edge that starts the phase, at VDD/2, as read at tt and 45 % duty from `signoff sim signoff/multiplier_sky130.toml phases --schematic` at commit f9b317c. The late clock is 59 ns there (42 ns at ff and -40 C, 71 ns at ss and 125 C).
 
 | Phase | At the rising edge (+1 ns) | After the late clock (+59 ns) | After CLK falls (+1.125 us) and the S2 delay |
 |---|---|---|---|
@@ -58,17 +58,17 @@ Every row is run at 45 and 55 % duty at the three locked corners. The bench read
 
 ## Results
 
-The figures below are from `signoff sim signoff/multiplier_sky130.toml phases --schematic` at commit 0f4a44d, over the three corners and both duties.
+The figures below are from `signoff sim signoff/multiplier_sky130.toml phases --schematic` at commit f9b317c, over the three corners and both duties.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| phases_gap | at least 20 ns | 42.1 ns | ff_cold, 45 % |
-| phases_first_subphase | at least 0 | 107 ns | ff_cold, 45 % |
-| phases_s2_lead | at least 0 | 373 ns | ss_hot, 55 % |
-| phases_cell2_gate | at least 20 ns | 42.2 ns | ff_cold, 45 % |
+| phases_gap | at least 20 ns | 43.6 ns | ff_cold, 45 % |
+| phases_first_subphase | at least 0 | 111 ns | ff_cold, 45 % |
+| phases_s2_lead | at least 0 | 367 ns | ss_hot, 55 % |
+| phases_cell2_gate | at least 20 ns | 43.6 ns | ff_cold, 45 % |
 | phases_count | exactly 4 | 4 | every run |
-| phases_supply | at most 0.2 uA | 0.203 uA | ss_hot, 45 % (0.189 to 0.203 uA) |
+| phases_supply | at most 0.2 uA | 0.180 uA | ss_hot, 45 % (0.175 to 0.180 uA) |
 
 On the extracted layout (`signoff run signoff/multiplier_sky130.toml` at commit 06e0c6a, before the layout generator's last two commits were merged) the gap, first sub-phase, cell 2 gate and count rows are met (307 ns, 376 ns, 308 ns and 4), but S2's lead is missed (-212 ns at tt and 55 %) and the supply is 1.04 to 1.08 uA. The layout adds 581 fF of wiring, 9 fF of it on the late clock's ramp, and couples BIASN to ckb, so both ramps run slower than on the schematic.
 
-The supply row is missed on the schematic too. About two thirds of the current is the generator's own switching every period (the two clocks, the ramps and the flip-flops' clock lines), not its loads. The attempts are listed in signoff/pending.
+About two thirds of the generator's current is its own switching every period (the two clocks, the ramps and the flip-flops' clock lines), not its loads.
