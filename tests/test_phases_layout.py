@@ -113,22 +113,43 @@ def test_each_gate_stays_in_one_pair(plan):
     assert plan.rails[-1].net == "VSS"
 
 
-def test_biasn_keeps_a_track_from_the_clocks(plan):
+def test_quiet_nets_keep_a_track_from_the_others(plan):
+    quiet = set(layout.QUIET)
     for channel in plan.channels:
-        if "BIASN" not in channel.tracks:
-            continue
-        low, high = channel.spans["BIASN"]
-        for net in layout.CLOCKS:
-            if net in channel.tracks and channel.spans[net][0] < high and low < channel.spans[net][1]:
-                assert abs(channel.tracks[net] - channel.tracks["BIASN"]) > rows.TRACK_PITCH + 1e-6, net
+        for net in quiet & set(channel.tracks):
+            low, high = channel.spans[net]
+            for other, y in channel.tracks.items():
+                if other not in quiet and channel.spans[other][0] < high and low < channel.spans[other][1]:
+                    assert abs(y - channel.tracks[net]) > rows.TRACK_PITCH + 1e-6, (net, other)
 
 
-def test_capacitors_sit_clear_of_the_columns(plan):
+def test_quiet_columns_keep_a_slot_from_the_others(plan):
+    reach = {}
+    for net in plan.columns:
+        ys = [channel.tracks[net] for channel in plan.channels if net in channel.tracks]
+        ys += [rail.y for rail in plan.rails if rail.net == net]
+        ys += [plan.strips[capacitor.name] for capacitor in plan.capacitors if capacitor.net == net]
+        reach[net] = (min(ys), max(ys))
+    quiet = set(layout.QUIET) & set(plan.columns)
+    assert {"tl_r", "dl_r"} <= quiet
+    for net in quiet:
+        low, high = reach[net]
+        for other, x in plan.columns.items():
+            if other != net and reach[other][0] <= high and low <= reach[other][1]:
+                assert abs(x - plan.columns[net]) >= 2 * rows.COLUMN_PITCH - 1e-6, (net, other)
+
+
+def test_capacitors_sit_beside_their_columns_and_clear_of_the_others(plan):
     assert sorted(capacitor.name for capacitor in plan.capacitors) == ["dl_c", "tl_c"]
-    first = min(plan.columns.values()) - rows.COLUMN_WIDTH / 2
     for capacitor in plan.capacitors:
         assert capacitor.bottom > plan.rails[-1].y
-        assert capacitor.right + rules.CAPM_TO_METAL3 <= first
+        column = plan.columns[capacitor.net]
+        assert capacitor.right + rules.CAPM_TO_METAL3 <= column - rows.COLUMN_WIDTH / 2 < capacitor.right + 4
+        for net, x in plan.columns.items():
+            if net != capacitor.net and capacitor.left - rules.CAPM_TO_METAL3 < x < capacitor.right + rules.CAPM_TO_METAL3:
+                tops = [channel.tracks[net] for channel in plan.channels if net in channel.tracks]
+                tops += [rail.y for rail in plan.rails if rail.net == net]
+                assert max(tops) + rules.CAPM_TO_METAL3 < capacitor.bottom, net
 
 
 @pytest.mark.parametrize("case, named", [

@@ -361,6 +361,47 @@ def column_slots(extents, quiet=()):
     return found
 
 
+def wanted_x(channels, net):
+    """The x that puts the least track between a net's stubs in every channel and its column: the median of the
+    ends of its stubs' spans."""
+    ends = sorted(end for channel in channels for end in spans_of(channel.stubs, {}).get(net, ()))
+    middle = len(ends) // 2
+    return snap((ends[middle - 1] + ends[middle]) / 2 if len(ends) % 2 == 0 else ends[middle])
+
+
+def footprint(capacitors):
+    """The width that a net's capacitors take side by side, from the left of the first bottom plate to the
+    metal3 clearance past the last contact."""
+    return sum(capacitor.reach[1] - capacitor.reach[0] for capacitor in capacitors) \
+        + CAPACITOR_GAP * (len(capacitors) - 1) + rules.CAPM_TO_METAL3 + COLUMN_WIDTH / 2
+
+
+def place_columns(wanted, extents, quiet=(), least=None, plates=None):
+    """{net: x} of columns among the rows, each as near its wanted x as the others allow. Columns whose levels
+    meet stand a pitch apart, or two where one is quiet. A net in plates has its capacitors to the left of its
+    column, so that column keeps their width (plates[net]) from the cell edge and from the column before it."""
+    least, plates = least or {}, plates or {}
+    placed, last_plate = {}, None
+    for net in sorted(wanted, key=lambda net: (wanted[net], net)):
+        low, high = extents[net]
+        lowest = least.get(net, -math.inf)
+        if net in plates and last_plate is not None:
+            lowest = max(lowest, snap(placed[last_plate] + COLUMN_WIDTH / 2 + rules.CAPM_TO_METAL3 + plates[net]))
+        meets = [(placed[other], COLUMN_PITCH * (2 if net in quiet or other in quiet else 1)) for other in placed
+                 if extents[other][0] <= high and low <= extents[other][1]]
+
+        def free(x):
+            return x >= lowest - 1e-9 and all(abs(x - at) >= room - 1e-9 for at, room in meets)
+
+        start = max(wanted[net], lowest)
+        candidates = [start, max([start] + [snap(at + room) for at, room in meets])]
+        candidates += [snap(at + side * room) for at, room in meets for side in (-1, 1)]
+        placed[net] = min((x for x in candidates if free(x)), key=lambda x: (abs(x - start), x))
+        if net in plates:
+            last_plate = net
+    return placed
+
+
 def spread(numbers, spans, quiet, loud):
     """Track numbers with a free track left between a quiet net and a loud one whose spans overlap."""
     tracks = {}
@@ -394,9 +435,11 @@ def aligned_shifts(channel, start):
     return lower, upper
 
 
-def lay_out_x(channels, rail_nets, ports, plates=(), quiet=(), loud=(), least_right=0.0):
+def lay_out_x(channels, rail_nets, ports, plates=(), quiet=(), loud=(), least_right=0.0, inside=None):
     """Place the rows along x and assign each channel's tracks; returns the columns and the width. A lower row
-    slides on, one device at a time, where its channel's vertical constraints close a cycle."""
+    slides on, one device at a time, where its channel's vertical constraints close a cycle. With inside, which
+    maps each plate net to the width of its capacitors, the columns of signal nets stand among the rows and only
+    the rails' columns beyond them."""
     start = EDGE + rules.NWELL_ENCLOSES_HV + WELL_MARGIN
     bases = [aligned_shifts(channel, start) for channel in channels]
     shifts = [{} for _ in channels]
@@ -409,8 +452,17 @@ def lay_out_x(channels, rail_nets, ports, plates=(), quiet=(), loud=(), least_ri
         for channel in channels:
             channel.stubs = stubs(channel.lower, False) + stubs(channel.upper, True)
         joined = joined_nets(channels, rail_nets, ports, plates)
-        slots = column_slots(column_extents(channels, rail_nets, joined, plates), quiet)
-        columns = {net: snap(right + COLUMN_MARGIN + slots[net] * COLUMN_PITCH) for net in joined}
+        extents = column_extents(channels, rail_nets, joined, plates)
+        columns = {}
+        if inside is not None:
+            signals = [net for net in joined if net not in RAILS.values()]
+            edge = EDGE + COLUMN_WIDTH / 2
+            least = {net: snap(EDGE + inside[net]) if net in inside else edge for net in signals}
+            columns = place_columns({net: wanted_x(channels, net) for net in signals}, extents, quiet, least, inside)
+            right = max([right, *(x + COLUMN_WIDTH / 2 for x in columns.values())])
+            joined = [net for net in joined if net not in columns]
+        slots = column_slots({net: extents[net] for net in joined}, quiet)
+        columns.update({net: snap(right + COLUMN_MARGIN + slots[net] * COLUMN_PITCH) for net in joined})
         width = snap(max(columns.values()) + COLUMN_WIDTH / 2 + COLUMN_MARGIN if columns else right + EDGE)
 
         # a port's track runs out in the first channel that holds it, to the side of its column or else the nearer side
@@ -419,7 +471,8 @@ def lay_out_x(channels, rail_nets, ports, plates=(), quiet=(), loud=(), least_ri
             ends = {net: [x - VIA2_PAD, x + VIA2_PAD] for net, x in columns.items()}
             for net, (low, high) in spans_of(channel.stubs, {}).items():
                 if net in ports and net not in labelled:
-                    ends.setdefault(net, []).append(width if net in columns or (low + high) / 2 >= width / 2 else 0.0)
+                    beyond = net in columns and inside is None
+                    ends.setdefault(net, []).append(width if beyond or (low + high) / 2 >= width / 2 else 0.0)
                     labelled.add(net)
             channel.spans = spans_of(channel.stubs, ends)
             numbers, cyclic = assign_tracks(channel.stubs, channel.spans)
@@ -446,10 +499,11 @@ def well_of(units, bottom, top):
                 snap(max(unit.x + unit.half_width for unit in units) + rules.NWELL_ENCLOSES_HV + WELL_MARGIN), snap(top))
 
 
-def plan(units, pairs, ports, capacitors=(), quiet=(), loud=()):
+def plan(units, pairs, ports, capacitors=(), quiet=(), loud=(), inside=False):
     """Place the rows, tracks, rails and wells of a cell, and its capacitors above the top rail; units is
     {name: [units]} from transistors() or units_of(). Tracks of quiet nets keep a free track between them and
-    those of loud nets."""
+    those of loud nets. With inside, the signal nets' columns stand among the rows, each capacitor just left of
+    its net's column, and not beyond the rows."""
     if not pairs:
         raise ClassquareError("a cell needs at least one pair of rows")
     rows = rows_of(units, pairs)
@@ -474,9 +528,18 @@ def plan(units, pairs, ports, capacitors=(), quiet=(), loud=()):
                                   f"but the top rail is {rail_nets[-1]}")
         capacitor.x = snap(x + capacitor.w / 2)
         x = capacitor.reach[1] + CAPACITOR_GAP + rules.CAP_PLATE_MARGIN
-    least_right = max((capacitor.reach[1] + rules.CAPM_TO_METAL3 for capacitor in capacitors), default=0.0)
     plates = {capacitor.net for capacitor in capacitors}
-    columns, width = lay_out_x(channels, rail_nets, ports, plates, set(quiet), set(loud), least_right)
+    if inside:
+        widths = {net: footprint([capacitor for capacitor in capacitors if capacitor.net == net]) for net in plates}
+        columns, width = lay_out_x(channels, rail_nets, ports, plates, set(quiet), set(loud), inside=widths)
+        for net in plates:
+            x = columns[net] - COLUMN_WIDTH / 2 - rules.CAPM_TO_METAL3
+            for capacitor in reversed([capacitor for capacitor in capacitors if capacitor.net == net]):
+                capacitor.x = snap(x - rules.CAP_CONTACT_REACH - capacitor.w / 2)
+                x = capacitor.reach[0] - CAPACITOR_GAP
+    else:
+        least_right = max((capacitor.reach[1] + rules.CAPM_TO_METAL3 for capacitor in capacitors), default=0.0)
+        columns, width = lay_out_x(channels, rail_nets, ports, plates, set(quiet), set(loud), least_right)
 
     # from the bottom: a rail, then each pair's lower row, channel, upper row and the rail above it
     first = rows[0][0][0].kind
@@ -528,7 +591,8 @@ def plan(units, pairs, ports, capacitors=(), quiet=(), loud=()):
         level = max(capacitor.top for capacitor in capacitors) + PLATE_CLEARANCE
         for capacitor in sorted(capacitors, key=lambda capacitor: -capacitor.x):
             strips[capacitor.name] = snap(level)
-            level += PLATE_STRIP_PITCH
+            # strips to columns among the rows never overlap, so they share a level
+            level += 0.0 if inside else PLATE_STRIP_PITCH
         height = snap(max(strips.values()) + PLATE_STRIP_WIDTH / 2 + EDGE)
     everything = [unit for name in units for unit in units[name]]
     return Plan(everything, channels, rails, wells, columns, tuple(ports), width, height, capacitors, strips)
