@@ -104,13 +104,23 @@ def test_layout_follows_a_changed_netlist(monkeypatch, kit, committed, rendered)
 
 
 def test_each_gate_stays_in_one_pair(plan):
-    assert len(plan.channels) == layout.PAIRS
+    assert len(plan.channels) in layout.COUNTS
     pair_of = {}
     for number, channel in enumerate(plan.channels):
         for unit in channel.lower + channel.upper:
             pair_of.setdefault(rows.group_of(unit.name), set()).add(number)
     assert all(len(pairs) == 1 for pairs in pair_of.values())
     assert plan.rails[-1].net == "VSS"
+
+
+def test_each_ramp_sits_in_the_top_pair_under_its_capacitor(plan):
+    top = {unit.name for unit in plan.channels[-1].lower + plan.channels[-1].upper}
+    for ramp in layout.RAMPS:
+        assert {f"{ramp}_{part}" for part in ("pre", "go", "sense", "hold", "clear")} <= top, ramp
+        capacitor = next(capacitor for capacitor in plan.capacitors if capacitor.name == f"{ramp}_c")
+        column = plan.columns[capacitor.net]
+        assert [net for net, x in plan.columns.items() if abs(x - column) < 1e-6 and net != capacitor.net] == []
+        assert sum(capacitor.net in channel.tracks for channel in plan.channels) == 1
 
 
 def test_quiet_nets_keep_a_track_from_the_others(plan):

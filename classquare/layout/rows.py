@@ -34,6 +34,11 @@ COLUMN_PITCH = COLUMN_WIDTH + rules.LARGE_METAL3_SPACE
 COLUMN_MARGIN = 1.0
 LABEL_LENGTH = 0.6
 
+# weights of the wiring estimate: a column costs less than a track of its length, and a pair is about this tall
+COLUMN_COST = 0.75
+QUIET_COST = 4
+PAIR_HEIGHT = 8.0
+
 # capacitors above the top rail, their top plates joined by metal4 strips to their nets' columns
 CAP_TO_RAIL = 0.5
 CAPACITOR_GAP = 1.5
@@ -210,6 +215,164 @@ def stack(units, count, group=group_of, align=True):
                       aligned=tuple((chosen[index]["nmos"][0], chosen[index]["pmos"][0]) for index in part
                                     if align and chosen[index]["nmos"] and chosen[index]["pmos"]))
                  for part in parts)
+
+
+def chain(units, first, group=group_of, fade=0.5):
+    """The units reordered gate by gate so that gates that share nets follow one another: from gate first, the
+    next is always the gate most strongly joined to those just placed. A net joins each pair of its g gates by
+    1 / (g - 1), and a placed gate counts fade times less for each gate placed after it."""
+    gates = {}
+    for name, found in units.items():
+        gates.setdefault(group(name), []).append(name)
+    if first not in gates:
+        raise ClassquareError(f"there is no gate {first} to start the rows from")
+    nets = {gate: {net for name in names for unit in units[name] for net in (unit.drain, unit.gate, unit.source)}
+            - set(RAILS.values()) for gate, names in gates.items()}
+    fanout = {}
+    for found in nets.values():
+        for net in found:
+            fanout[net] = fanout.get(net, 0) + 1
+    strength = {gate: {} for gate in gates}
+    for one in gates:
+        for other in gates:
+            shared = nets[one] & nets[other]
+            if one != other and shared:
+                strength[one][other] = sum(1 / (fanout[net] - 1) for net in shared)
+
+    placed, score = [first], dict.fromkeys(gates, 0.0)
+    while len(placed) < len(gates):
+        for gate in score:
+            score[gate] *= fade
+        for other, weight in strength[placed[-1]].items():
+            score[other] += weight
+        placed.append(max((gate for gate in gates if gate not in placed), key=lambda gate: score[gate]))
+    return {name: units[name] for gate in placed for name in gates[gate]}
+
+
+def gates_of(units, group=group_of):
+    """{gate: {"nmos": names, "pmos": names}} in the units' order."""
+    gates = {}
+    for name, found in units.items():
+        gates.setdefault(group(name), {"nmos": [], "pmos": []})[found[0].kind].append(name)
+    return gates
+
+
+def pairs_of(gates, parts, align=True):
+    return tuple(Pair(nmos=tuple(name for gate in part for name in gates[gate]["nmos"]),
+                      pmos=tuple(name for gate in part for name in gates[gate]["pmos"]),
+                      aligned=tuple((gates[gate]["nmos"][0], gates[gate]["pmos"][0]) for gate in part
+                                    if align and gates[gate]["nmos"] and gates[gate]["pmos"]))
+                 for part in parts)
+
+
+class Estimate:
+    """A quick figure for the wiring of gates split into pairs, in um of track: each net's reach along every pair
+    it is in, a column over the pairs between, and a port's run to the nearer side of the first pair. A gate
+    stands at the middle of its length, a capacitor's net reaches one pair above the top, and a quiet net's wiring
+    counts QUIET_COST times."""
+
+    def __init__(self, units, gates, plates=(), ports=(), quiet=()):
+        self.lengths = {gate: max(length(units, found["nmos"]), length(units, found["pmos"])) for gate, found in gates.items()}
+        self.nets = {gate: {unit_net for name in found["nmos"] + found["pmos"] for unit in units[name]
+                            for unit_net in (unit.drain, unit.gate, unit.source)} - set(RAILS.values())
+                     for gate, found in gates.items()}
+        self.plates, self.ports, self.quiet = set(plates), set(ports), set(quiet)
+
+    def __call__(self, parts):
+        reach, width = {}, 0.0
+        for level, part in enumerate(parts):
+            x = 0.0
+            for gate in part:
+                middle = x + self.lengths[gate] / 2
+                x += self.lengths[gate]
+                for net in self.nets[gate]:
+                    low, high = reach.setdefault(net, {}).get(level, (middle, middle))
+                    reach[net][level] = (min(low, middle), max(high, middle))
+            width = max(width, x)
+        total = 0.0
+        for net, found in reach.items():
+            levels = [*found, *([len(parts)] if net in self.plates else [])]
+            figure = sum(high - low for low, high in found.values()) + COLUMN_COST * PAIR_HEIGHT * (max(levels) - min(levels))
+            if net in self.ports:
+                low, high = found[min(found)]
+                figure += min(low, width - high)
+            total += figure * (QUIET_COST if net in self.quiet else 1)
+        return total
+
+
+def improve(parts, estimate, pinned=(), passes=4, stretch=1.1):
+    """Parts (lists of gates, one for each pair) after moving single gates beside gates that they share a net
+    with, and trading whole pairs, for as long as that lowers the estimate and no pair grows past stretch times
+    the longest at the start. Pinned gates stay in the top pair, which stays on top."""
+    parts = [list(part) for part in parts]
+    limit = stretch * max(sum(estimate.lengths[gate] for gate in part) for part in parts)
+    best = estimate(parts)
+    gates = [gate for part in parts for gate in part]
+    for _ in range(passes):
+        moved = False
+        for gate in gates:
+            if gate in pinned:
+                continue
+            home = next(index for index, part in enumerate(parts) if gate in part)
+            parts[home].remove(gate)
+            if not parts[home]:
+                parts[home].append(gate)
+                continue
+            places = {(level, index + side) for level, part in enumerate(parts) for index, other in enumerate(part)
+                      if estimate.nets[gate] & estimate.nets[other] for side in (0, 1)}
+            chosen, lowest = None, best
+            for level, index in sorted(places):
+                if sum(estimate.lengths[other] for other in parts[level]) + estimate.lengths[gate] > limit:
+                    continue
+                parts[level].insert(index, gate)
+                found = estimate(parts)
+                parts[level].pop(index)
+                if found < lowest - 1e-6:
+                    chosen, lowest = (level, index), found
+            if chosen is None:
+                parts[home].append(gate)
+                parts[home].sort(key=gates.index)
+            else:
+                parts[chosen[0]].insert(chosen[1], gate)
+                best, moved = lowest, True
+
+        # whole pairs trade places
+        for one in range(len(parts) - (1 if pinned else 0)):
+            for other in range(one + 1, len(parts) - (1 if pinned else 0)):
+                parts[one], parts[other] = parts[other], parts[one]
+                found = estimate(parts)
+                if found < best - 1e-6:
+                    best, moved = found, True
+                else:
+                    parts[one], parts[other] = parts[other], parts[one]
+        gates = [gate for part in parts for gate in part]
+        if not moved:
+            break
+    return parts, best
+
+
+def arrange(units, counts, first, plates=(), ports=(), quiet=(), group=group_of):
+    """The pairs, with their count from counts, that give the least estimated wiring: gates chained by their nets
+    from gate first, which ends in the top pair, split as stack() splits them, and moved by improve(). Gates on
+    a capacitor's net are placed in the top pair, under the capacitors."""
+    ordered = chain(units, first, group)
+    gates = gates_of(ordered, group)
+    estimate = Estimate(ordered, gates, plates, ports, quiet)
+    found = []
+    for count in counts:
+        pairs = stack(ordered, count, group)[::-1]
+        parts = [list(dict.fromkeys(group(name) for name in pair.nmos + pair.pmos)) for pair in pairs]
+        pinned = [gate for gate in gates if estimate.nets[gate] & estimate.plates]
+        parts = [[gate for gate in part if gate not in pinned] for part in parts[:-1]] \
+            + [pinned + [gate for gate in parts[-1] if gate not in pinned]]
+        if not all(parts):
+            continue
+        parts, figure = improve(parts, estimate, pinned)
+        found.append((figure, count, parts))
+    if not found:
+        raise ClassquareError(f"no count of pairs in {', '.join(map(str, counts))} leaves a gate in every pair")
+    figure, count, parts = min(found, key=lambda item: item[:2])
+    return pairs_of(gates, parts)
 
 
 def gap(one, other):
