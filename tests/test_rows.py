@@ -153,3 +153,41 @@ def test_aligned_devices_off_their_pair_are_refused(kit):
     pairs = (rows.Pair(nmos=("n1", "n2", "n3"), pmos=("p1", "p2", "p3"), aligned=(("n1", "p4"),)), *PAIRS[1:])
     with pytest.raises(ClassquareError, match="aligned devices n1 and p4 are not one in each row of their pair"):
         planned(kit, pairs=pairs)
+
+
+def test_columns_among_the_rows_keep_their_pitch():
+    wanted = {"a": 5.0, "b": 5.0, "c": 5.0, "q": 5.2}
+    extents = {"a": (1, 3), "b": (1, 3), "c": (5, 7), "q": (3, 5)}
+    placed = rows.place_columns(wanted, extents, quiet={"q"}, least={"c": 6.0})
+    assert placed == {"a": 5.0, "b": 4.2, "c": 6.0, "q": 7.6}
+
+
+def test_columns_among_the_rows_reach_every_track_and_clear_the_capacitor(kit):
+    chosen = sizing.Sizing("sky130", "test", devices(TERMINALS), {}, {})
+    capacitor = rows.Mim("c1", 2.0, 2.0, "Z")
+    plan = rows.plan(rows.transistors(kit, chosen, TERMINALS), PAIRS, PORTS, [capacitor], inside=True)
+    outside = max(unit.x + unit.half_width for unit in plan.units)
+    assert all(plan.columns[net] < outside for net in ("A", "Q", "Z"))
+    assert all(plan.columns[net] > outside for net in ("VDD", "VSS"))
+    for net, x in plan.columns.items():
+        for channel in plan.channels:
+            if net in channel.tracks:
+                assert channel.spans[net][0] <= x - rows.VIA2_PAD + 1e-9 and x + rows.VIA2_PAD <= channel.spans[net][1] + 1e-9
+    assert capacitor.right + 1.34 <= plan.columns["Z"] - rows.COLUMN_WIDTH / 2
+    assert capacitor.left >= rows.EDGE and plan.strips["c1"] > capacitor.top
+
+
+def test_arranged_rows_hold_every_gate_once_with_the_plate_on_top(kit):
+    terminals = {"inv_n": ("Y", "A", "VSS"), "inv_p": ("Y", "A", "VDD"),
+                 "nand_n1": ("Z", "Y", "nand_1"), "nand_n2": ("nand_1", "B", "VSS"), "nand_p1": ("Z", "Y", "VDD"),
+                 "nand_p2": ("Z", "B", "VDD"), "buf_n": ("Q", "Z", "VSS"), "buf_p": ("Q", "Z", "VDD"),
+                 "out_n": ("R", "Q", "VSS"), "out_p": ("R", "Q", "VDD")}
+    chosen = sizing.Sizing("sky130", "test", {name: sizing.Device(name, "pmos" if "_p" in name else "nmos", 0.42, 0.5)
+                                              for name in terminals}, {}, {})
+    units = rows.transistors(kit, chosen, terminals)
+    pairs = rows.arrange(units, (1, 3), "out", plates={"Y"}, ports=("A", "B", "R"))
+    placed = [name for pair in pairs for name in pair.nmos + pair.pmos]
+    assert sorted(placed) == sorted(terminals)
+    assert "inv_n" in pairs[-1].nmos and "nand_p1" in pairs[-1].pmos
+    with pytest.raises(ClassquareError, match="there is no gate nor to start the rows from"):
+        rows.arrange(units, (1,), "nor")

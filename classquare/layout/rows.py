@@ -358,19 +358,25 @@ def arrange(units, counts, first, plates=(), ports=(), quiet=(), group=group_of)
     ordered = chain(units, first, group)
     gates = gates_of(ordered, group)
     estimate = Estimate(ordered, gates, plates, ports, quiet)
+    pinned = [gate for gate in gates if estimate.nets[gate] & estimate.plates]
+    rest = {name: found for name, found in ordered.items() if group(name) not in pinned}
     found = []
     for count in counts:
-        pairs = stack(ordered, count, group)[::-1]
-        parts = [list(dict.fromkeys(group(name) for name in pair.nmos + pair.pmos)) for pair in pairs]
-        pinned = [gate for gate in gates if estimate.nets[gate] & estimate.plates]
-        parts = [[gate for gate in part if gate not in pinned] for part in parts[:-1]] \
-            + [pinned + [gate for gate in parts[-1] if gate not in pinned]]
-        if not all(parts):
+        if pinned and rest:
+            # the other gates fill the pairs below, and single moves may bring some of them up
+            if count < 2:
+                continue
+            parts = [list(dict.fromkeys(group(name) for name in pair.nmos + pair.pmos))
+                     for pair in stack(rest, count - 1, group)[::-1]] + [pinned]
+        else:
+            parts = [list(dict.fromkeys(group(name) for name in pair.nmos + pair.pmos))
+                     for pair in stack(ordered, count, group)[::-1]]
+        if len(parts) != count:
             continue
         parts, figure = improve(parts, estimate, pinned)
         found.append((figure, count, parts))
     if not found:
-        raise ClassquareError(f"no count of pairs in {', '.join(map(str, counts))} leaves a gate in every pair")
+        raise ClassquareError(f"no count of pairs in {', '.join(map(str, counts))} leaves gates in every pair")
     figure, count, parts = min(found, key=lambda item: item[:2])
     return pairs_of(gates, parts)
 

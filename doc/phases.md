@@ -69,6 +69,33 @@ The figures below are from `signoff sim signoff/multiplier_sky130.toml phases --
 | phases_count | exactly 4 | 4 | every run |
 | phases_supply | at most 0.2 uA | 0.213 uA | ss_hot, 55 % (0.196 to 0.213 uA) |
 
-On the extracted layout (`signoff run signoff/multiplier_sky130.toml` at commit 06e0c6a, before the layout generator's last two commits were merged) the gap, first sub-phase, cell 2 gate and count rows are met (307 ns, 376 ns, 308 ns and 4), but S2's lead is missed (-212 ns at tt and 55 %) and the supply is 1.04 to 1.08 uA. The layout adds 581 fF of wiring, 9 fF of it on the late clock's ramp, and couples BIASN to ckb, so both ramps run slower than on the schematic.
+On the extracted layout (`signoff sim signoff/multiplier_sky130.toml phases` after `signoff run signoff/multiplier_sky130.toml --only drc,lvs,pex`) every row but the supply is met:
+
+| Row | Worst | Where |
+|---|---|---|
+| phases_gap | 70.3 ns | ff_cold, 55 % |
+| phases_first_subphase | 121 ns | ff_cold, 45 % |
+| phases_s2_lead | 331 ns | tt, 55 % |
+| phases_cell2_gate | 70.8 ns | ff_cold, 55 % |
+| phases_count | 4 | every run |
+| phases_supply | 0.656 uA | ss_hot, 55 % (0.627 to 0.656 uA) |
+
+The late clock is 97 ns there at tt and the S2 delay 0.33 us, against 59 ns and 0.34 us on the schematic.
 
 The supply row is missed on the schematic too. About two thirds of the current is the generator's own switching every period (the two clocks, the ramps and the flip-flops' clock lines), not its loads. The attempts are listed in signoff/pending.
+
+## Layout
+
+classquare/layout/phases.py draws the cell on the shared row code (classquare/layout/rows.py). The gates are chained by the nets that they share, starting from the late clock's ramp, and split into three, five or seven pairs of rows. Each ramp is kept with its receiver as one group, and both ramps hold the top pair, under their MIM capacitors on the VSS rail. The count, single-gate moves and the order of the pairs below are chosen by an estimate of the wiring. Columns of signal nets stand among the rows near their tracks, each capacitor just left of its own net's column, and only the rails' columns stand beyond the rows. The ramp nodes (tl_r, tl_x, tl_q, dl_r, dl_x, dl_q) and BIASN keep a free track and a free column slot from every other signal.
+
+The extracted wiring can be read with `python -m classquare.wiring build/signoff/multiplier_sky130/netlists/phases.spice tl_r dl_r BIASN`, which gives the total and each net's capacitance by the net at its far side.
+
+| Net | Wiring | Largest coupling to a switching net |
+|---|---|---|
+| all | 363 fF (59 fF of it between VSS and VDD) | |
+| tl_r | 5.1 fF, 2.7 fF of it to VSS | ck, 1.0 fF |
+| dl_r | 5.2 fF, 2.9 fF of it to VSS | ckb, 0.34 fF |
+| dl_q | 6.8 fF | dlyb, 2.0 fF |
+| BIASN | 10.6 fF, 7.7 fF of it to VSS | ckb, 0.53 fF |
+
+The top pair is as long as both ramps with their receivers (about 46 um, 16 um of it the S2 ramp's sink), which sets the cell's width. Much of the remaining wiring is the metal1 between each device and its track, the counter outputs' tracks and columns across the cell, and the ports' tracks out to the cell's sides.
