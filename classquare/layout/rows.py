@@ -761,7 +761,8 @@ def plan(units, pairs, ports, capacitors=(), quiet=(), loud=(), inside=False):
         for capacitor in sorted(capacitors, key=lambda capacitor: -capacitor.x):
             strips[capacitor.name] = snap(level)
             # strips to columns among the rows never overlap, so they share a level
-            level += 0.0 if inside else PLATE_STRIP_PITCH
+            if not inside:
+                level += PLATE_STRIP_PITCH
         height = snap(max(strips.values()) + PLATE_STRIP_WIDTH / 2 + EDGE)
     everything = [unit for name in units for unit in units[name]]
     return Plan(everything, channels, rails, wells, columns, tuple(ports), width, height, capacitors, strips)
