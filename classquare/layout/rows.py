@@ -34,6 +34,11 @@ COLUMN_PITCH = COLUMN_WIDTH + rules.LARGE_METAL3_SPACE
 COLUMN_MARGIN = 1.0
 LABEL_LENGTH = 0.6
 
+# weights of the wiring estimate: a column costs less than a track of its length, and a pair is about this tall
+COLUMN_COST = 0.75
+QUIET_COST = 4
+PAIR_HEIGHT = 8.0
+
 # capacitors above the top rail, their top plates joined by metal4 strips to their nets' columns
 CAP_TO_RAIL = 0.5
 CAPACITOR_GAP = 1.5
@@ -212,6 +217,170 @@ def stack(units, count, group=group_of, align=True):
                  for part in parts)
 
 
+def chain(units, first, group=group_of, fade=0.5):
+    """The units reordered gate by gate so that gates that share nets follow one another: from gate first, the
+    next is always the gate most strongly joined to those just placed. A net joins each pair of its g gates by
+    1 / (g - 1), and a placed gate counts fade times less for each gate placed after it."""
+    gates = {}
+    for name, found in units.items():
+        gates.setdefault(group(name), []).append(name)
+    if first not in gates:
+        raise ClassquareError(f"there is no gate {first} to start the rows from")
+    nets = {gate: {net for name in names for unit in units[name] for net in (unit.drain, unit.gate, unit.source)}
+            - set(RAILS.values()) for gate, names in gates.items()}
+    fanout = {}
+    for found in nets.values():
+        for net in found:
+            fanout[net] = fanout.get(net, 0) + 1
+    strength = {gate: {} for gate in gates}
+    for one in gates:
+        for other in gates:
+            shared = nets[one] & nets[other]
+            if one != other and shared:
+                strength[one][other] = sum(1 / (fanout[net] - 1) for net in shared)
+
+    placed, score = [first], dict.fromkeys(gates, 0.0)
+    while len(placed) < len(gates):
+        for gate in score:
+            score[gate] *= fade
+        for other, weight in strength[placed[-1]].items():
+            score[other] += weight
+        placed.append(max((gate for gate in gates if gate not in placed), key=lambda gate: score[gate]))
+    return {name: units[name] for gate in placed for name in gates[gate]}
+
+
+def gates_of(units, group=group_of):
+    """{gate: {"nmos": names, "pmos": names}} in the units' order."""
+    gates = {}
+    for name, found in units.items():
+        gates.setdefault(group(name), {"nmos": [], "pmos": []})[found[0].kind].append(name)
+    return gates
+
+
+def pairs_of(gates, parts, align=True):
+    return tuple(Pair(nmos=tuple(name for gate in part for name in gates[gate]["nmos"]),
+                      pmos=tuple(name for gate in part for name in gates[gate]["pmos"]),
+                      aligned=tuple((gates[gate]["nmos"][0], gates[gate]["pmos"][0]) for gate in part
+                                    if align and gates[gate]["nmos"] and gates[gate]["pmos"]))
+                 for part in parts)
+
+
+class Estimate:
+    """A quick figure for the wiring of gates split into pairs, in um of track: each net's reach along every pair
+    it is in, a column over the pairs between, and a port's run to the nearer side of the first pair. A gate
+    stands at the middle of its length, a capacitor's net reaches one pair above the top, and a quiet net's wiring
+    counts QUIET_COST times."""
+
+    def __init__(self, units, gates, plates=(), ports=(), quiet=()):
+        self.lengths = {gate: max(length(units, found["nmos"]), length(units, found["pmos"])) for gate, found in gates.items()}
+        self.nets = {gate: {unit_net for name in found["nmos"] + found["pmos"] for unit in units[name]
+                            for unit_net in (unit.drain, unit.gate, unit.source)} - set(RAILS.values())
+                     for gate, found in gates.items()}
+        self.plates, self.ports, self.quiet = set(plates), set(ports), set(quiet)
+
+    def __call__(self, parts):
+        reach, width = {}, 0.0
+        for level, part in enumerate(parts):
+            x = 0.0
+            for gate in part:
+                middle = x + self.lengths[gate] / 2
+                x += self.lengths[gate]
+                for net in self.nets[gate]:
+                    low, high = reach.setdefault(net, {}).get(level, (middle, middle))
+                    reach[net][level] = (min(low, middle), max(high, middle))
+            width = max(width, x)
+        total = 0.0
+        for net, found in reach.items():
+            levels = [*found, *([len(parts)] if net in self.plates else [])]
+            figure = sum(high - low for low, high in found.values()) + COLUMN_COST * PAIR_HEIGHT * (max(levels) - min(levels))
+            if net in self.ports:
+                low, high = found[min(found)]
+                figure += min(low, width - high)
+            total += figure * (QUIET_COST if net in self.quiet else 1)
+        return total
+
+
+def improve(parts, estimate, pinned=(), passes=4, stretch=1.1):
+    """Parts (lists of gates, one for each pair) after moving single gates beside gates that they share a net
+    with, and trading whole pairs, for as long as that lowers the estimate and no pair grows past stretch times
+    the longest at the start. Pinned gates stay in the top pair, which stays on top."""
+    parts = [list(part) for part in parts]
+    limit = stretch * max(sum(estimate.lengths[gate] for gate in part) for part in parts)
+    best = estimate(parts)
+    gates = [gate for part in parts for gate in part]
+    for _ in range(passes):
+        moved = False
+        for gate in gates:
+            if gate in pinned:
+                continue
+            home = next(index for index, part in enumerate(parts) if gate in part)
+            parts[home].remove(gate)
+            if not parts[home]:
+                parts[home].append(gate)
+                continue
+            places = {(level, index + side) for level, part in enumerate(parts) for index, other in enumerate(part)
+                      if estimate.nets[gate] & estimate.nets[other] for side in (0, 1)}
+            chosen, lowest = None, best
+            for level, index in sorted(places):
+                if sum(estimate.lengths[other] for other in parts[level]) + estimate.lengths[gate] > limit:
+                    continue
+                parts[level].insert(index, gate)
+                found = estimate(parts)
+                parts[level].pop(index)
+                if found < lowest - 1e-6:
+                    chosen, lowest = (level, index), found
+            if chosen is None:
+                parts[home].append(gate)
+                parts[home].sort(key=gates.index)
+            else:
+                parts[chosen[0]].insert(chosen[1], gate)
+                best, moved = lowest, True
+
+        # whole pairs trade places
+        for one in range(len(parts) - (1 if pinned else 0)):
+            for other in range(one + 1, len(parts) - (1 if pinned else 0)):
+                parts[one], parts[other] = parts[other], parts[one]
+                found = estimate(parts)
+                if found < best - 1e-6:
+                    best, moved = found, True
+                else:
+                    parts[one], parts[other] = parts[other], parts[one]
+        gates = [gate for part in parts for gate in part]
+        if not moved:
+            break
+    return parts, best
+
+
+def arrange(units, counts, first, plates=(), ports=(), quiet=(), group=group_of):
+    """The pairs, with their count from counts, that give the least estimated wiring: gates chained by their nets
+    from gate first, which ends in the top pair, split as stack() splits them, and moved by improve(). Gates on
+    a capacitor's net are placed in the top pair, under the capacitors."""
+    ordered = chain(units, first, group)
+    gates = gates_of(ordered, group)
+    estimate = Estimate(ordered, gates, plates, ports, quiet)
+    pinned = [gate for gate in gates if estimate.nets[gate] & estimate.plates]
+    rest = {name: found for name, found in ordered.items() if group(name) not in pinned}
+    found = []
+    for count in counts:
+        if pinned and rest:
+            # the other gates fill the pairs below, and single moves may bring some of them up
+            if count < 2:
+                continue
+            parts = [list(dict.fromkeys(group(name) for name in pair.nmos + pair.pmos))
+                     for pair in stack(rest, count - 1, group)[::-1]] + [pinned]
+        else:
+            parts = [list(dict.fromkeys(group(name) for name in pair.nmos + pair.pmos))
+                     for pair in stack(ordered, count, group)[::-1]]
+        if len(parts) != count:
+            continue
+        parts, figure = improve(parts, estimate, pinned)
+        found.append((figure, count, parts))
+    if not found:
+        raise ClassquareError(f"no count of pairs in {', '.join(map(str, counts))} leaves gates in every pair")
+    figure, count, parts = min(found, key=lambda item: item[:2])
+    return pairs_of(gates, parts)
+
+
 def gap(one, other):
     # Magic draws HVI at least 0.84 um tall round each device. Round a narrower device the marker is
     # taller than the gap that it fills between two close devices, which leaves notches that break hvi.2a,
@@ -361,6 +530,47 @@ def column_slots(extents, quiet=()):
     return found
 
 
+def wanted_x(channels, net):
+    """The x that puts the least track between a net's stubs in every channel and its column: the median of the
+    ends of its stubs' spans."""
+    ends = sorted(end for channel in channels for end in spans_of(channel.stubs, {}).get(net, ()))
+    middle = len(ends) // 2
+    return snap((ends[middle - 1] + ends[middle]) / 2 if len(ends) % 2 == 0 else ends[middle])
+
+
+def footprint(capacitors):
+    """The width that a net's capacitors take side by side, from the left of the first bottom plate to the
+    metal3 clearance past the last contact."""
+    return sum(capacitor.reach[1] - capacitor.reach[0] for capacitor in capacitors) \
+        + CAPACITOR_GAP * (len(capacitors) - 1) + rules.CAPM_TO_METAL3 + COLUMN_WIDTH / 2
+
+
+def place_columns(wanted, extents, quiet=(), least=None, plates=None):
+    """{net: x} of columns among the rows, each as near its wanted x as the others allow. Columns whose levels
+    meet stand a pitch apart, or two where one is quiet. A net in plates has its capacitors to the left of its
+    column, so that column keeps their width (plates[net]) from the cell edge and from the column before it."""
+    least, plates = least or {}, plates or {}
+    placed, last_plate = {}, None
+    for net in sorted(wanted, key=lambda net: (wanted[net], net)):
+        low, high = extents[net]
+        lowest = least.get(net, -math.inf)
+        if net in plates and last_plate is not None:
+            lowest = max(lowest, snap(placed[last_plate] + COLUMN_WIDTH / 2 + rules.CAPM_TO_METAL3 + plates[net]))
+        meets = [(placed[other], COLUMN_PITCH * (2 if net in quiet or other in quiet else 1)) for other in placed
+                 if extents[other][0] <= high and low <= extents[other][1]]
+
+        def free(x):
+            return x >= lowest - 1e-9 and all(abs(x - at) >= room - 1e-9 for at, room in meets)
+
+        start = max(wanted[net], lowest)
+        candidates = [start, max([start] + [snap(at + room) for at, room in meets])]
+        candidates += [snap(at + side * room) for at, room in meets for side in (-1, 1)]
+        placed[net] = min((x for x in candidates if free(x)), key=lambda x: (abs(x - start), x))
+        if net in plates:
+            last_plate = net
+    return placed
+
+
 def spread(numbers, spans, quiet, loud):
     """Track numbers with a free track left between a quiet net and a loud one whose spans overlap."""
     tracks = {}
@@ -394,9 +604,11 @@ def aligned_shifts(channel, start):
     return lower, upper
 
 
-def lay_out_x(channels, rail_nets, ports, plates=(), quiet=(), loud=(), least_right=0.0):
+def lay_out_x(channels, rail_nets, ports, plates=(), quiet=(), loud=(), least_right=0.0, inside=None):
     """Place the rows along x and assign each channel's tracks; returns the columns and the width. A lower row
-    slides on, one device at a time, where its channel's vertical constraints close a cycle."""
+    slides on, one device at a time, where its channel's vertical constraints close a cycle. With inside, which
+    maps each plate net to the width of its capacitors, the columns of signal nets stand among the rows and only
+    the rails' columns beyond them."""
     start = EDGE + rules.NWELL_ENCLOSES_HV + WELL_MARGIN
     bases = [aligned_shifts(channel, start) for channel in channels]
     shifts = [{} for _ in channels]
@@ -409,8 +621,17 @@ def lay_out_x(channels, rail_nets, ports, plates=(), quiet=(), loud=(), least_ri
         for channel in channels:
             channel.stubs = stubs(channel.lower, False) + stubs(channel.upper, True)
         joined = joined_nets(channels, rail_nets, ports, plates)
-        slots = column_slots(column_extents(channels, rail_nets, joined, plates), quiet)
-        columns = {net: snap(right + COLUMN_MARGIN + slots[net] * COLUMN_PITCH) for net in joined}
+        extents = column_extents(channels, rail_nets, joined, plates)
+        columns = {}
+        if inside is not None:
+            signals = [net for net in joined if net not in RAILS.values()]
+            edge = EDGE + COLUMN_WIDTH / 2
+            least = {net: snap(EDGE + inside[net]) if net in inside else edge for net in signals}
+            columns = place_columns({net: wanted_x(channels, net) for net in signals}, extents, quiet, least, inside)
+            right = max([right, *(x + COLUMN_WIDTH / 2 for x in columns.values())])
+            joined = [net for net in joined if net not in columns]
+        slots = column_slots({net: extents[net] for net in joined}, quiet)
+        columns.update({net: snap(right + COLUMN_MARGIN + slots[net] * COLUMN_PITCH) for net in joined})
         width = snap(max(columns.values()) + COLUMN_WIDTH / 2 + COLUMN_MARGIN if columns else right + EDGE)
 
         # a port's track runs out in the first channel that holds it, to the side of its column or else the nearer side
@@ -419,7 +640,8 @@ def lay_out_x(channels, rail_nets, ports, plates=(), quiet=(), loud=(), least_ri
             ends = {net: [x - VIA2_PAD, x + VIA2_PAD] for net, x in columns.items()}
             for net, (low, high) in spans_of(channel.stubs, {}).items():
                 if net in ports and net not in labelled:
-                    ends.setdefault(net, []).append(width if net in columns or (low + high) / 2 >= width / 2 else 0.0)
+                    beyond = net in columns and inside is None
+                    ends.setdefault(net, []).append(width if beyond or (low + high) / 2 >= width / 2 else 0.0)
                     labelled.add(net)
             channel.spans = spans_of(channel.stubs, ends)
             numbers, cyclic = assign_tracks(channel.stubs, channel.spans)
@@ -446,10 +668,11 @@ def well_of(units, bottom, top):
                 snap(max(unit.x + unit.half_width for unit in units) + rules.NWELL_ENCLOSES_HV + WELL_MARGIN), snap(top))
 
 
-def plan(units, pairs, ports, capacitors=(), quiet=(), loud=()):
+def plan(units, pairs, ports, capacitors=(), quiet=(), loud=(), inside=False):
     """Place the rows, tracks, rails and wells of a cell, and its capacitors above the top rail; units is
     {name: [units]} from transistors() or units_of(). Tracks of quiet nets keep a free track between them and
-    those of loud nets."""
+    those of loud nets. With inside, the signal nets' columns stand among the rows, each capacitor just left of
+    its net's column, and not beyond the rows."""
     if not pairs:
         raise ClassquareError("a cell needs at least one pair of rows")
     rows = rows_of(units, pairs)
@@ -474,9 +697,18 @@ def plan(units, pairs, ports, capacitors=(), quiet=(), loud=()):
                                   f"but the top rail is {rail_nets[-1]}")
         capacitor.x = snap(x + capacitor.w / 2)
         x = capacitor.reach[1] + CAPACITOR_GAP + rules.CAP_PLATE_MARGIN
-    least_right = max((capacitor.reach[1] + rules.CAPM_TO_METAL3 for capacitor in capacitors), default=0.0)
     plates = {capacitor.net for capacitor in capacitors}
-    columns, width = lay_out_x(channels, rail_nets, ports, plates, set(quiet), set(loud), least_right)
+    if inside:
+        widths = {net: footprint([capacitor for capacitor in capacitors if capacitor.net == net]) for net in plates}
+        columns, width = lay_out_x(channels, rail_nets, ports, plates, set(quiet), set(loud), inside=widths)
+        for net in plates:
+            x = columns[net] - COLUMN_WIDTH / 2 - rules.CAPM_TO_METAL3
+            for capacitor in reversed([capacitor for capacitor in capacitors if capacitor.net == net]):
+                capacitor.x = snap(x - rules.CAP_CONTACT_REACH - capacitor.w / 2)
+                x = capacitor.reach[0] - CAPACITOR_GAP
+    else:
+        least_right = max((capacitor.reach[1] + rules.CAPM_TO_METAL3 for capacitor in capacitors), default=0.0)
+        columns, width = lay_out_x(channels, rail_nets, ports, plates, set(quiet), set(loud), least_right)
 
     # from the bottom: a rail, then each pair's lower row, channel, upper row and the rail above it
     first = rows[0][0][0].kind
@@ -528,7 +760,9 @@ def plan(units, pairs, ports, capacitors=(), quiet=(), loud=()):
         level = max(capacitor.top for capacitor in capacitors) + PLATE_CLEARANCE
         for capacitor in sorted(capacitors, key=lambda capacitor: -capacitor.x):
             strips[capacitor.name] = snap(level)
-            level += PLATE_STRIP_PITCH
+            # strips to columns among the rows never overlap, so they share a level
+            if not inside:
+                level += PLATE_STRIP_PITCH
         height = snap(max(strips.values()) + PLATE_STRIP_WIDTH / 2 + EDGE)
     everything = [unit for name in units for unit in units[name]]
     return Plan(everything, channels, rails, wells, columns, tuple(ports), width, height, capacitors, strips)
