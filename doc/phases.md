@@ -69,18 +69,18 @@ The figures below are from `signoff sim signoff/multiplier_sky130.toml phases --
 | phases_count | exactly 4 | 4 | every run |
 | phases_supply | at most 0.2 uA | 0.180 uA | ss_hot, 45 % (0.175 to 0.180 uA) |
 
-On the extracted layout (`signoff sim signoff/multiplier_sky130.toml phases` after `signoff run signoff/multiplier_sky130.toml --only drc,lvs,pex`) every row but the supply is met:
+On the extracted layout (`signoff run signoff/multiplier_sky130.toml` and then `signoff sim signoff/multiplier_sky130.toml phases`, at commit 633c47a) every row but the supply is met:
 
 | Row | Worst | Where |
 |---|---|---|
-| phases_gap | 70.3 ns | ff_cold, 55 % |
-| phases_first_subphase | 121 ns | ff_cold, 45 % |
-| phases_s2_lead | 331 ns | tt, 55 % |
-| phases_cell2_gate | 70.8 ns | ff_cold, 55 % |
+| phases_gap | 69.4 ns | ff_cold, 55 % |
+| phases_first_subphase | 51.8 ns | ss_hot, 45 % |
+| phases_s2_lead | 399 ns | tt, 55 % |
+| phases_cell2_gate | 72.6 ns | ff_cold, 55 % |
 | phases_count | 4 | every run |
-| phases_supply | 0.656 uA | ss_hot, 55 % (0.627 to 0.656 uA) |
+| phases_supply | 0.668 uA | ss_hot, 55 % (0.648 to 0.668 uA) |
 
-The late clock is 97 ns there at tt and the S2 delay 0.33 us, against 59 ns and 0.34 us on the schematic.
+The extracted cell carries 381 fF of wiring, and about 190 fF of it is on nets that switch every period (ckd and ckdb 28 fF each, kill 21 fF, ck 13 fF, ckb 11 fF), which is what lifts the supply from 0.18 uA to 0.67 uA. On the extracted cell the first sub-phase is shortest at ss and 125 C, not at ff and -40 C as on the schematic, because the late clock is slower there.
 
 About two thirds of the generator's current is its own switching every period (the two clocks, the ramps and the flip-flops' clock lines), not its loads. The attempts on the supply row are listed in signoff/pending.
 
@@ -88,15 +88,15 @@ About two thirds of the generator's current is its own switching every period (t
 
 classquare/layout/phases.py draws the cell on the shared row code (classquare/layout/rows.py). The gates are chained by the nets that they share, starting from the late clock's ramp, and split into three, five or seven pairs of rows. Each ramp is kept with its receiver as one group, and both ramps hold the top pair, under their MIM capacitors on the VSS rail. The count, single-gate moves and the order of the pairs below are chosen by an estimate of the wiring. Columns of signal nets stand among the rows near their tracks, each capacitor just left of its own net's column, and only the rails' columns stand beyond the rows. The ramp nodes (tl_r, tl_x, tl_q, dl_r, dl_x, dl_q) and BIASN keep a free track and a free column slot from every other signal.
 
-The extracted wiring can be read with `python -m classquare.wiring build/signoff/multiplier_sky130/netlists/phases.spice tl_r dl_r BIASN`, which gives the total and each net's capacitance by the net at its far side.
+The table is from the extraction at commit 633c47a. The extracted wiring can be read with `python -m classquare.wiring build/signoff/multiplier_sky130/netlists/phases.spice tl_r dl_r BIASN`, which gives the total and each net's capacitance by the net at its far side.
 
 | Net | Wiring | Largest coupling to a switching net |
 |---|---|---|
-| all | 363 fF (59 fF of it between VSS and VDD) | |
-| tl_r | 5.1 fF, 2.7 fF of it to VSS | ck, 1.0 fF |
-| dl_r | 5.2 fF, 2.9 fF of it to VSS | ckb, 0.34 fF |
-| dl_q | 6.8 fF | dlyb, 2.0 fF |
-| BIASN | 10.6 fF, 7.7 fF of it to VSS | ckb, 0.53 fF |
+| all | 381 fF (55 fF of it between VSS and VDD) | |
+| tl_r | 5.5 fF, 2.9 fF of it to VSS | ck, 0.9 fF |
+| dl_r | 5.8 fF, 2.9 fF of it to VSS | dlyb, 0.8 fF |
+| dl_q | 6.9 fF | dlyb, 1.5 fF |
+| BIASN | 11.2 fF, 8.0 fF of it to VSS | ckdb, 0.47 fF |
 
 The top pair is as long as both ramps with their receivers (about 46 um, 16 um of it the S2 ramp's sink), which sets the cell's width. Much of the remaining wiring is the metal1 between each device and its track, the counter outputs' tracks and columns across the cell, and the ports' tracks out to the cell's sides.
 
