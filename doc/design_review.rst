@@ -159,7 +159,7 @@ Before the squarer and the phases, steering and output cells were built, the wor
      - S2 opening at CLK's falling edge leaves about 1.23 us of settling where the memory bench assumes 1.7 us (0.33 % residual at ss and 125 C, 0.56 % at a 45 % high time).
      - serious
      - CLK duty of 45 to 55 %, the first sub-phase covering seven time constants of C1 and C2 and S2's lead five of C1, the memory bench at the generator's edges.
-     - The memory cell's C1 and C2 are sized from the sub-phases (doc/sky130/memory_cell_report.md), the generator's S2 delay from the cell's needs (doc/sky130/phases_report.md), rows phases_first_subphase and phases_s2_lead at 45 and 55 % duty, and benches/memory.sp at the generator's edges at ff, -40 C and 45 % duty.
+     - The memory cell's C1 and C2 are sized from the sub-phases (doc/sky130/memory_cell_report.md), the generator's S2 delay from the cell's needs (doc/sky130/phases_report.md), rows phases_first_subphase and phases_s2_lead at 45 and 55 % duty, and benches/memory.sp at the extracted generator's edges at ss, 125 C and 45 % duty.
    * - 20
      - The dump holder was asked for 2 uA, but one phase of every order sends both inputs to the dump (4 uA).
      - serious
