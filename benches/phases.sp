@@ -65,6 +65,8 @@ meas tran s1a_on5 when v(s1a)=$&th rise=1 td=22.4u
 * VALID's rising edges of the two multiplications
 meas tran valid_first when v(valid)=$&th rise=1 td=1.1u
 meas tran valid_second when v(valid)=$&th rise=1 td=12.4u
+* VALID must stay low from RESET_N's release to the first multiplication's phase 4
+meas tran valid_early max v(valid) from=1.05u to=9.9u
 meas tran iavg avg i(vgen) from=12.5u to=22.5u
 
 * gaps between switches that must not be closed together, and S2 closing after S1 has opened
@@ -87,7 +89,7 @@ let lead_margin_ns = (lead_us - lead_need_us)*1e3
 * cell 2's gate switches while cell 1 holds: the least time from a G2 edge to S1A's edges around it
 let g2_ns = min(min(g2_on - s1a_off1, s1a_on3 - g2_on), min(g2_off - s1a_off3, s1a_on5 - g2_off))*1e9
 
-let valid_phases = floor((valid_second - valid_first)/cycle + 0.5)
+let valid_phases = floor((valid_second - valid_first)/cycle + 0.5)*(valid_early lt th)
 let idd_ua = -iavg*1e6
 print gap_out_in gap_a_b gap_b_a gap_a_out lag_ns steer_ns gap_ns
 print first_us first_need_us first_margin_ns lead_us lead_need_us lead_margin_ns

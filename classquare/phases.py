@@ -34,7 +34,7 @@ LINES = {
 
 # logic at the least size, since every fF switched costs supply; the CLK input and the ramp receivers are longer
 # to limit the current through them while their inputs move slowly
-FIXED = {"ln": (0.42, 0.5), "lp": (0.42, 0.5), "cn": (0.42, 2.0), "cp": (0.42, 2.0), "wn": (0.42, 1.0), "wp": (0.42, 1.0)}
+FIXED = {"ln": (0.42, 0.5), "lp": (0.42, 0.5), "cn": (0.42, 2.0), "cp": (0.42, 2.0), "wn": (0.42, 0.5), "wp": (0.42, 0.5)}
 SENSE = (0.42, 0.5)
 SINK_WIDTH = 0.42
 LATE_LENGTHS = (1.0, 4.0, 8.0, 16.0)

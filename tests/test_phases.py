@@ -132,7 +132,7 @@ def test_late_clock_and_s2_delay_against_a_transient(tmp_path, sky130, models, c
         "late clock and S2 delay of the phase generator",
         sky130.library(corner), f".temp {corner.temp}",
         f".include {phase_netlists}/phases.spice", f".include {phase_netlists}/phases_bias.spice",
-        ".option method=gear", "vdd vdd 0 3.3", "xbias vdd 0 biasn phases_bias",
+        ".option method=gear reltol=1e-4", "vdd vdd 0 3.3", "xbias vdd 0 biasn phases_bias",
         "vrst rn 0 pwl(0 0 1u 0 1.01u 3.3)", "vclk clk 0 pulse(0 3.3 2.5u 10n 10n 1.115u 2.5u)",
         "xdut clk rn vdd 0 biasn s1a s2a s1b s2b g2 g2b oe oeb xs xsb ys ysb valid phases",
         ".control", "tran 1n 10u",
@@ -146,6 +146,32 @@ def test_late_clock_and_s2_delay_against_a_transient(tmp_path, sky130, models, c
     late, delay = phases.predictions(sky130, models, committed)["tt"]
     assert figures["late_ns"] == pytest.approx(late * 1e9, rel=0.3)
     assert figures["delay_ns"] == pytest.approx(delay * 1e9, rel=0.3)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_counter_steps_once_a_period_with_no_load(tmp_path, sky130, phase_netlists, corner):
+    corner = sky130.corner(corner)
+    deck = "\n".join([
+        "phase counter with its outputs unloaded",
+        sky130.library(corner), f".temp {corner.temp}",
+        f".include {phase_netlists}/phases.spice", f".include {phase_netlists}/phases_bias.spice",
+        ".option method=gear reltol=1e-4", "vdd vdd 0 3.3", "xbias vdd 0 biasn phases_bias",
+        "vrst rn 0 pwl(0 0 1u 0 1.01u 3.3)", "vclk clk 0 pulse(0 3.3 2.5u 10n 10n 1.115u 2.5u)",
+        "xdut clk rn vdd 0 biasn s1a s2a s1b s2b g2 g2b oe oeb xs xsb ys ysb valid phases",
+        ".control", "tran 1n 12.4u",
+        "meas tran a_up when v(xdut.a)=1.65 cross=1 td=2.4u",
+        "meas tran a_down when v(xdut.a)=1.65 cross=2 td=2.4u",
+        "meas tran b_down when v(xdut.b)=1.65 cross=1 td=2.4u",
+        "meas tran b_up when v(xdut.b)=1.65 cross=2 td=2.4u",
+        "meas tran b_again when v(xdut.b)=1.65 cross=3 td=2.4u",
+        "print a_up a_down b_down b_up b_again", ".endc", ".end"])
+    figures = run(deck, tmp_path)
+    # phases start at 2.5, 5, 7.5 and 10 us; b falls into phase 1, a rises into 2, b rises into 3, a falls into 4
+    for name, start in (("b_down", 2.5e-6), ("a_up", 5e-6), ("b_up", 7.5e-6), ("a_down", 10e-6), ("b_again", 12.5e-6)):
+        if name == "b_again":
+            assert name not in figures
+        else:
+            assert start < figures[name] < start + 0.3e-6, name
 
 
 def test_committed_sizing_is_what_size_makes(sky130, models, committed):
@@ -186,6 +212,13 @@ def test_valid_a_phase_early_fails_the_count(tmp_path, sky130, phase_netlists):
     figures = standin_figures(sky130, tmp_path, phase_netlists, edges({("VALID", 7): -PERIOD}))
     assert figures["valid_phases"] == 3
     assert figures["valid_phases"] < limits()["valid_phases"]["min"]
+
+
+def test_valid_before_the_first_multiplication_fails_the_count(tmp_path, sky130, phase_netlists):
+    lines = edges()
+    lines["VALID"] = [(1.2e-6, 1), (2.5e-6 + 2e-9, 0)] + lines["VALID"]
+    figures = standin_figures(sky130, tmp_path, phase_netlists, lines)
+    assert figures["valid_early"] > VDD / 2 and figures["valid_phases"] == 0
 
 
 def test_window_of_the_s2_delay_by_hand():

@@ -29,23 +29,24 @@ X{{ name }} {{ d }} {{ g }} {{ s }} VDD {{ pmos }} w={{ device.w }} l={{ device.
 {{- nmos_(name ~ "_n", a, on_high, b, d.ln) }}
 {{- pmos_(name ~ "_p", a, on_low, b, d.lp) }}
 {%- endmacro %}
-{%- macro flop(name, q, data, clock, clock_b, clear, clear_b, set) %}
-{{- gate(name ~ "_ti", data, name ~ "_m", clock_b, clock) }}
+{#- the master opens on (master, master_b) and the slave on (slave, slave_b), two windows that never meet #}
+{%- macro flop(name, q, data, master, master_b, slave, slave_b, clear, clear_b, set) %}
+{{- gate(name ~ "_ti", data, name ~ "_m", master, master_b) }}
 {%- if set %}
 {{- nor(name ~ "_mg", name ~ "_mb", [name ~ "_m", clear]) }}
 {%- else %}
 {{- nand(name ~ "_mg", name ~ "_mb", [name ~ "_m", clear_b]) }}
 {%- endif %}
 {{- inv(name ~ "_mf", name ~ "_mr", name ~ "_mb") }}
-{{- gate(name ~ "_tm", name ~ "_mr", name ~ "_m", clock, clock_b) }}
-{{- gate(name ~ "_ts", name ~ "_mb", name ~ "_s", clock, clock_b) }}
+{{- gate(name ~ "_tm", name ~ "_mr", name ~ "_m", master_b, master) }}
+{{- gate(name ~ "_ts", name ~ "_mb", name ~ "_s", slave, slave_b) }}
 {%- if set %}
 {{- nand(name ~ "_sg", q, [name ~ "_s", clear_b]) }}
 {%- else %}
 {{- nor(name ~ "_sg", q, [name ~ "_s", clear]) }}
 {%- endif %}
 {{- inv(name ~ "_sf", name ~ "_sr", q) }}
-{{- gate(name ~ "_tf", name ~ "_sr", name ~ "_s", clock_b, clock) }}
+{{- gate(name ~ "_tf", name ~ "_sr", name ~ "_s", slave_b, slave) }}
 {%- endmacro %}
 {#- the ramp stops where it trips, so that its precharge restores only that swing, not the whole supply #}
 {%- macro ramp(name, out, out_b, start, reset, reset_b, sink, capacitor) %}
@@ -73,18 +74,25 @@ X{{ name }}_c {{ name }}_r VSS {{ mim }} w={{ capacitor.w }} l={{ capacitor.l }}
 
 * late clock, a bias-referenced delay after CLK rises
 {{- ramp("tl", "ckd", "ckdb", "ck", "ckb", "ck", d.st, c.ct) }}
-{{- inv("xk1", "ckd1", "ckd") }}
-{{- inv("xk2", "ckd2", "ckd1") }}
-{{- nor("xkill", "kill", ["ckb", "ckd2"]) }}
+{{- nand("xpre", "preb", ["ck", "ckd"]) }}
+{{- inv("xpr", "pre", "preb") }}
+{{- nor("xopen", "open", ["ck", "pre"]) }}
+{{- inv("xopenb", "openb", "open") }}
+{{- inv("xk1", "pre1", "pre") }}
+{{- inv("xk2", "pre2", "pre1") }}
+{{- inv("xk3", "pre3", "pre2") }}
+{{- inv("xk4", "pre4", "pre3") }}
+{{- nor("xkill", "kill", ["ckb", "pre4"]) }}
 
-* Johnson counter on the late clock, held in phase 4 while RESET_N is low
-{{- flop("fa", "a", "bb", "ckd", "ckdb", "rst", "RESET_N", false) }}
-{{- flop("fb", "b", "a", "ckd", "ckdb", "rst", "RESET_N", true) }}
+* Johnson counter, held in phase 4 while RESET_N is low; each master opens once CLK is low and its slave is
+* shut, and each slave opens after the late clock, while its master is shut
+{{- flop("fa", "a", "bb", "open", "openb", "pre", "preb", "rst", "RESET_N", false) }}
+{{- flop("fb", "b", "a", "open", "openb", "pre", "preb", "rst", "RESET_N", true) }}
 {{- inv("xab", "ab", "a") }}
 {{- inv("xbb", "bb", "b") }}
 
-* the first kill window after RESET_N rises starts the count; phase 4 before it is not a product
-{{- nand("xedge", "edgeb", ["kill", "RESET_N"]) }}
+* the first kill window after RESET_N rises starts the count, and the start gate then rests; phase 4 before it is not a product
+{{- nand("xedge", "edgeb", ["kill", "RESET_N", "idle"]) }}
 {{- nand("xrun", "run", ["edgeb", "idle"]) }}
 {{- nand("xidle", "idle", ["run", "RESET_N"]) }}
 
@@ -105,8 +113,6 @@ X{{ name }}_c {{ name }}_r VSS {{ mim }} w={{ capacitor.w }} l={{ capacitor.l }}
 {{- inv("xva", "VALID", "OEB") }}
 
 * S2 opens a bias-referenced delay after CLK falls and closes after the late clock; the delay idles in phase 4
-{{- nand("xpre", "preb", ["ck", "ckd"]) }}
-{{- inv("xpr", "pre", "preb") }}
 {{- nor("xgo", "go", ["ck", "read"]) }}
 {{- ramp("dl", "dly", "dlyb", "go", "pre", "preb", d.sd, c.cd) }}
 {{- nor("xlate", "late", ["dlyb", "pre"]) }}
