@@ -10,9 +10,9 @@ xdut io vdd 0 ph1 ph2 biasn biasp refn refp memory_cell
 
 * phases of 2.5 us from CLK's rising edges: write +2 uA, read, write -2 uA, read, at the edges of the extracted
 * phase generator at ss, 125 C and 45 % duty, where its first sub-phase is shortest (benches/phases.sp at commit
-* d916458): S1 closes 112 ns after the edge, S2 opens 1.369 us after it, S1 opens 6 ns after the next edge, and
-* S2 closes and the input and the read load change 112 ns after that; the first write starts with S1 closed
-.param late=112n first=1.369u open=6n
+* 6e5f293): S1 closes 103 ns after the edge, S2 opens 1.362 us after it, S1 opens 5 ns after the next edge, and
+* S2 closes and the input and the read load change 103 ns after that; the first write starts with S1 closed
+.param late=103n first=1.362u open=5n
 vph1 ph1 0 pwl(0 {vdd} {2.5u+open} {vdd} {2.5u+open+10n} 0 {5u+late} 0 {5u+late+10n} {vdd} {7.5u+open} {vdd} {7.5u+open+10n} 0)
 vph2 ph2 0 pwl(0 {vdd} {first} {vdd} {first+10n} 0 {2.5u+late} 0 {2.5u+late+10n} {vdd} {5u+first} {vdd} {5u+first+10n} 0 {7.5u+late} 0 {7.5u+late+10n} {vdd})
 iwrite 0 io pwl(0 {iwrite} {2.5u+late} {iwrite} {2.5u+late+10n} 0 {5u+late} 0 {5u+late+10n} {-iwrite} {7.5u+late} {-iwrite} {7.5u+late+10n} 0)
