@@ -35,12 +35,12 @@ benches/memory.sp writes +2 uA, reads it at the end of the next phase, writes -2
 
 ## Results
 
-The figures below are error_pct, the memory error in percent, against the limit of 0.5 %, with C1 of 16 x 16 um and C2 of 15 x 15 um at the generator's edges. They were made at commit 46511eb by `signoff sim signoff/multiplier_sky130.toml memory`, on the extracted layout and with `--schematic`, with benches/memory.sp at the extracted generator's edges at ss, 125 C and 45 % duty.
+The figures below are error_pct, the memory error in percent, against the limit of 0.5 %, with C1 of 16 x 16 um and C2 of 15 x 15 um at the generator's edges. They were made at commit 8b913cb by `signoff sim signoff/multiplier_sky130.toml memory`, on the extracted layout and with `--schematic`, with benches/memory.sp at the extracted generator's edges at ss, 125 C and 45 % duty.
 
 | Netlist | tt | ss at 125 C | ff at -40 C | 30 samples at tt |
 |---|---|---|---|---|
-| extracted | 0.191 % | 0.122 % | 0.281 % | 0.177 to 0.206 % |
-| schematic | 0.135 % | 0.072 % | 0.249 % | 0.119 to 0.166 % |
+| extracted | 0.191 % | 0.121 % | 0.285 % | 0.174 to 0.206 % |
+| schematic | 0.144 % | 0.072 % | 0.262 % | 0.124 to 0.164 % |
 
 Before C2 was cut from 22 x 22 um to 15 x 15 um for the generator's sub-phases, the extracted cell gave 0.082 to 0.195 % at the locked corners (commit 96d998a). The crossings had a first look at that commit only: `--samples 0 --at vdd=3.0,3.6` on the extracted cell gave 0.084 to 0.249 %, the worst at ff, -40 C and 3.6 V, and `--corner ss_hot,ff_cold --at temp=-40,125` gave 0.082 to 0.195 %. They stay open in signoff/pending until the whole multiplier is run.
 
