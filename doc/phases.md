@@ -32,7 +32,7 @@ The input order is a parameter of the sizing (`order`, the option of the thesis'
 
 ## Timing
 
-Edges are given from the CLK rising edge that starts the phase, at VDD/2, as read at tt and 45 % duty from `signoff sim signoff/multiplier_sky130.toml phases --schematic` at commit 6e5f293. The kill window ends 61 ns after the edge there (43 ns at ff and -40 C, 73 ns at ss and 125 C).
+Edges are given from the CLK rising edge that starts the phase, at VDD/2, as read at tt and 45 % duty from `signoff sim signoff/multiplier_sky130.toml phases --schematic` at commit 6e5f293. The kill window ends 61 ns after the edge there, and the least gaps of the gap row are 42 ns at ff and -40 C and up to 70 ns at ss and 125 C.
 
 | Phase | At the rising edge (+1 ns) | After the kill window (+61 ns) | After CLK falls (+1.125 us) and the S2 delay |
 |---|---|---|---|
