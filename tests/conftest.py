@@ -57,6 +57,16 @@ def bench_deck(kit, corner, netlist_folder, stand_in=None, bench="memory", cell=
     return f"{lines[0]}\n{kit.library(corner)}\n.temp {corner.temp}\n{body}"
 
 
+def assert_ports_labelled(mag, ports):
+    """Every port of a layout is labelled on metal1 or metal2 in the top cell, in the given order."""
+    text = Path(mag).read_text()
+    found = {name: (layer, int(index)) for layer, name, index in re.findall(r"^[rf]label (\S+) .* (\S+)\nport (\d+) ", text, re.M)}
+    assert set(found) == set(ports)
+    for index, name in enumerate(ports, start=1):
+        layer, number = found[name]
+        assert number == index and layer in ("metal1", "metal2"), name
+
+
 def require(tool):
     if not shutil.which(tool):
         pytest.fail(f"{tool} is not on PATH")

@@ -10,7 +10,7 @@ from classquare.errors import ClassquareError
 from classquare.layout import draw
 from classquare.layout import output as layout
 
-from .conftest import ROOT, assert_same_but_last_digit, bench_deck, require
+from .conftest import ROOT, assert_ports_labelled, assert_same_but_last_digit, bench_deck, require
 
 SIZING = ROOT / "designs/sky130/output.toml"
 REPORT = ROOT / "doc/sky130/output_report.md"
@@ -269,12 +269,7 @@ def drawn(tmp_path_factory, kit, committed):
 def test_every_port_is_labelled_on_metal(drawn):
     out, paths = drawn
     assert out / "sky130/gds/output.gds" in paths
-    text = (out / "sky130/layout/output.mag").read_text()
-    found = {name: (layer, int(index)) for layer, name, index in re.findall(r"^[rf]label (\S+) .* (\S+)\nport (\d+) ", text, re.M)}
-    assert set(found) == set(layout.PORTS)
-    for index, name in enumerate(layout.PORTS, start=1):
-        layer, number = found[name]
-        assert number == index and layer in ("metal1", "metal2"), name
+    assert_ports_labelled(out / "sky130/layout/output.mag", layout.PORTS)
 
 
 def test_ports_follow_the_template(kit, committed):

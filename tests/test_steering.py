@@ -10,7 +10,7 @@ import pytest
 from classquare import cli, ngspice, render, sizing, steering
 from classquare.errors import ClassquareError
 
-from .conftest import ROOT, assert_same_but_last_digit, bench_deck, require
+from .conftest import ROOT, assert_ports_labelled, assert_same_but_last_digit, bench_deck, require
 
 SIZING = ROOT / "designs/sky130/steering.toml"
 REPORT = ROOT / "doc/sky130/steering_report.md"
@@ -302,12 +302,7 @@ def test_every_port_is_labelled_on_metal(drawn):
 
     out, paths = drawn
     assert out / "sky130/gds/steering.gds" in paths
-    text = (out / "sky130/layout/steering.mag").read_text()
-    found = {name: (layer, int(index)) for layer, name, index in re.findall(r"^[rf]label (\S+) .* (\S+)\nport (\d+) ", text, re.M)}
-    assert set(found) == set(layout.PORTS)
-    for index, name in enumerate(layout.PORTS, start=1):
-        layer, number = found[name]
-        assert number == index and layer in ("metal1", "metal2"), name
+    assert_ports_labelled(out / "sky130/layout/steering.mag", layout.PORTS)
 
 
 def test_layout_ports_follow_the_template():

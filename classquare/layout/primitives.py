@@ -199,6 +199,24 @@ def tap(script, diffusion, contact, left, right, bottom, rail, height=TAP_HEIGHT
     script.rect(rules.METAL[1], rail[0], bottom, rail[1], bottom + height)
 
 
+
+def draw_stub(script, x, y0, y1, width=STUB_WIDTH):
+    script.rect(rules.METAL[1], x - width / 2, y0, x + width / 2, y1)
+
+
+def draw_channel(script, channel):
+    """Every net's track in a routing channel, with the stubs that reach it and their vias."""
+    for net, y in channel.tracks.items():
+        low, high = channel.spans[net]
+        script.rect(rules.METAL[2], low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
+        xs = []
+        for stub in channel.stubs:
+            if stub.net == net:
+                draw_stub(script, stub.x, stub.y, y)
+                xs.append(stub.x)
+        script.vias(xs, y)
+
+
 def tcl_dict(values):
     return " ".join(f"{key} {value:g}" if isinstance(value, float) else f"{key} {value}" for key, value in values.items())
 

@@ -6,6 +6,7 @@ from . import sky130 as rules
 from .primitives import (DEVICE_GAP, EDGE, NMOS_TO_TAP, STUB_WIDTH, TAP_HEIGHT, TRACK_WIDTH, VIA1_PAD,
                          VIA2_PAD, Capacitor, Script, Transistor, check_least, check_mim, checked_devices, generators,
                          program, size, tap, tcl_dict)
+from .primitives import draw_channel, draw_stub
 from .sky130 import snap
 
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
@@ -767,21 +768,6 @@ def plan(units, pairs, ports, capacitors=(), quiet=(), loud=(), inside=False):
     everything = [unit for name in units for unit in units[name]]
     return Plan(everything, channels, rails, wells, columns, tuple(ports), width, height, capacitors, strips)
 
-
-def draw_stub(script, x, y0, y1):
-    script.rect(rules.METAL[1], x - STUB_WIDTH / 2, y0, x + STUB_WIDTH / 2, y1)
-
-
-def draw_channel(script, channel):
-    for net, y in channel.tracks.items():
-        low, high = channel.spans[net]
-        script.rect(rules.METAL[2], low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
-        xs = []
-        for stub in channel.stubs:
-            if stub.net == net:
-                draw_stub(script, stub.x, stub.y, y)
-                xs.append(stub.x)
-        script.vias(xs, y)
 
 
 def draw_rails(script, plan):

@@ -7,6 +7,7 @@ from . import sky130 as rules
 from .primitives import (DEVICE_GAP, EDGE, NMOS_TO_TAP, STUB_WIDTH, TAP_HEIGHT, TAP_TO_PMOS, TRACK_WIDTH, VIA1_PAD,
                          VIA2_PAD, Capacitor, Script, Transistor, checked_devices, check_mim, generators, program, size,
                          tap, tcl_dict)
+from .primitives import draw_channel, draw_stub
 from .sky130 import snap
 
 CELL = "squarer"
@@ -315,21 +316,6 @@ def plan(kit, sizing):
             "nmos_bottom": nmos_bottom, "plate": plate, "loads_tap": loads_tap}
     return Plan(pmos, nmos, loads, capacitor, wells, channels, columns, feet, rows, width, height)
 
-
-def draw_stub(script, x, y0, y1, width=STUB_WIDTH):
-    script.rect(rules.METAL[1], x - width / 2, y0, x + width / 2, y1)
-
-
-def draw_channel(script, channel):
-    for net, y in channel.tracks.items():
-        low, high = channel.spans[net]
-        script.rect(rules.METAL[2], low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
-        xs = []
-        for stub in channel.stubs:
-            if stub.net == net:
-                draw_stub(script, stub.x, stub.y, y)
-                xs.append(stub.x)
-        script.vias(xs, y)
 
 
 def draw_rails(script, plan):
