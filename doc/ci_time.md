@@ -1,14 +1,14 @@
 # CI time
 
-.ci/run installs the Python libraries into a virtual environment, runs the tests and runs `signoff run signoff/multiplier_sky130.toml` on the netlists and layouts that it has just built. The table gives what it measured in a clean clone with an empty HOME, held to two cores with `taskset -c 0,1` (commit d916458).
+.ci/run installs the Python libraries into a virtual environment, runs the tests and runs `signoff run signoff/multiplier_sky130.toml` on the netlists and layouts that it has just built. The table gives what it measured in a clean clone with an empty HOME, held to two cores with `taskset -c 0,1` (commit f4e26f2).
 
 | Step | Runs | Seconds |
 |---|---|---|
-| venv, netlists and pytest (270 tests) | | 421 |
-| `make signoff`: layouts (five Magic runs) and the signoff run | | 109 |
-| signoff: drc, lvs and pex of memory_cell, squarer, output, steering and phases | | about 10 |
-| signoff: the benches on the extracted cells | 53 | 102 |
-| whole of .ci/run, the two steps together | | 530 |
+| venv, netlists and pytest (274 tests) | | 698 |
+| `make signoff`: layouts (five Magic runs) and the signoff run | | 160 |
+| signoff: drc, lvs and pex of memory_cell, squarer, output, steering and phases | | about 9 |
+| signoff: the benches on the extracted cells | 53 | 149 |
+| whole of .ci/run, the two steps together | | 858 |
 
 Each bench alone, by `signoff sim signoff/multiplier_sky130.toml BENCH` on the extracted cells under `taskset -c 6,7` (commit f9b317c): phases 82 s (6 runs of 23 us, three corners at two duties), memory 15 s (33 runs), steering 5.8 s (3 runs), squarer_step 3.5 s, squarer 2.4 s and output 1.4 s. The phase bench is now the longest.
 
