@@ -163,15 +163,16 @@ def test_counter_steps_once_a_period_with_no_load(tmp_path, sky130, phase_netlis
         "meas tran a_down when v(xdut.a)=1.65 cross=2 td=2.4u",
         "meas tran b_down when v(xdut.b)=1.65 cross=1 td=2.4u",
         "meas tran b_up when v(xdut.b)=1.65 cross=2 td=2.4u",
+        "meas tran a_again when v(xdut.a)=1.65 cross=3 td=2.4u",
         "meas tran b_again when v(xdut.b)=1.65 cross=3 td=2.4u",
-        "print a_up a_down b_down b_up b_again", ".endc", ".end"])
+        "print a_up a_down b_down b_up", "print a_again", "print b_again", ".endc", ".end"])
     figures = run(deck, tmp_path)
     # phases start at 2.5, 5, 7.5 and 10 us; b falls into phase 1, a rises into 2, b rises into 3, a falls into 4
-    for name, start in (("b_down", 2.5e-6), ("a_up", 5e-6), ("b_up", 7.5e-6), ("a_down", 10e-6), ("b_again", 12.5e-6)):
-        if name == "b_again":
-            assert name not in figures
-        else:
-            assert start < figures[name] < start + 0.3e-6, name
+    for name, start in (("b_down", 2.5e-6), ("a_up", 5e-6), ("b_up", 7.5e-6), ("a_down", 10e-6)):
+        assert start < figures[name] < start + 0.3e-6, name
+
+    # no third edge of either bit before the next multiplication starts at 12.5 us
+    assert "a_again" not in figures and "b_again" not in figures
 
 
 def test_committed_sizing_is_what_size_makes(sky130, models, committed):

@@ -835,28 +835,31 @@ def draw_ports(script, plan):
                    f"{snap(y + TRACK_WIDTH / 2)}")
 
 
-def tcl(kit, cell, plan, gds):
-    """The Magic script of a cell drawn by plan(): one subcell for each device, placed once for each unit."""
+def place_devices(script, kit, cell, units, capacitors):
+    """One subcell for each device, placed once for each unit, and each MIM capacitor, in a new top cell."""
     makers = generators(kit)
-    script = Script()
-
-    # devices
     first = {}
-    for unit in plan.units:
+    for unit in units:
         first.setdefault(unit.name, unit)
     for name, unit in first.items():
         script.add(f"device {cell}_{name} {makers[unit.kind]} {{{tcl_dict(unit.parameters())}}}")
-    for capacitor in plan.capacitors:
+    for capacitor in capacitors:
         script.add(f"device {cell}_{capacitor.name} {makers['mim']} {{w {capacitor.w:g} l {capacitor.l:g}}}")
     script.add(f"cellname create {cell}")
     script.add(f"load {cell}")
     script.add("cellname delete (UNNAMED)")
-    for unit in plan.units:
+    for unit in units:
         x, y = unit.origin
         script.add(f"place {cell}_{unit.name} {unit.instance} {snap(x)} {snap(y)}")
-    for capacitor in plan.capacitors:
+    for capacitor in capacitors:
         x, y = capacitor.origin
         script.add(f"place {cell}_{capacitor.name} {capacitor.name} {snap(x)} {snap(y)}")
+
+
+def tcl(kit, cell, plan, gds):
+    """The Magic script of a cell drawn by plan(): one subcell for each device, placed once for each unit."""
+    script = Script()
+    place_devices(script, kit, cell, plan.units, plan.capacitors)
 
     # wells, taps and rails
     draw_rails(script, plan)

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 from . import rows
 from . import sky130 as rules
-from .primitives import Capacitor, EDGE, Script, check_mim, generators, program
+from .primitives import Capacitor, EDGE, Script, check_mim, program
 from .sky130 import snap
 
 CELL = "steering"
@@ -114,27 +114,9 @@ def draw_capacitor(script, plan, capacitor):
 
 
 def tcl(kit, plan, gds):
-    makers = generators(kit)
     script = Script()
     placed = plan.rows
-
-    # devices, one cell for the units of each
-    first = {}
-    for unit in placed.units:
-        first.setdefault(unit.name, unit)
-    for name, unit in first.items():
-        script.add(f"device {CELL}_{name} {makers[unit.kind]} {{{rows.tcl_dict(unit.parameters())}}}")
-    for capacitor in plan.capacitors:
-        script.add(f"device {CELL}_{capacitor.name} {makers['mim']} {{w {capacitor.w:g} l {capacitor.l:g}}}")
-    script.add(f"cellname create {CELL}")
-    script.add(f"load {CELL}")
-    script.add("cellname delete (UNNAMED)")
-    for unit in placed.units:
-        x, y = unit.origin
-        script.add(f"place {CELL}_{unit.name} {unit.instance} {snap(x)} {snap(y)}")
-    for capacitor in plan.capacitors:
-        x, y = capacitor.origin
-        script.add(f"place {CELL}_{capacitor.name} {capacitor.name} {snap(x)} {snap(y)}")
+    rows.place_devices(script, kit, CELL, placed.units, plan.capacitors)
 
     # wells, taps and rails, the rails out to the cell's edge past the added column
     rows.draw_rails(script, dataclasses.replace(placed, width=plan.width))
@@ -143,7 +125,7 @@ def tcl(kit, plan, gds):
     for channel in placed.channels:
         rows.draw_channel(script, channel)
     rows.draw_columns(script, placed)
-    for net in {net for pair in PLATES.values() for net in pair}:
+    for net in sorted({net for pair in PLATES.values() for net in pair}):
         x = placed.columns[net]
         levels = [plan.levels[name][side] for name, plates in PLATES.items() for side in (0, 1) if plates[side] == net]
         script.rect(rules.METAL[3], x - rows.COLUMN_WIDTH / 2, column_foot(placed, net), x + rows.COLUMN_WIDTH / 2,
