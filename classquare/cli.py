@@ -68,6 +68,30 @@ def command_draw(args, kit):
         print(f"wrote {path}")
 
 
+def command_schedule(args, kit):
+    from . import phases
+
+    if args.cell != "phases":
+        raise ClassquareError(f"there is no schedule of {args.cell}; the schedule is the phase generator's")
+    netlists = Path(args.build) / kit.name / "netlist"
+    for view in phases.VIEWS:
+        if not (netlists / f"{view}.spice").is_file():
+            raise ClassquareError(f"{netlists / view}.spice is missing; run `classquare render --kit {kit.name} --cell phases` first")
+    steps = args.steps.split(",")
+    found = phases.schedules(kit, kit.corner(args.corner), netlists.resolve(), args.multiplications, steps,
+                             Path(args.build) / "schedule" / kit.name)
+    reference, unmatched = found[steps[0]][0], []
+    for step in steps:
+        lines, iterations = found[step]
+        try:
+            shift = f"largest shift from {steps[0]} {phases.largest_shift(reference, lines) * 1e9:.2f} ns"
+        except ClassquareError as error:
+            shift, unmatched = f"does not match {steps[0]}: {error}", unmatched + [step]
+        print(f"{step}: {sum(len(found) for found in lines.values())} crossings, {iterations} Newton iterations, {shift}")
+    if unmatched:
+        raise ClassquareError(f"the schedule at {', '.join(unmatched)} differs from the one at {steps[0]}")
+
+
 COMMANDS = {
     "characterise": (command_characterise, "fit the device model to ngspice DC sweeps of the kit's devices"),
     "size": (command_size, "size a cell and write its sizing file and design report"),
@@ -75,6 +99,7 @@ COMMANDS = {
     "report": (command_report, "print the design report of a sized cell"),
     "render": (command_render, "write the cell's netlists from its sizing file and templates"),
     "draw": (command_draw, "write the cell's Magic script and run Magic to make its layout"),
+    "schedule": (command_schedule, "run the phase generator at several output steps and compare its edges"),
 }
 
 
@@ -90,6 +115,10 @@ def main(argv=None):
             one.add_argument("--trials", type=int, help="optuna trials (squarer; default the committed count)")
             one.add_argument("--seed", type=int, help="optuna seed (squarer; default the committed seed)")
             one.add_argument("--batch", type=int, help="trials simulated in one ngspice run (squarer)")
+        if name == "schedule":
+            one.add_argument("--multiplications", type=int, default=26, help="multiplications after reset")
+            one.add_argument("--steps", default="1n,5n,20n", help="output steps, the first the reference")
+            one.add_argument("--corner", default="tt", help="corner of the kit data")
     args = parser.parse_args(argv)
     try:
         kit = kits.load(args.kit)

@@ -1,7 +1,11 @@
 import math
+import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import device, equations, memory, sizing
+import numpy
+
+from . import device, equations, memory, ngspice, sizing
 from .errors import ClassquareError
 from .markdown import table
 from .points import diode
@@ -33,8 +37,10 @@ LINES = {
 }
 
 # logic at the least size, since every fF switched costs supply; the CLK input and the ramp receivers are longer
-# to limit the current through them while their inputs move slowly
-FIXED = {"ln": (0.42, 0.5), "lp": (0.42, 0.5), "cn": (0.42, 2.0), "cp": (0.42, 2.0), "wn": (0.42, 0.5), "wp": (0.42, 0.5)}
+# to limit the current through them while their inputs move slowly. The kill delay's stages are long on the edge
+# that ends the kill window, so that the window outlasts the counter's clock-to-decode delay about fivefold.
+FIXED = {"ln": (0.42, 0.5), "lp": (0.42, 0.5), "cn": (0.42, 2.0), "cp": (0.42, 2.0), "wn": (0.42, 0.5), "wp": (0.42, 0.5),
+         "kn": (0.42, 4.0), "kp": (0.42, 4.0)}
 SENSE = (0.42, 0.5)
 SINK_WIDTH = 0.42
 LATE_LENGTHS = (1.0, 4.0, 8.0, 16.0)
@@ -181,3 +187,88 @@ def report(kit, chosen, models=None):
                    [[port, f"{LINES[port][0]} {LINES[port][1]}" if LINES[port] else "outside the multiplier", f"{load * 1e15:.2f}"]
                     for port, load in line_loads(kit).items()])
     return "\n".join(lines) + "\n"
+
+
+# the schedule over many multiplications, for comparing output steps: the bench's options, reset released at 2 us
+# with CLK low, phase 1 of the first multiplication from 3 us
+SCHEDULE_START = 3e-6
+SCHEDULE_OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16"
+
+
+def schedule_deck(kit, corner, netlists, multiplications, step, duty=DUTY[0]):
+    """A deck that releases reset, runs the generator through a number of multiplications at one output step and
+    writes every output line to lines.raw."""
+    stop = SCHEDULE_START + multiplications * 4 * PERIOD + 0.2e-6
+    lines = " ".join(f"v({port.lower()})" for port in LINES)
+    loads = [f"c{port.lower()} {port.lower()} 0 {{load_{port.lower()}}}" for port in LINES]
+    return "\n".join([
+        "phase generator schedule at one output step",
+        kit.library(corner), f".temp {corner.temp}",
+        f".include {netlists}/phases.spice", f".include {netlists}/phases_bias.spice",
+        f".option {SCHEDULE_OPTIONS}", f".param vdd={corner.vdd} duty={duty} period={PERIOD} edge=10n start=0.5u",
+        "vdd vdd 0 {vdd}", "xbias vdd 0 biasn phases_bias", "vrst rn 0 pwl(0 0 2u 0 2.01u {vdd})",
+        "vclk clk 0 pulse(0 {vdd} {start - edge/2} {edge} {edge} {duty*period - edge} {period})",
+        "xdut clk rn vdd 0 biasn s1a s2a s1b s2b g2 g2b oe oeb xs xsb ys ysb valid phases", *loads,
+        ".control", f"tran {step} {stop:.4e}", "rusage totiter", f"write lines.raw {lines}", ".endc", ".end"])
+
+
+def crossings(times, values, threshold):
+    """[(time, +1 rising or -1 falling)] of every crossing of the threshold, interpolated between time points."""
+    times, values = numpy.asarray(times, float), numpy.asarray(values, float)
+    if times.shape != values.shape or times.size < 2:
+        raise ClassquareError("a waveform needs as many values as time points, and two at least")
+    above = values > threshold
+    found = []
+    for index in numpy.nonzero(above[1:] != above[:-1])[0]:
+        t0, t1, v0, v1 = times[index], times[index + 1], values[index], values[index + 1]
+        found.append((t0 + (threshold - v0) * (t1 - t0) / (v1 - v0), 1 if v1 > v0 else -1))
+    return found
+
+
+def read_schedule(path, threshold):
+    """{line: crossings} of the lines that a schedule deck wrote."""
+    from spicelib import RawRead
+    from spicelib.raw.raw_classes import SpiceReadException
+
+    path = Path(path)
+    if not path.is_file():
+        raise ClassquareError(f"{path} is missing; the schedule deck wrote no waveforms")
+    try:
+        raw = RawRead(str(path), verbose=False)
+        times = numpy.abs(raw.get_trace("time").get_wave())
+        return {port: crossings(times, raw.get_trace(f"v({port.lower()})").get_wave(), threshold) for port in LINES}
+    except (IndexError, KeyError, ValueError, RuntimeError, SpiceReadException) as error:
+        raise ClassquareError(f"{path} can't be read as the schedule's waveforms: {error}") from None
+
+
+def schedule(kit, corner, netlists, multiplications, step, folder):
+    """The crossings of every line and ngspice's Newton iteration count for one output step."""
+    log = ngspice.run(kit, schedule_deck(kit, corner, netlists, multiplications, step), folder, "schedule")
+    found = re.search(r"Total iterations = (\d+)", log)
+    if not found:
+        raise ClassquareError(f"ngspice printed no iteration count in {Path(folder) / 'schedule.log'}")
+    return read_schedule(Path(folder) / "lines.raw", corner.vdd / 2), int(found.group(1))
+
+
+def schedules(kit, corner, netlists, multiplications, steps, folder):
+    """{step: (crossings, iterations)}, one ngspice run a step in a folder of its own."""
+    def one(step):
+        return step, schedule(kit, corner, netlists, multiplications, step, Path(folder) / step)
+
+    with ThreadPoolExecutor(max_workers=len(steps)) as pool:
+        return dict(pool.map(one, steps))
+
+
+def largest_shift(reference, other):
+    """The largest time between matching crossings of two schedules. Schedules whose lines cross a different number
+    of times or in another order of senses do not match."""
+    largest = 0.0
+    for port in LINES:
+        first, second = reference.get(port), other.get(port)
+        if first is None or second is None:
+            raise ClassquareError(f"line {port} is missing from a schedule")
+        if len(first) != len(second) or any(a[1] != b[1] for a, b in zip(first, second)):
+            raise ClassquareError(f"line {port} crosses VDD/2 {len(first)} times in one schedule and {len(second)} "
+                                  f"in the other, or in another order")
+        largest = max([largest] + [abs(a[0] - b[0]) for a, b in zip(first, second)])
+    return largest

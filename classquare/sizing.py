@@ -67,6 +67,8 @@ CELLS = {
             "cp": ("pmos", "CLK input inverter, PMOS"),
             "wn": ("nmos", "ramp receiver's first inverter, NMOS"),
             "wp": ("pmos", "ramp receiver's first inverter, PMOS"),
+            "kn": ("nmos", "kill delay, NMOS of the falling stages"),
+            "kp": ("pmos", "kill delay, PMOS of the rising stages"),
             "st": ("nmos", "late clock ramp sink"),
             "sd": ("nmos", "S2 delay ramp sink, units in series"),
         },

@@ -11,7 +11,7 @@ from classquare.errors import ClassquareError
 from .conftest import ROOT, bench_deck, require
 
 COMMITTED = ROOT / "designs/sky130/phases.toml"
-START = 2.5e-6
+START = 3e-6
 PERIOD = 2.5e-6
 VDD = 3.3
 
@@ -43,15 +43,18 @@ def run(deck, folder):
 
 
 def edges(shift=None):
-    """{line: [(time, level)]} of a stand-in generator, phase k starting at START + k PERIOD, order 4."""
+    """{line: [(time, level)]} of a stand-in generator in order 4, phase k starting at START + k PERIOD after the
+    reset, which holds both cells' S1 and cell 2's gate closed."""
     shift = shift or {}
     late, early, first = 60e-9, 2e-9, 1.5e-6
     lines = {name: [] for name in ("S1A", "S2A", "S1B", "S2B", "G2", "OE", "XS", "YS", "VALID")}
+    lines["S1A"].append((START + early, 0))
+    lines["S1B"].append((START + early, 0))
+    lines["G2"].append((START + early, 0))
     for k in range(9):
         start = START + k * PERIOD
         phase = k % 4 + 1
         after = lambda name: start + late + shift.get((name, k), 0.0)
-        before = lambda name: start + early + shift.get((name, k), 0.0)
         if phase in (1, 3):
             lines["S1A"] += [(after("S1A"), 1), (start + PERIOD + early + shift.get(("S1A_off", k), 0.0), 0)]
             lines["S2A"] += [(start + first + shift.get(("S2A", k), 0.0), 0), (start + PERIOD + late, 1)]
@@ -72,26 +75,48 @@ def edges(shift=None):
     return lines
 
 
-def stand_in(lines):
-    """A bench stand-in for the generator: every line a PWL source crossing VDD/2 at the given times."""
-    starts = {"S1A": 0, "S2A": 1, "S1B": 0, "S2B": 1, "G2": 0, "OE": 0, "XS": 1, "YS": 1, "VALID": 0}
+# levels in reset, and the lines that the stand-in makes as complements
+RESET_LEVELS = {"S1A": 1, "S2A": 1, "S1B": 1, "S2B": 1, "G2": 1, "OE": 0, "XS": 1, "YS": 1, "VALID": 0}
+COMPLEMENTS = {"G2B": "G2", "OEB": "OE", "XSB": "XS", "YSB": "YS"}
+
+
+def waveform(level, changes, pulses=()):
+    """PWL points: 10 ns edges at the given changes, and 1 ns pulses against the level at the given times."""
+    points = [(0.0, level)]
+    for time, new in sorted(changes):
+        points += [(time - 5e-9, level), (time + 5e-9, new)]
+        level = new
+    for moment in pulses:
+        before = [new for time, new in [(0.0, points[0][1])] + sorted(changes) if time < moment][-1]
+        points += [(moment - 0.6e-9, before), (moment - 0.4e-9, 1 - before), (moment + 0.4e-9, 1 - before),
+                   (moment + 0.6e-9, before)]
+    return sorted(points)
+
+
+def stand_in(lines, pulses=None, kill=None, decode=None):
+    """A bench stand-in for the generator: every line a PWL source crossing VDD/2 at the given times, the kill
+    window and cell 1's decode (w1b) inside it as PWL sources too. pulses: {line: [times of 1 ns pulses]}."""
+    pulses = pulses or {}
+    lines = {**lines, **{name: [(time, 1 - level) for time, level in lines[source]] for name, source in COMPLEMENTS.items()}}
+    levels = {**RESET_LEVELS, **{name: 1 - RESET_LEVELS[source] for name, source in COMPLEMENTS.items()}}
     text = [".subckt phases CLK RESET_N VDD VSS BIASN S1A S2A S1B S2B G2 G2B OE OEB XS XSB YS YSB VALID"]
     for name, changes in lines.items():
-        level = starts[name]
-        points = [(0.0, level)]
-        for time, new in sorted(changes):
-            points += [(time - 5e-9, level), (time + 5e-9, new)]
-            level = new
-        text.append(f"v{name.lower()} {name} VSS pwl(" + " ".join(f"{t:.4e} {VDD * v:g}" for t, v in points) + ")")
-    for name in ("G2B", "OEB", "XSB", "YSB"):
-        text.append(f"r{name.lower()} {name} VSS 1meg")
+        points = waveform(levels[name], changes, pulses.get(name, ()))
+        text.append(f"v{name.lower()} {name} VSS pwl(" + " ".join(f"{t:.5e} {VDD * v:g}" for t, v in points) + ")")
+    kill = kill or {}
+    decode = decode or {}
+    starts = [START + k * PERIOD for k in range(9)]
+    kill_changes = [change for k, start in enumerate(starts) for change in ((start + 1e-9, 1), (start + 58e-9 + kill.get(k, 0.0), 0))]
+    decode_changes = [(start + 55e-9 + decode.get(k, 0.0), k % 2) for k, start in enumerate(starts)]
+    text.append("vkill kill VSS pwl(" + " ".join(f"{t:.5e} {VDD * v:g}" for t, v in waveform(0, kill_changes)) + ")")
+    text.append("vw1b w1b VSS pwl(" + " ".join(f"{t:.5e} {VDD * v:g}" for t, v in waveform(1, decode_changes)) + ")")
     text.append("rbias BIASN VSS 1meg")
     text.append(".ends phases")
     return "\n".join(text)
 
 
-def standin_figures(sky130, folder, netlists, lines):
-    deck = bench_deck(sky130, sky130.corner("tt"), netlists, stand_in(lines), bench="phases", cell="phases")
+def standin_figures(sky130, folder, netlists, lines, **options):
+    deck = bench_deck(sky130, sky130.corner("tt"), netlists, stand_in(lines, **options), bench="phases", cell="phases")
     return run(deck, folder)
 
 
@@ -105,6 +130,11 @@ def test_bench_reads_the_stand_in_edges_as_by_hand(tmp_path, sky130, phase_netli
     assert figures["g2_ns"] == pytest.approx(58, abs=0.5)
     assert figures["valid_phases"] == 4
     assert figures["first_margin_ns"] == pytest.approx((1.44e-6 - figures["first_need_us"] * 1e-6) * 1e9, abs=1)
+    # the stand-in's kill window ends 58 ns after each phase starts and its decode settles at 55 ns
+    assert figures["kill_margin_ns"] == pytest.approx(3, abs=0.5)
+    assert figures["reset_open"] == 0
+    assert figures["extra_crossings"] == 0 and figures["extra_pulses"] == 0
+    assert figures["largest_step_ns"] <= 0.4 + 1e-6
 
 
 def test_overlap_of_one_nanosecond_fails_the_gap_row(tmp_path, sky130, phase_netlists):
@@ -217,7 +247,7 @@ def test_valid_a_phase_early_fails_the_count(tmp_path, sky130, phase_netlists):
 
 def test_valid_before_the_first_multiplication_fails_the_count(tmp_path, sky130, phase_netlists):
     lines = edges()
-    lines["VALID"] = [(1.2e-6, 1), (2.5e-6 + 2e-9, 0)] + lines["VALID"]
+    lines["VALID"] = [(2.2e-6, 1), (START + 2e-9, 0)] + lines["VALID"]
     figures = standin_figures(sky130, tmp_path, phase_netlists, lines)
     assert figures["valid_early"] > VDD / 2 and figures["valid_phases"] == 0
 
@@ -234,3 +264,133 @@ def test_committed_report_is_what_size_writes(sky130, models, committed):
     made = phases.report(sky130, committed, models)
     assert_same_but_last_digit(made, (ROOT / "doc/sky130/phases_report.md").read_text())
     assert made.split("\n")[0].startswith("<!-- generated by `classquare size --kit sky130 --cell phases`")
+
+
+def row(figure):
+    return limits()[figure]
+
+
+# a 1 ns pulse against a line's level, in the second multiplication's phase 2 or phase 4: rising on S1A, OE, OEB,
+# XS, XSB, YS, YSB and VALID, falling on S2A, S1B, S2B, G2 and G2B
+PHASE_2, PHASE_4 = START + 5 * PERIOD + 0.8e-6, START + 7 * PERIOD + 0.8e-6
+PULSES = [("S1A", PHASE_2), ("S2A", PHASE_4), ("S1B", PHASE_2), ("S2B", PHASE_4), ("G2", PHASE_2), ("G2B", PHASE_4),
+          ("OE", PHASE_2), ("OEB", PHASE_4), ("XS", PHASE_2), ("XSB", PHASE_4), ("YS", PHASE_2), ("YSB", PHASE_4),
+          ("VALID", PHASE_2)]
+
+
+@pytest.mark.parametrize("line, moment", PULSES)
+def test_one_extra_pulse_on_any_line_fails_the_edge_row(tmp_path, sky130, phase_netlists, line, moment):
+    figures = standin_figures(sky130, tmp_path, phase_netlists, edges(), pulses={line: [moment]})
+    assert figures[f"cross_{line.lower()}"] == {"S1A": 4, "S2A": 4}.get(line, 2) + 2
+    assert figures["extra_crossings"] == 2 and figures["extra_pulses"] == 1
+    assert not row("extra_pulses")["min"] <= figures["extra_pulses"] <= row("extra_pulses")["max"]
+
+
+def test_pulse_before_the_counted_multiplication_is_not_counted(tmp_path, sky130, phase_netlists):
+    figures = standin_figures(sky130, tmp_path, phase_netlists, edges(), pulses={"S1A": [START + PERIOD + 0.8e-6]})
+    assert figures["extra_pulses"] == 0
+
+
+def test_missing_edge_is_counted_too(tmp_path, sky130, phase_netlists):
+    lines = edges()
+    lines["YS"] = [change for change in lines["YS"] if not START + 6 * PERIOD < change[0] < START + 7 * PERIOD]
+    lines["YS"] = [change for change in lines["YS"] if not START + 4 * PERIOD < change[0] < START + 5 * PERIOD]
+    figures = standin_figures(sky130, tmp_path, phase_netlists, lines)
+    # YSB is made as YS's complement, so both lose their two crossings
+    assert figures["cross_ys"] == 0 and figures["cross_ysb"] == 0
+    assert figures["extra_crossings"] == 4 and figures["extra_pulses"] == 2
+
+
+@pytest.mark.parametrize("index", [5, 7])
+def test_least_kill_margin_is_found_in_either_phase(tmp_path, sky130, phase_netlists, index):
+    figures = standin_figures(sky130, tmp_path, phase_netlists, edges(), kill={index: -4e-9})
+    assert figures["kill_margin_ns"] == pytest.approx(-1, abs=0.5)
+
+
+@pytest.mark.parametrize("line, level", [("S1A", 0), ("S1B", 0), ("G2", 0), ("S2B", 0), ("OE", 1), ("VALID", 1)])
+def test_line_off_its_reset_level_fails_the_reset_row(tmp_path, sky130, phase_netlists, line, level):
+    lines = edges()
+    lines[line] = [(1.0e-6, level), (1.5e-6, 1 - level)] + lines[line]
+    figures = standin_figures(sky130, tmp_path, phase_netlists, lines)
+    assert figures["reset_open"] == 1
+    assert not row("reset_open")["min"] <= figures["reset_open"] <= row("reset_open")["max"]
+
+
+@pytest.fixture(scope="module")
+def generator_figures(tmp_path_factory, sky130, phase_netlists):
+    """The phase bench on the generator's schematic at tt."""
+    deck = bench_deck(sky130, sky130.corner("tt"), phase_netlists, bench="phases", cell="phases")
+    return run(deck, tmp_path_factory.mktemp("phases_tt"))
+
+
+def test_generator_in_reset_closes_both_cells_and_cell2_gate(generator_figures):
+    for line in ("s1a", "s1b", "g2", "s2a", "s2b"):
+        assert generator_figures[f"{line}_reset"] > VDD - 0.1, line
+    assert generator_figures["oe_reset"] < 0.1 and generator_figures["valid_reset"] < 0.1
+    assert generator_figures["reset_open"] == 0
+
+
+def test_generator_keeps_its_schedule_with_margin(generator_figures):
+    assert generator_figures["extra_pulses"] == 0 and generator_figures["extra_crossings"] == 0
+    assert generator_figures["kill_margin_ns"] > 1
+    assert generator_figures["valid_phases"] == 4
+
+
+def test_schedule_is_the_same_at_1_5_and_20_ns_steps(tmp_path, sky130, phase_netlists):
+    require("ngspice")
+    found = phases.schedules(sky130, sky130.corner("tt"), phase_netlists, 6, ["1n", "5n", "20n"], tmp_path)
+    reference = found["1n"][0]
+    # six multiplications after reset: S1A and S2A cross four times each, the other eleven lines twice each,
+    # with reset's release and the next multiplication's first edges
+    assert sum(len(crossings) for crossings in reference.values()) > 6 * (2 * 4 + 11 * 2)
+    for step in ("5n", "20n"):
+        assert phases.largest_shift(reference, found[step][0]) < 5e-9, step
+
+
+def test_crossings_by_hand():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 2.0, 2.0, 0.0, 3.0]
+    assert phases.crossings(times, values, 1.0) == [(0.5, 1), (2.5, -1), (3 + 1 / 3, 1)]
+    assert phases.crossings(times, [0.0] * 5, 1.0) == []
+
+
+@pytest.mark.parametrize("times, values", [([0.0, 1.0], [0.0]), ([0.0], [0.0])])
+def test_crossings_of_a_garbled_waveform_fail(times, values):
+    with pytest.raises(ClassquareError, match="as many values"):
+        phases.crossings(times, values, 1.0)
+
+
+def schedule_of(shift_s1a=0.0, shift_valid=0.0):
+    found = {port: [(1e-6, 1), (2e-6, -1)] for port in phases.LINES}
+    found["S1A"] = [(1e-6 + shift_s1a, 1), (2e-6, -1)]
+    found["VALID"] = [(1e-6, 1), (2e-6 + shift_valid, -1)]
+    return found
+
+
+@pytest.mark.parametrize("first, second", [(3e-9, 1e-9), (1e-9, 3e-9)])
+def test_largest_shift_is_the_greatest_in_either_order(first, second):
+    assert phases.largest_shift(schedule_of(), schedule_of(first, -second)) == pytest.approx(max(first, second))
+
+
+def test_schedules_that_differ_in_count_or_sense_or_line_do_not_match():
+    extra = schedule_of()
+    extra["G2"] = extra["G2"] + [(3e-6, 1), (3.001e-6, -1)]
+    with pytest.raises(ClassquareError, match="line G2"):
+        phases.largest_shift(schedule_of(), extra)
+    swapped = schedule_of()
+    swapped["OE"] = [(1e-6, -1), (2e-6, 1)]
+    with pytest.raises(ClassquareError, match="line OE"):
+        phases.largest_shift(schedule_of(), swapped)
+    missing = schedule_of()
+    del missing["YSB"]
+    with pytest.raises(ClassquareError, match="line YSB is missing"):
+        phases.largest_shift(schedule_of(), missing)
+
+
+def test_missing_or_garbled_waveforms_fail(tmp_path):
+    with pytest.raises(ClassquareError, match="is missing"):
+        phases.read_schedule(tmp_path / "lines.raw", VDD / 2)
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text("Title: not a raw file\n")
+    with pytest.raises(ClassquareError, match="can't be read"):
+        phases.read_schedule(garbled, VDD / 2)

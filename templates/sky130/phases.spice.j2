@@ -25,6 +25,17 @@ X{{ name }} {{ d }} {{ g }} {{ s }} VDD {{ pmos }} w={{ device.w }} l={{ device.
 {{- pmos_(name ~ "_p" ~ loop.index, out if loop.first else name ~ "_" ~ loop.index0, a, "VDD" if loop.last else name ~ "_" ~ loop.index, d.lp) }}
 {%- endfor %}
 {%- endmacro %}
+{#- out is low while enable is high and any input is high #}
+{%- macro oai(name, out, inputs, enable) %}
+{%- for a in inputs %}
+{{- nmos_(name ~ "_n" ~ loop.index, out, a, name ~ "_0", d.ln) }}
+{%- endfor %}
+{{- nmos_(name ~ "_ne", name ~ "_0", enable, "VSS", d.ln) }}
+{%- for a in inputs %}
+{{- pmos_(name ~ "_p" ~ loop.index, out if loop.first else name ~ "_" ~ loop.index0, a, "VDD" if loop.last else name ~ "_" ~ loop.index, d.lp) }}
+{%- endfor %}
+{{- pmos_(name ~ "_pe", out, enable, "VDD", d.lp) }}
+{%- endmacro %}
 {%- macro gate(name, a, b, on_high, on_low) %}
 {{- nmos_(name ~ "_n", a, on_high, b, d.ln) }}
 {{- pmos_(name ~ "_p", a, on_low, b, d.lp) }}
@@ -78,10 +89,13 @@ X{{ name }}_c {{ name }}_r VSS {{ mim }} w={{ capacitor.w }} l={{ capacitor.l }}
 {{- inv("xpr", "pre", "preb") }}
 {{- nor("xopen", "open", ["ck", "pre"]) }}
 {{- inv("xopenb", "openb", "open") }}
-{{- inv("xk1", "pre1", "pre") }}
-{{- inv("xk2", "pre2", "pre1") }}
-{{- inv("xk3", "pre3", "pre2") }}
-{{- inv("xk4", "pre4", "pre3") }}
+
+* the kill window holds the memory switches and the output gate open from CLK rising until the counter's decode
+* has settled; its delay stages are slow only on the edge that ends the window
+{{- inv("xk1", "pre1", "pre", d.kn, d.lp) }}
+{{- inv("xk2", "pre2", "pre1", d.ln, d.kp) }}
+{{- inv("xk3", "pre3", "pre2", d.kn, d.lp) }}
+{{- inv("xk4", "pre4", "pre3", d.ln, d.kp) }}
 {{- nor("xkill", "kill", ["ckb", "pre4"]) }}
 
 * Johnson counter, held in phase 4 while RESET_N is low; each master opens once CLK is low and its slave is
@@ -96,7 +110,8 @@ X{{ name }}_c {{ name }}_r VSS {{ mim }} w={{ capacitor.w }} l={{ capacitor.l }}
 {{- nand("xrun", "run", ["edgeb", "idle"]) }}
 {{- nand("xidle", "idle", ["run", "RESET_N"]) }}
 
-* memory switches, opened at once as CLK rises and closed after the late clock
+* memory switches, opened at once as CLK rises and closed after the kill window; both cells' S1 stay closed until
+* the generator starts, so that the cells sit on SUM as diodes
 {{- nmos_("xw1_n1", "w1b", "a", "xw1_1", d.ln) }}
 {{- nmos_("xw1_n2", "xw1_1", "b", "VSS", d.ln) }}
 {{- nmos_("xw1_n3", "w1b", "ab", "xw1_2", d.ln) }}
@@ -105,24 +120,27 @@ X{{ name }}_c {{ name }}_r VSS {{ mim }} w={{ capacitor.w }} l={{ capacitor.l }}
 {{- pmos_("xw1_p2", "w1b", "b", "xw1_3", d.lp) }}
 {{- pmos_("xw1_p3", "xw1_3", "ab", "VDD", d.lp) }}
 {{- pmos_("xw1_p4", "xw1_3", "bb", "VDD", d.lp) }}
-{{- nor("xs1a", "S1A", ["w1b", "kill"]) }}
-{{- nor("xs1b", "S1B", ["ab", "b", "kill"]) }}
+{{- oai("xs1a", "S1A", ["w1b", "kill"], "run") }}
+{{- oai("xs1b", "S1B", ["ab", "b", "kill"], "run") }}
 {{- nor("xoe", "read", ["a", "bb", "kill", "idle"]) }}
 {{- inv("xoeb", "OEB", "read") }}
 {{- inv("xoe2", "OE", "OEB") }}
 {{- inv("xva", "VALID", "OEB") }}
 
-* S2 opens a bias-referenced delay after CLK falls and closes after the late clock; the delay idles in phase 4
-{{- nor("xgo", "go", ["ck", "read"]) }}
+* S2 opens a bias-referenced delay after CLK falls and closes after the late clock; the delay idles in phase 4 and
+* until the generator starts. Each S2 opens only while its own S1 is closed and then holds itself open until the
+* late clock, so that it never follows the counter's decode as the count moves.
+{{- nor("xgo", "go", ["ck", "read", "idle"]) }}
 {{- ramp("dl", "dly", "dlyb", "go", "pre", "preb", d.sd, c.cd) }}
-{{- nor("xlate", "late", ["dlyb", "pre"]) }}
-{{- inv("xw1", "w1", "w1b") }}
-{{- nand("xs2a", "S2A", ["late", "w1"]) }}
-{{- nand("xs2b", "S2B", ["late", "a", "bb"]) }}
+{{- nor("xlate", "late", ["dlyb", "pre", "idle"]) }}
+{{- oai("xs2a", "S2A", ["S1A", "s2ao"], "late") }}
+{{- inv("xs2ao", "s2ao", "S2A") }}
+{{- oai("xs2b", "S2B", ["S1B", "s2bo"], "late") }}
+{{- inv("xs2bo", "s2bo", "S2B") }}
 
-* cell 2's gate and the steering, from the counter
-{{- inv("xg2", "G2", "ab") }}
-{{- inv("xg2b", "G2B", "a") }}
+* cell 2's gate, closed until the generator starts, and the steering, from the counter
+{{- nor("xg2b", "G2B", ["a", "idle"]) }}
+{{- inv("xg2", "G2", "G2B") }}
 {%- set steer = {"a": ("ab", "a"), "ab": ("a", "ab"), "b": ("bb", "b"), "bb": ("b", "bb")} %}
 {{- inv("xxs", "XS", steer[order.x][0]) }}
 {{- inv("xxsb", "XSB", steer[order.x][1]) }}
