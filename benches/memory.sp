@@ -9,11 +9,12 @@ xbias vdd 0 biasn biasp refn refp memory_bias
 xdut io vdd 0 ph1 ph2 biasn biasp refn refp memory_cell
 
 * phases of 2.5 us from CLK's rising edges: write +2 uA, read, write -2 uA, read, at the edges of the extracted
-* phase generator at ss, 125 C and 45 % duty, where its first sub-phase is shortest (benches/phases.sp at commit
-* 6e5f293): S1 closes 103 ns after the edge, S2 opens 1.362 us after it, S1 opens 5 ns after the next edge, and
-* S2 closes and the input and the read load change 103 ns after that; the first write starts with S1 closed
-.param late=103n first=1.362u open=5n
-vph1 ph1 0 pwl(0 {vdd} {2.5u+open} {vdd} {2.5u+open+10n} 0 {5u+late} 0 {5u+late+10n} {vdd} {7.5u+open} {vdd} {7.5u+open+10n} 0)
+* phase generator at ss, 125 C and 45 % duty, where its first sub-phase is shortest (benches/phases.sp, signoff
+* run of the repaired generator): S1 and the read load close 117 ns after the edge, S2 opens 1.395 us after it,
+* S1 opens 7 ns after the next edge, and S2 closes and the input changes 103 ns after that; the first write starts
+* with S1 closed
+.param late=103n close=117n first=1.395u open=7n
+vph1 ph1 0 pwl(0 {vdd} {2.5u+open} {vdd} {2.5u+open+10n} 0 {5u+close} 0 {5u+close+10n} {vdd} {7.5u+open} {vdd} {7.5u+open+10n} 0)
 vph2 ph2 0 pwl(0 {vdd} {first} {vdd} {first+10n} 0 {2.5u+late} 0 {2.5u+late+10n} {vdd} {5u+first} {vdd} {5u+first+10n} 0 {7.5u+late} 0 {7.5u+late+10n} {vdd})
 iwrite 0 io pwl(0 {iwrite} {2.5u+late} {iwrite} {2.5u+late+10n} 0 {5u+late} 0 {5u+late+10n} {-iwrite} {7.5u+late} {-iwrite} {7.5u+late+10n} 0)
 
@@ -23,7 +24,7 @@ dhigh io vdd dclamp
 .model dclamp d is=1e-18
 
 * read load held at vout through a 1 mS conductance that turns on in the read phases, as the output gate does
-vread rd 0 pwl(0 0 {2.5u+late} 0 {2.5u+late+10n} 1 {5u+open} 1 {5u+open+10n} 0 {7.5u+late} 0 {7.5u+late+10n} 1)
+vread rd 0 pwl(0 0 {2.5u+close} 0 {2.5u+close+10n} 1 {5u+open} 1 {5u+open+10n} 0 {7.5u+close} 0 {7.5u+close+10n} 1)
 vout load 0 {vout_memory}
 bread load sense i=v(rd)*v(load,sense)*1m
 vsense sense io 0
