@@ -76,10 +76,10 @@ def command_schedule(args, kit):
     netlists = Path(args.build) / kit.name / "netlist"
     for view in phases.VIEWS:
         if not (netlists / f"{view}.spice").is_file():
-            raise ClassquareError(f"{netlists / view}.spice is missing; run `classquare render --kit {kit.name} --cell phases` first")
+            raise ClassquareError(f"{netlists / view}.spice is missing; run `classquare render --kit {kit.name} --cell phases --build {args.build}` first")
     steps = args.steps.split(",")
     found = phases.schedules(kit, kit.corner(args.corner), netlists.resolve(), args.multiplications, steps,
-                             Path(args.build) / "schedule" / kit.name)
+                             Path(args.build) / "schedule" / kit.name, args.options or phases.SCHEDULE_OPTIONS)
     reference, unmatched = found[steps[0]][0], []
     for step in steps:
         lines, iterations = found[step]
@@ -119,6 +119,7 @@ def main(argv=None):
             one.add_argument("--multiplications", type=int, default=26, help="multiplications after reset")
             one.add_argument("--steps", default="1n,5n,20n", help="output steps, the first the reference")
             one.add_argument("--corner", default="tt", help="corner of the kit data")
+            one.add_argument("--options", default=None, help="ngspice options in place of the bench's")
     args = parser.parse_args(argv)
     try:
         kit = kits.load(args.kit)

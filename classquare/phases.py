@@ -195,7 +195,7 @@ SCHEDULE_START = 3e-6
 SCHEDULE_OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16"
 
 
-def schedule_deck(kit, corner, netlists, multiplications, step, duty=DUTY[0]):
+def schedule_deck(kit, corner, netlists, multiplications, step, duty=DUTY[0], options=SCHEDULE_OPTIONS):
     """A deck that releases reset, runs the generator through a number of multiplications at one output step and
     writes every output line to lines.raw."""
     stop = SCHEDULE_START + multiplications * 4 * PERIOD + 0.2e-6
@@ -205,7 +205,7 @@ def schedule_deck(kit, corner, netlists, multiplications, step, duty=DUTY[0]):
         "phase generator schedule at one output step",
         kit.library(corner), f".temp {corner.temp}",
         f".include {netlists}/phases.spice", f".include {netlists}/phases_bias.spice",
-        f".option {SCHEDULE_OPTIONS}", f".param vdd={corner.vdd} duty={duty} period={PERIOD} edge=10n start=0.5u",
+        f".option {options}", f".param vdd={corner.vdd} duty={duty} period={PERIOD} edge=10n start=0.5u",
         "vdd vdd 0 {vdd}", "xbias vdd 0 biasn phases_bias", "vrst rn 0 pwl(0 0 2u 0 2.01u {vdd})",
         "vclk clk 0 pulse(0 {vdd} {start - edge/2} {edge} {edge} {duty*period - edge} {period})",
         "xdut clk rn vdd 0 biasn s1a s2a s1b s2b g2 g2b oe oeb xs xsb ys ysb valid phases", *loads,
@@ -241,19 +241,20 @@ def read_schedule(path, threshold):
         raise ClassquareError(f"{path} can't be read as the schedule's waveforms: {error}") from None
 
 
-def schedule(kit, corner, netlists, multiplications, step, folder):
+def schedule(kit, corner, netlists, multiplications, step, folder, options=SCHEDULE_OPTIONS):
     """The crossings of every line and ngspice's Newton iteration count for one output step."""
-    log = ngspice.run(kit, schedule_deck(kit, corner, netlists, multiplications, step), folder, "schedule")
+    deck = schedule_deck(kit, corner, netlists, multiplications, step, options=options)
+    log = ngspice.run(kit, deck, folder, "schedule")
     found = re.search(r"Total iterations = (\d+)", log)
     if not found:
         raise ClassquareError(f"ngspice printed no iteration count in {Path(folder) / 'schedule.log'}")
     return read_schedule(Path(folder) / "lines.raw", corner.vdd / 2), int(found.group(1))
 
 
-def schedules(kit, corner, netlists, multiplications, steps, folder):
+def schedules(kit, corner, netlists, multiplications, steps, folder, options=SCHEDULE_OPTIONS):
     """{step: (crossings, iterations)}, one ngspice run a step in a folder of its own."""
     def one(step):
-        return step, schedule(kit, corner, netlists, multiplications, step, Path(folder) / step)
+        return step, schedule(kit, corner, netlists, multiplications, step, Path(folder) / step, options)
 
     with ThreadPoolExecutor(max_workers=len(steps)) as pool:
         return dict(pool.map(one, steps))

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture found the faults below, a second review of the plan added four cases, and a review of the work items for the squarer, phases, steering and output cells added five more. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row names the step that will cover it and the item stays in signoff/pending.
+The design review of the architecture found the faults below, a second review of the plan added four cases, a review of the work items for the squarer, phases, steering and output cells added five more, and a review of the multiplier's work items and a transient probe of the assembled cells added two that concern the phase generator. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row names the step that will cover it and the item stays in signoff/pending.
 
 First review
 ------------
@@ -175,3 +175,28 @@ Before the squarer and the phases, steering and output cells were built, the wor
      - serious
      - The law carries r3, and a full-scale row holds the product at Ix = Iy = 2 uA at 200 nA or more in every case of the gate.
      - equations.squarer_law with its test at r3 = 1 and 0.6, the law against ngspice at the sized r3 (tests/test_squarer.py), rows squarer_full_scale and squarer_full_scale_cold.
+
+Review of the multiplier items and the multiplier probe
+-------------------------------------------------------
+
+Before the bias cell, the top cell and the whole layout were built, the plan and the work items were read against what the extracted cells had measured, and a transient probe of the assembled cells at schematic level (shared/probes/multiplier_probe.py, stand-in bias lines, tt) was run. The two findings below concern the phase generator and are built. The others of that review (23 and 25 to 28) belong to the bias cell, the top cell and its layout, and are added with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - With S1 of both cells and cell 2's gate open in reset, the gates fall to about 0.27 V and the first product after RESET_N reads about 3 nA wrong at ss and 125 C while VALID flags it.
+     - serious
+     - The generator closes S1 of both cells and cell 2's gate, and keeps both S2 closed, from reset until the first kill window after RESET_N rises, so the cells sit on SUM as diodes. VALID flags the first product, whose three writes start from settled gates.
+     - Row phases_reset (benches/phases.sp holds RESET_N low over a whole clock period and counts the lines away from their reset level) at the three corners and both duties on the extracted generator; tests/test_phases.py on the schematic at tt. The grid's first point repeated at the end of its run comes with the grid bench (step 3).
+   * - 29
+     - The generator pulsed S1A for about 0.7 ns at the start of phase 2, because the kill window ended about 0.4 ns after the late clock while the counter's decode for cell 1 took about a nanosecond. Cell 1 then held 92 to 117 nA more than it wrote.
+     - serious
+     - The kill window's delay stages are slow on the edge that ends it, so the window outlasts the decode by 4.4 to 9.7 ns on the extracted generator. Each S2 opens only while its own S1 is closed and holds itself open until the late clock, so no line follows the decode while the count moves. The phase bench counts every crossing of every line.
+     - Row phases_edges (exactly 0 unscheduled pulses in the second multiplication, with a largest step of 0.4 ns) and the printed kill_margin_ns, at the three corners and both duties on the extracted generator; tests/test_phases.py (a 1 ns pulse on each line fails the row; the schedule at 1, 5 and 20 ns output steps); the multiplier probe without its filter.

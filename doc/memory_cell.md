@@ -27,7 +27,7 @@ Each reference has its own port so that each instance can be given its own curre
 
 ## Timing
 
-A write phase is one 2.5 us period of the 400 kHz clock, timed by the phase generator (doc/phases.md). S1 closes just after the phase starts, S2 opens after the generator's S2 delay once CLK has fallen, S1 opens as the next phase starts, and S2 closes after the generator's late clock. C1 and C2 settle together from S1 closing to S2 opening, in seven time constants, and C1 alone in S2's lead over S1, in five, each at the smallest memory current, the worst corner and the corner's MIM density. The sizing holds these within 1.4 us and 0.6 us, and the design report prints what the cell needs (1.20 us and 0.468 us at ss and 125 C), which the generator's rows are held to. Edges are 10 ns.
+A write phase is one 2.5 us period of the 400 kHz clock, timed by the phase generator (doc/phases.md). S1 closes just after the phase starts, S2 opens after the generator's S2 delay once CLK has fallen, S1 opens as the next phase starts, and S2 closes after the generator's late clock. C1 and C2 settle together from S1 closing to S2 opening, in seven time constants, and C1 alone in S2's lead over S1, in five, each at the smallest memory current, the worst corner and the corner's MIM density. The sizing holds these within 1.4 us and 0.6 us, and the design report prints what the cell needs (1.20 us and 0.468 us at ss and 125 C), which the generator's rows are held to. Edges are 10 ns. While RESET_N is low and until the generator starts, S1 and S2 are held closed, so the cell sits on its node as a diode with its gate settled.
 
 ## Bench
 
@@ -35,13 +35,13 @@ benches/memory.sp writes +2 uA, reads it at the end of the next phase, writes -2
 
 ## Results
 
-The figures below are error_pct, the memory error in percent, against the limit of 0.5 %, with C1 of 16 x 16 um and C2 of 15 x 15 um at the generator's edges. They were made at commit 8b913cb by `signoff sim signoff/multiplier_sky130.toml memory`, on the extracted layout and with `--schematic`, with benches/memory.sp at the extracted generator's edges at ss, 125 C and 45 % duty.
+The figures below are error_pct, the memory error in percent, against the limit of 0.5 %, with C1 of 16 x 16 um and C2 of 15 x 15 um at the generator's edges. They were made at commit 894d95b by `signoff sim signoff/multiplier_sky130.toml memory`, on the extracted layout and with `--schematic`, with benches/memory.sp at the repaired generator's extracted edges at ss, 125 C and 45 % duty (S1 closes 117 ns after the edge, 14 ns later than before the repair, and S2 opens 1.395 us after it).
 
 | Netlist | tt | ss at 125 C | ff at -40 C | 30 samples at tt |
 |---|---|---|---|---|
-| extracted | 0.191 % | 0.121 % | 0.285 % | 0.174 to 0.206 % |
-| schematic | 0.144 % | 0.072 % | 0.262 % | 0.124 to 0.164 % |
+| extracted | 0.190 % | 0.121 % | 0.282 % | 0.177 to 0.208 % |
+| schematic | 0.153 % | 0.071 % | 0.243 % | 0.128 to 0.170 % |
 
-Before C2 was cut from 22 x 22 um to 15 x 15 um for the generator's sub-phases, the extracted cell gave 0.082 to 0.195 % at the locked corners (commit 96d998a). The crossings had a first look at that commit only: `--samples 0 --at vdd=3.0,3.6` on the extracted cell gave 0.084 to 0.249 %, the worst at ff, -40 C and 3.6 V, and `--corner ss_hot,ff_cold --at temp=-40,125` gave 0.082 to 0.195 %. They stay open in signoff/pending until the whole multiplier is run.
+At the edges of the generator before its repair (commit 8b913cb) the extracted cell gave 0.121 to 0.285 % at the corners and 0.174 to 0.206 % over the samples. Before C2 was cut from 22 x 22 um to 15 x 15 um for the generator's sub-phases, the extracted cell gave 0.082 to 0.195 % at the locked corners (commit 96d998a). The crossings had a first look at that commit only: `--samples 0 --at vdd=3.0,3.6` on the extracted cell gave 0.084 to 0.249 %, the worst at ff, -40 C and 3.6 V, and `--corner ss_hot,ff_cold --at temp=-40,125` gave 0.082 to 0.195 %. They stay open in signoff/pending until the whole multiplier is run.
 
 The cell's area is memory_cell.area_um2 of the signoff run (1,383 um2 at commit e4e396d). Its layout has the NMOS row above a routing channel and the PMOS row below it, with C1 and C2 above the NMOS row. The held gate g and the node x are routed outside the channel, and a VSS shield runs along its top, because the phase lines coupled into g when they shared it.
