@@ -1,33 +1,35 @@
 # CI time
 
-.ci/run installs the Python libraries into a virtual environment, runs the tests and runs `signoff run signoff/multiplier_sky130.toml` on the netlists and layouts that it has just built. The table gives what it measured in a clean clone with an empty HOME, held to two cores with `taskset -c 0,1` (commit f4e26f2).
+.ci/run installs the Python libraries into a virtual environment, runs the tests and runs `signoff run signoff/multiplier_sky130.toml` on the netlists and layouts that it has just built. The table gives what it measured in a clean clone with an empty HOME, held to two cores with `taskset -c 0,1` (commit 9eee640).
 
 | Step | Runs | Seconds |
 |---|---|---|
-| venv, netlists and pytest (274 tests) | | 698 |
-| `make signoff`: layouts (five Magic runs) and the signoff run | | 160 |
-| signoff: drc, lvs and pex of memory_cell, squarer, output, steering and phases | | about 9 |
-| signoff: the benches on the extracted cells | 53 | 149 |
-| whole of .ci/run, the two steps together | | 858 |
+| venv, netlists and pytest (307 tests) | | 768 |
+| `make signoff`: layouts (five Magic runs) and the signoff run | | 259 |
+| signoff: drc, lvs and pex of memory_cell, squarer, output, steering and phases | | about 15 |
+| signoff: the benches on the extracted cells | 53 | 253 |
+| whole of .ci/run, the two steps together | | 1,027 |
 
-Each bench alone, by `signoff sim signoff/multiplier_sky130.toml BENCH` on the extracted cells under `taskset -c 6,7` (commit f9b317c): phases 82 s (6 runs of 23 us, three corners at two duties), memory 15 s (33 runs), steering 5.8 s (3 runs), squarer_step 3.5 s, squarer 2.4 s and output 1.4 s. The phase bench is now the longest.
+One run of the phase bench on the extracted generator at tt and 45 % duty takes 81 s of one core and 153,870 Newton iterations (`rusage totiter` added to the deck that signoff ran, under `taskset -c 7`, commit 9eee640). It was about 14 s before the generator's repair (82 s for its six runs under `taskset -c 6,7`, commit f9b317c). Its largest step of 0.4 ns, which lets the edge count see a pulse of 0.5 ns, sets most of that cost: with ngspice's default chgtol in place of 1e-16 C the same run took 131,535 iterations. The phase bench is the longest of the cell benches, and its six runs are most of the signoff run's bench time. The other benches are unchanged since commit f9b317c: memory 15 s (33 runs), steering 5.8 s (3 runs), squarer_step 3.5 s, squarer 2.4 s and output 1.4 s, each by `signoff sim signoff/multiplier_sky130.toml BENCH` under `taskset -c 6,7`.
+
+The slowest tests are the phase generator's schedule at 1, 5 and 20 ns output steps over six multiplications (97 s, three ngspice runs at once) and the phase bench on the schematic at tt (50 s), from `pytest --durations` on eight cores at commit 9eee640.
 
 One memory bench run on the extracted cell takes 0.54 s of one core (commit 96d998a), because signoff loads only the model sections that the netlist uses.
 
 ## Extrapolation to the full table
 
-The locked rows need about 280 bench runs (design review, finding 7). The grid targets are the plan's and are not measured yet: 12 s a grid run on SKY130 and 18 s on SG13G2, four times that at the 100 kHz clock of grid_slow, and 5 s for each column bench run. The 1 s for a memory run on SG13G2 is an estimate from SKY130's 0.54 s.
+The locked rows need about 280 bench runs (design review, finding 7). The grid targets are the architecture's and are not measured yet: 40 s a grid run on SKY130 and 72 s on SG13G2 on the extracted block, twice that at the 100 kHz clock of grid_slow, and 5 s for each column bench run. The 1 s for a memory run on SG13G2 is an estimate from SKY130's 0.54 s. SG13G2's own phase, steering and output benches are not counted.
 
 | Configuration | Runs | Seconds a run | CPU seconds |
 |---|---|---|---|
-| multiplier_sky130: grid (3 corners, 30 samples) | 33 | 12 | 396 |
-| multiplier_sky130: grid_slow (3 corners) | 3 | 48 | 144 |
+| multiplier_sky130: grid (3 corners, 30 samples) | 33 | 40 | 1,320 |
+| multiplier_sky130: grid_slow (3 corners) | 3 | 80 | 240 |
 | multiplier_sky130: memory | 33 | 0.54 | 18 |
-| multiplier_sky130: squarer and squarer_step | 8 | about 1 (41 runs with memory took 20 s on two cores) | 8 |
-| multiplier_sky130: phases (3 corners, 2 duties), steering and output (3 corners each) | 12 | 27, 2 and 0.5 | 174 |
-| multiplier_sky130: supply fault rerun | 3 | 12 | 36 |
-| multiplier_sg13g2: grid, grid_slow, memory, fault | 72 | 18, 72, 1, 18 | 897 |
+| multiplier_sky130: squarer and squarer_step | 8 | about 1 | 8 |
+| multiplier_sky130: phases (3 corners, 2 duties), steering and output (3 corners each) | 12 | 81, 2 and 0.5 | 494 |
+| multiplier_sky130: supply fault rerun | 3 | 40 | 120 |
+| multiplier_sg13g2: grid, grid_slow, memory, fault | 72 | 72, 144, 1, 72 | 3,057 |
 | cim_column_sky130 and cim_column_sg13g2: column, pattern, product | 144 | 5 | 720 |
-| total | 308 | | 2,393 |
+| total | 308 | | 5,977 |
 
-On two cores that is about 20 minutes of simulation, to which DRC, LVS and extraction of the multiplier and the tests add an estimated 10 minutes, within the 60 minutes of CI. This table is renewed whenever a bench changes.
+On two cores that is about 50 minutes of simulation, to which the tests (768 s on two cores) and DRC, LVS and extraction of the multiplier add more than 13 minutes, so the 60 minutes of CI do not close on two cores with these figures. The architecture's CI table gives 600 CPU seconds to the cell benches of both kits, and SKY130's alone now take 520, most of it the phase bench. This table is renewed whenever a bench changes.
