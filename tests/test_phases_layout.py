@@ -119,11 +119,7 @@ def test_each_ramp_sits_in_the_top_pair_under_its_capacitor(plan):
         assert {f"{ramp}_{part}" for part in ("pre", "go", "sense", "hold", "clear")} <= top, ramp
         capacitor = next(capacitor for capacitor in plan.capacitors if capacitor.name == f"{ramp}_c")
         column = plan.columns[capacitor.net]
-        # another net's column may stand at the same x only wholly below the ramp's, as the column slots allow
-        lowest = min(channel.tracks[capacitor.net] for channel in plan.channels if capacitor.net in channel.tracks)
-        for net, x in plan.columns.items():
-            if abs(x - column) < 1e-6 and net != capacitor.net:
-                assert level_reach(plan, net)[1] < lowest - rows.TRACK_PITCH, (ramp, net)
+        assert [net for net, x in plan.columns.items() if abs(x - column) < 1e-6 and net != capacitor.net] == []
         assert sum(capacitor.net in channel.tracks for channel in plan.channels) == 1
 
 
@@ -137,16 +133,13 @@ def test_quiet_nets_keep_a_track_from_the_others(plan):
                     assert abs(y - channel.tracks[net]) > rows.TRACK_PITCH + 1e-6, (net, other)
 
 
-def level_reach(plan, net):
-    """The lowest and highest level that a net's column joins: its tracks, rails and capacitor strips."""
-    ys = [channel.tracks[net] for channel in plan.channels if net in channel.tracks]
-    ys += [rail.y for rail in plan.rails if rail.net == net]
-    ys += [plan.strips[capacitor.name] for capacitor in plan.capacitors if capacitor.net == net]
-    return min(ys), max(ys)
-
-
 def test_quiet_columns_keep_a_slot_from_the_others(plan):
-    reach = {net: level_reach(plan, net) for net in plan.columns}
+    reach = {}
+    for net in plan.columns:
+        ys = [channel.tracks[net] for channel in plan.channels if net in channel.tracks]
+        ys += [rail.y for rail in plan.rails if rail.net == net]
+        ys += [plan.strips[capacitor.name] for capacitor in plan.capacitors if capacitor.net == net]
+        reach[net] = (min(ys), max(ys))
     quiet = set(layout.QUIET) & set(plan.columns)
     assert {"tl_r", "dl_r"} <= quiet
     for net in quiet:

@@ -549,7 +549,8 @@ def footprint(capacitors):
 def place_columns(wanted, extents, quiet=(), least=None, plates=None):
     """{net: x} of columns among the rows, each as near its wanted x as the others allow. Columns whose levels
     meet stand a pitch apart, or two where one is quiet. A net in plates has its capacitors to the left of its
-    column, so that column keeps their width (plates[net]) from the cell edge and from the column before it."""
+    column, so that column keeps their width (plates[net]) from the cell edge and from the column before it, and
+    it shares its x with no other column at any level."""
     least, plates = least or {}, plates or {}
     placed, last_plate = {}, None
     for net in sorted(wanted, key=lambda net: (wanted[net], net)):
@@ -558,7 +559,7 @@ def place_columns(wanted, extents, quiet=(), least=None, plates=None):
         if net in plates and last_plate is not None:
             lowest = max(lowest, snap(placed[last_plate] + COLUMN_WIDTH / 2 + rules.CAPM_TO_METAL3 + plates[net]))
         meets = [(placed[other], COLUMN_PITCH * (2 if net in quiet or other in quiet else 1)) for other in placed
-                 if extents[other][0] <= high and low <= extents[other][1]]
+                 if (extents[other][0] <= high and low <= extents[other][1]) or net in plates or other in plates]
 
         def free(x):
             return x >= lowest - 1e-9 and all(abs(x - at) >= room - 1e-9 for at, room in meets)
