@@ -10,10 +10,10 @@ xdut io vdd 0 ph1 ph2 biasn biasp refn refp memory_cell
 
 * phases of 2.5 us from CLK's rising edges: write +2 uA, read, write -2 uA, read, at the edges of the extracted
 * phase generator at ss, 125 C and 45 % duty, where its first sub-phase is shortest (benches/phases.sp, signoff
-* run of the repaired generator): S1 and the read load close 117 ns after the edge, S2 opens 1.395 us after it,
+* run of the repaired generator): S1 and the read load close 117 ns after the edge, S2 opens 1.422 us after it,
 * S1 opens 7 ns after the next edge, and S2 closes and the input changes 103 ns after that; the first write starts
 * with S1 closed
-.param late=103n close=117n first=1.395u open=7n
+.param late=103n close=117n first=1.422u open=7n
 vph1 ph1 0 pwl(0 {vdd} {2.5u+open} {vdd} {2.5u+open+10n} 0 {5u+close} 0 {5u+close+10n} {vdd} {7.5u+open} {vdd} {7.5u+open+10n} 0)
 vph2 ph2 0 pwl(0 {vdd} {first} {vdd} {first+10n} 0 {2.5u+late} 0 {2.5u+late+10n} {vdd} {5u+first} {vdd} {5u+first+10n} 0 {7.5u+late} 0 {7.5u+late+10n} {vdd})
 iwrite 0 io pwl(0 {iwrite} {2.5u+late} {iwrite} {2.5u+late+10n} 0 {5u+late} 0 {5u+late+10n} {-iwrite} {7.5u+late} {-iwrite} {7.5u+late+10n} 0)
