@@ -9,8 +9,8 @@ xbias vdd 0 biasn biasp refn refp memory_bias
 xdut io vdd 0 ph1 ph2 biasn biasp refn refp memory_cell
 
 * phases of 2.5 us from CLK's rising edges: write +2 uA, read, write -2 uA, read, at the edges of the extracted
-* phase generator at ss, 125 C and 45 % duty, where its first sub-phase is shortest (benches/phases.sp, signoff
-* run of the repaired generator): S1 and the read load close 117 ns after the edge, S2 opens 1.422 us after it,
+* phase generator at ss, 125 C and 45 % duty, where its first sub-phase is shortest (benches/phases.sp in
+* `make signoff` at commit c11fc6d): S1 and the read load close 117 ns after the edge, S2 opens 1.422 us after it,
 * S1 opens 7 ns after the next edge, and S2 closes and the input changes 103 ns after that; the first write starts
 * with S1 closed
 .param late=103n close=117n first=1.422u open=7n
@@ -30,7 +30,9 @@ bread load sense i=v(rd)*v(load,sense)*1m
 vsense sense io 0
 
 .control
-tran 2n 10u
+* The largest step is 1.9 ns, not the 2 ns output step, because steps of 2 ns after the last breakpoint can end
+* a rounding error short of the stop time, and ngspice then fails on a vanishing last step (one mismatch sample did).
+tran 2n 10u 0 1.9n
 meas tran read_pos avg i(vsense) from=4.75u to=5u
 meas tran read_neg avg i(vsense) from=9.75u to=10u
 let error_pos = abs(read_pos - 2u)

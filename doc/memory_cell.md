@@ -35,13 +35,13 @@ benches/memory.sp writes +2 uA, reads it at the end of the next phase, writes -2
 
 ## Results
 
-The figures below are error_pct, the memory error in percent, against the limit of 0.5 %, with C1 of 16 x 16 um and C2 of 15 x 15 um at the generator's edges. They were made at commit 894d95b by `signoff sim signoff/multiplier_sky130.toml memory`, on the extracted layout and with `--schematic`, with benches/memory.sp at the repaired generator's extracted edges at ss, 125 C and 45 % duty (S1 closes 117 ns after the edge, 14 ns later than before the repair, and S2 opens 1.395 us after it).
+The figures below are error_pct, the memory error in percent, against the limit of 0.5 %, with C1 of 16 x 16 um and C2 of 15 x 15 um at the generator's edges. They were made with the memory bench of commit 7b8d2f6 by `signoff sim signoff/multiplier_sky130.toml memory`, on the extracted layout and with `--schematic`, with benches/memory.sp at the repaired generator's extracted edges at ss, 125 C and 45 % duty (S1 closes 117 ns after the edge, 14 ns later than before the repair, and S2 opens 1.422 us after it).
 
 | Netlist | tt | ss at 125 C | ff at -40 C | 30 samples at tt |
 |---|---|---|---|---|
-| extracted | 0.190 % | 0.121 % | 0.282 % | 0.177 to 0.208 % |
-| schematic | 0.153 % | 0.071 % | 0.243 % | 0.128 to 0.170 % |
+| extracted | 0.190 % | 0.121 % | 0.272 % | 0.176 to 0.210 % |
+| schematic | 0.134 % | 0.071 % | 0.266 % | 0.116 to 0.150 % |
 
-At the edges of the generator before its repair (commit 8b913cb) the extracted cell gave 0.121 to 0.285 % at the corners and 0.174 to 0.206 % over the samples. Before C2 was cut from 22 x 22 um to 15 x 15 um for the generator's sub-phases, the extracted cell gave 0.082 to 0.195 % at the locked corners (commit 96d998a). The crossings had a first look at that commit only: `--samples 0 --at vdd=3.0,3.6` on the extracted cell gave 0.084 to 0.249 %, the worst at ff, -40 C and 3.6 V, and `--corner ss_hot,ff_cold --at temp=-40,125` gave 0.082 to 0.195 %. They stay open in signoff/pending until the whole multiplier is run.
+The bench's largest step is 1.9 ns. At the 2 ns of its output step, one mismatch sample at these edges ended a rounding error short of the stop time and ngspice failed on the vanishing last step, which voids the run. At the edges of the generator before its repair (commit 8b913cb) the extracted cell gave 0.121 to 0.285 % at the corners and 0.174 to 0.206 % over the samples. Before C2 was cut from 22 x 22 um to 15 x 15 um for the generator's sub-phases, the extracted cell gave 0.082 to 0.195 % at the locked corners (commit 96d998a). The crossings had a first look at that commit only: `--samples 0 --at vdd=3.0,3.6` on the extracted cell gave 0.084 to 0.249 %, the worst at ff, -40 C and 3.6 V, and `--corner ss_hot,ff_cold --at temp=-40,125` gave 0.082 to 0.195 %. They stay open in signoff/pending until the whole multiplier is run.
 
 The cell's area is memory_cell.area_um2 of the signoff run (1,383 um2 at commit e4e396d). Its layout has the NMOS row above a routing channel and the PMOS row below it, with C1 and C2 above the NMOS row. The held gate g and the node x are routed outside the channel, and a VSS shield runs along its top, because the phase lines coupled into g when they shared it.

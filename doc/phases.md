@@ -80,22 +80,22 @@ The figures below are from `signoff sim signoff/multiplier_sky130.toml phases --
 
 The kill window ends 2.3 ns (ff_cold) to 5.1 ns (ss_hot) after cell 1's decode.
 
-On the extracted layout (`make signoff` at commit 9bfff98, which runs `signoff run signoff/multiplier_sky130.toml`) every row but the supply is met:
+On the extracted layout (`make signoff` at commit c11fc6d, which runs `signoff run signoff/multiplier_sky130.toml`) every row but the supply is met:
 
 | Row | Worst | Where |
 |---|---|---|
 | phases_gap | 61.9 ns | ff_cold, 55 % |
-| phases_first_subphase | 76.7 ns | ff_cold, 45 % (77.1 ns at ss_hot, 45 %) |
-| phases_s2_lead | 381 ns | tt, 55 % |
+| phases_first_subphase | 101 ns | ff_cold, 45 % (103 ns at ss_hot, 45 %) |
+| phases_s2_lead | 355 ns | tt, 55 % |
 | phases_cell2_gate | 62.5 ns | ff_cold, 55 % |
 | phases_count | 4 | every run |
 | phases_edges | 0 | every run |
 | phases_reset | 0 | every run |
-| phases_supply | 0.722 uA | ss_hot, 45 % (0.704 to 0.722 uA) |
+| phases_supply | 0.722 uA | ss_hot, 45 % (0.703 to 0.722 uA) |
 
-There the kill window ends 4.4 ns (ff_cold) to 9.7 ns (ss_hot) after the decode, because the wiring slows the slow stages more than the counter. The extracted cell carries 433 fF of wiring, much of it on nets that switch every period (pre 26 fF, kill 25 fF, open 15 fF), which is what lifts the supply from 0.21 uA to 0.72 uA.
+There the kill window ends 4.4 ns (ff_cold) to 9.7 ns (ss_hot) after the decode, because the wiring slows the slow stages more than the counter. The extracted cell carries 433 fF of wiring, much of it on nets that switch every period (pre 26 fF, kill 25 fF, open 15 fF), which is what lifts the supply from 0.21 uA to 0.72 uA. The S2 delay's ramp node dl_r carries 6.0 fF of it, and S2 opens 1.42 us after the edge at ss and 125 C, against 1.40 us on the schematic.
 
-The repair costs supply. On the schematic the generator drew 0.179 to 0.185 uA before it and 0.206 to 0.213 uA after, mostly the gate capacitance of the four 0.42/4 um devices in the kill window's delay, which switch every period. On the extracted cell it drew 0.656 to 0.671 uA before and 0.704 to 0.722 uA after, with 27 fF more wiring. About two thirds of the generator's current is its own switching every period (the two clocks, the ramps, the kill window and the flip-flops' clock lines), not its loads. The attempts on the supply row are listed in signoff/pending.
+The repair costs supply. On the schematic the generator drew 0.179 to 0.185 uA before it and 0.206 to 0.213 uA after, mostly the gate capacitance of the four 0.42/4 um devices in the kill window's delay, which switch every period. On the extracted cell it drew 0.656 to 0.671 uA before and 0.703 to 0.722 uA after, with 27 fF more wiring. About two thirds of the generator's current is its own switching every period (the two clocks, the ramps, the kill window and the flip-flops' clock lines), not its loads. The attempts on the supply row are listed in signoff/pending.
 
 Before the repair, the generator pulsed S1A across VDD/2 for about 0.7 ns at the start of phase 2, and the multiplier probe (shared/probes/multiplier_probe.py, schematic, tt) read the product at (-2, -2) as 124 to 143 nA and -92 to -100 nA where an input is zero, because cell 1 held about 100 nA more than it wrote. After it, the probe without its filter (run at commit 894d95b after `make netlists`) reads 242.4 to 242.8 nA at the four corners of its 3x3 grid and 0.10 to 0.19 nA where an input is zero, and cell 1 holds within 1 nA of what it wrote in every multiplication. Its first product, (-2, -2) straight after reset, reads 242.50 nA and the same point again 242.51 nA.
 
@@ -107,17 +107,17 @@ ngspice's default chgtol of 1e-14 C is more than the whole swing of a logic node
 
 ## Layout
 
-classquare/layout/phases.py draws the cell on the shared row code (classquare/layout/rows.py). The gates are chained by the nets that they share, starting from the late clock's ramp, and split into three, five or seven pairs of rows. Each ramp is kept with its receiver as one group, and both ramps hold the top pair, under their MIM capacitors on the VSS rail. The count, single-gate moves and the order of the pairs below are chosen by an estimate of the wiring. Columns of signal nets stand among the rows near their tracks, each capacitor just left of its own net's column, and only the rails' columns stand beyond the rows. The ramp nodes (tl_r, tl_x, tl_q, dl_r, dl_x, dl_q) and BIASN keep a free track and a free column slot from every other signal.
+classquare/layout/phases.py draws the cell on the shared row code (classquare/layout/rows.py). The gates are chained by the nets that they share, starting from the late clock's ramp, and split into three, five or seven pairs of rows. Each ramp is kept with its receiver as one group, and both ramps hold the top pair, under their MIM capacitors on the VSS rail. The count, single-gate moves and the order of the pairs below are chosen by an estimate of the wiring. Columns of signal nets stand among the rows near their tracks, each capacitor just left of its own net's column, which shares its x with no other column, and only the rails' columns stand beyond the rows. The ramp nodes (tl_r, tl_x, tl_q, dl_r, dl_x, dl_q) and BIASN keep a free track and a free column slot from every other signal.
 
-The table is from the extraction of `make signoff` at commit 9bfff98. The extracted wiring can be read with `python -m classquare.wiring build/signoff/multiplier_sky130/netlists/phases.spice tl_r dl_r BIASN`, which gives the total and each net's capacitance by the net at its far side.
+The table is from the extraction of `make signoff` at commit c11fc6d. The extracted wiring can be read with `python -m classquare.wiring build/signoff/multiplier_sky130/netlists/phases.spice tl_r dl_r BIASN`, which gives the total and each net's capacitance by the net at its far side.
 
 | Net | Wiring | Largest coupling to a switching net |
 |---|---|---|
 | all | 433 fF | |
 | tl_r | 5.2 fF, 2.8 fF of it to VSS | ck, 0.8 fF |
-| dl_r | 5.4 fF, 2.9 fF of it to VSS | preb, 0.6 fF |
-| dl_q | 5.9 fF | pre, 1.0 fF |
-| BIASN | 11.1 fF, 7.8 fF of it to VSS | dl_x, 0.9 fF |
+| dl_r | 6.0 fF, 2.9 fF of it to VSS | dlyb, 0.5 fF |
+| dl_q | 6.1 fF | pre, 1.0 fF |
+| BIASN | 11.2 fF, 7.8 fF of it to VSS | dl_x, 0.9 fF |
 
 The top pair is as long as both ramps with their receivers (about 46 um, 16 um of it the S2 ramp's sink), which sets the cell's width. Much of the remaining wiring is the metal1 between each device and its track, the counter outputs' tracks and columns across the cell, and the ports' tracks out to the cell's sides.
 
