@@ -35,7 +35,7 @@ benches/memory.sp writes +2 uA, reads it at the end of the next phase, writes -2
 
 ## Results
 
-The figures below are error_pct, the memory error in percent, against the limit of 0.5 %, with C1 of 16 x 16 um and C2 of 15 x 15 um at the generator's edges. They were made with the memory bench of commit 7b8d2f6 by `signoff sim signoff/multiplier_sky130.toml memory`, on the extracted layout and with `--schematic`, with benches/memory.sp at the repaired generator's extracted edges at ss, 125 C and 45 % duty (S1 closes 117 ns after the edge, 14 ns later than before the repair, and S2 opens 1.422 us after it).
+The figures below are error_pct, the memory error in percent, against the limit of 0.5 %, with C1 of 16 x 16 um and C2 of 15 x 15 um at the generator's edges. They were made with the memory bench of commit dbebfbc by `signoff sim signoff/multiplier_sky130.toml memory`, on the extracted layout and with `--schematic`, with benches/memory.sp at the repaired generator's extracted edges at ss, 125 C and 45 % duty (S1 closes 117 ns after the edge, 14 ns later than before the repair, and S2 opens 1.422 us after it).
 
 | Netlist | tt | ss at 125 C | ff at -40 C | 30 samples at tt |
 |---|---|---|---|---|
