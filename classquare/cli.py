@@ -87,7 +87,7 @@ def command_schedule(args, kit):
             shift = f"largest shift from {steps[0]} {phases.largest_shift(reference, lines) * 1e9:.2f} ns"
         except ClassquareError as error:
             shift, unmatched = f"does not match {steps[0]}: {error}", unmatched + [step]
-        print(f"{step}: {sum(len(found) for found in lines.values())} crossings, {iterations} Newton iterations, {shift}")
+        print(f"{step}: {sum(len(crossings) for crossings in lines.values())} crossings, {iterations} Newton iterations, {shift}")
     if unmatched:
         raise ClassquareError(f"the schedule at {', '.join(unmatched)} differs from the one at {steps[0]}")
 

@@ -394,3 +394,13 @@ def test_missing_or_garbled_waveforms_fail(tmp_path):
     garbled.write_text("Title: not a raw file\n")
     with pytest.raises(ClassquareError, match="can't be read"):
         phases.read_schedule(garbled, VDD / 2)
+
+
+def test_schedule_command_names_a_missing_netlist_and_a_wrong_cell(tmp_path, capsys):
+    from classquare import cli
+
+    assert cli.main(["schedule", "--kit", "sky130", "--cell", "phases", "--build", str(tmp_path)]) == 2
+    assert f"{tmp_path}/sky130/netlist/phases.spice is missing" in capsys.readouterr().err
+    assert cli.main(["schedule", "--kit", "sky130", "--cell", "squarer", "--build", str(tmp_path)]) == 2
+    assert "no schedule of squarer" in capsys.readouterr().err
+    assert not (tmp_path / "schedule").exists()
