@@ -32,8 +32,8 @@ cysb ysb 0 {load_ysb}
 cvalid valid 0 {load_valid}
 
 .control
-* chgtol is a hundredth of a femtocoulomb because the default 10 fC is more than a logic node's whole swing (about
-* 6 fC), which let a step flip a held latch at output steps of 5 and 20 ns. The largest step is 0.4 ns, so that
+* chgtol is 0.1 fC because the default 10 fC is more than a logic node's whole swing (about 6 fC), which let a
+* step flip a held latch at output steps of 5 and 20 ns. The largest step is 0.4 ns, so that
 * a pulse 0.5 ns wide at VDD/2 holds at least one time point.
 tran 1n 23.5u 0 0.4n
 

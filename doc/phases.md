@@ -103,7 +103,7 @@ Before the repair, the generator pulsed S1A across VDD/2 for about 0.7 ns at the
 
 The generator's schedule was compared at output steps of 1, 5 and 20 ns with `classquare schedule --kit sky130 --cell phases` (26 multiplications after reset, tt, 45 % duty, the bench's options) at commit 9bfff98. Every line crossed VDD/2 the same 787 times at each step, in the same senses, and every edge at 5 and 20 ns lay within 0.33 and 0.70 ns of the 1 ns run. ngspice took 995,330, 604,755 and 534,429 Newton iterations.
 
-ngspice's default chgtol of 1e-14 C is more than the whole swing of a logic node here (about 2 fF, so 6 fC) and of a ramp's capacitor (about 8 fC), so the step control never looks at them. With it, larger steps change the schedule: `classquare schedule --kit sky130 --cell phases --multiplications 6 --options "method=gear reltol=1e-4"` at commit 9eee640 gave another count of crossings on S1A at 5 ns and edges 31 ns off at 20 ns. In a deck that is not committed, on the generator before its repair, a 20 ns step flipped the closed master latch of counter bit a with no input of the latch moving, and the counter lost its place. The same command with chgtol=3e-16 gave the same crossings at every step within 0.78 ns, and with chgtol=1e-15 the 20 ns run was 31.8 ns off. The benches that hold the generator therefore set chgtol to 1e-16 C, a hundredth of the smallest swing. The race that the repair removed (the kill window against the decode) made the pulse at every step, and the set-reset S2 removed a second ordering of one gate against five.
+ngspice's default chgtol of 1e-14 C is more than the whole swing of a logic node here (about 2 fF, so 6 fC) and of a ramp's capacitor (about 8 fC), so the step control never looks at them. With it, larger steps change the schedule: `classquare schedule --kit sky130 --cell phases --multiplications 6 --options "method=gear reltol=1e-4"` at commit 9eee640 gave another count of crossings on S1A at 5 ns and edges 31 ns off at 20 ns. In a deck that is not committed, on the generator before its repair, a 20 ns step flipped the closed master latch of counter bit a with no input of the latch moving, and the counter lost its place. The same command with chgtol=3e-16 gave the same crossings at every step within 0.78 ns, and with chgtol=1e-15 the 20 ns run was 31.8 ns off. The benches that hold the generator therefore set chgtol to 1e-16 C (0.1 fC), about a sixtieth of the smallest swing. The race that the repair removed (the kill window against the decode) made the pulse at every step, and the set-reset S2 removed a second ordering of one gate against five.
 
 ## Layout
 
