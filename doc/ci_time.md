@@ -1,16 +1,16 @@
 # CI time
 
-.ci/run installs the Python libraries into a virtual environment, runs the tests and runs `signoff run signoff/multiplier_sky130.toml` on the netlists and layouts that it has just built. The table gives what it measured in a clean clone with an empty HOME, held to two cores with `taskset -c 0,1` (commit 9eee640).
+.ci/run installs the Python libraries into a virtual environment, runs the tests and runs `signoff run signoff/multiplier_sky130.toml` on the netlists and layouts that it has just built. The table gives what it measured in a clean clone with an empty HOME, held to two cores with `taskset -c 0,1` (commit ed8cc3d).
 
 | Step | Runs | Seconds |
 |---|---|---|
-| venv, netlists and pytest (307 tests) | | 768 |
-| `make signoff`: layouts (five Magic runs) and the signoff run | | 259 |
-| signoff: drc, lvs and pex of memory_cell, squarer, output, steering and phases | | about 15 |
-| signoff: the benches on the extracted cells | 53 | 253 |
-| whole of .ci/run, the two steps together | | 1,027 |
+| venv, netlists and pytest (308 tests) | | 740 |
+| `make signoff`: layouts (five Magic runs) and the signoff run | | 258 |
+| signoff: drc, lvs and pex of memory_cell, squarer, output, steering and phases | | about 18 |
+| signoff: the benches on the extracted cells | 53 | 252 |
+| whole of .ci/run, the two steps together | | 999 |
 
-One run of the phase bench on the extracted generator at tt and 45 % duty takes 81 s of one core and 153,870 Newton iterations (`rusage totiter` added to the deck that signoff ran, under `taskset -c 7`, commit 9eee640). It was about 14 s before the generator's repair (82 s for its six runs under `taskset -c 6,7`, commit f9b317c). Its largest step of 0.4 ns, which lets the edge count see a pulse of 0.5 ns, sets most of that cost: with ngspice's default chgtol in place of 1e-16 C the same run took 131,535 iterations. The phase bench is the longest of the cell benches, and its six runs are most of the signoff run's bench time. The other benches are unchanged since commit f9b317c: memory 15 s (33 runs), steering 5.8 s (3 runs), squarer_step 3.5 s, squarer 2.4 s and output 1.4 s, each by `signoff sim signoff/multiplier_sky130.toml BENCH` under `taskset -c 6,7`.
+One run of the phase bench on the extracted generator at tt and 45 % duty takes 77 s of one core and 153,874 Newton iterations (`rusage totiter` added to the deck that signoff ran in that CI run, under `taskset -c 7`, commit ed8cc3d). It was about 14 s before the generator's repair (82 s for its six runs under `taskset -c 6,7`, commit f9b317c). Its largest step of 0.4 ns, which lets the edge count see a pulse of 0.5 ns, sets most of that cost: with ngspice's default chgtol in place of 1e-16 C the same run took 131,344 iterations and 67 s. The phase bench is the longest of the cell benches, and its six runs are most of the signoff run's bench time. The other benches are unchanged since commit f9b317c: memory 15 s (33 runs), steering 5.8 s (3 runs), squarer_step 3.5 s, squarer 2.4 s and output 1.4 s, each by `signoff sim signoff/multiplier_sky130.toml BENCH` under `taskset -c 6,7`.
 
 The slowest tests are the phase generator's schedule at 1, 5 and 20 ns output steps over six multiplications (97 s, three ngspice runs at once) and the phase bench on the schematic at tt (50 s), from `pytest --durations` on eight cores at commit 9eee640.
 
@@ -26,10 +26,10 @@ The locked rows need about 280 bench runs (design review, finding 7). The grid t
 | multiplier_sky130: grid_slow (3 corners) | 3 | 80 | 240 |
 | multiplier_sky130: memory | 33 | 0.54 | 18 |
 | multiplier_sky130: squarer and squarer_step | 8 | about 1 | 8 |
-| multiplier_sky130: phases (3 corners, 2 duties), steering and output (3 corners each) | 12 | 81, 2 and 0.5 | 494 |
+| multiplier_sky130: phases (3 corners, 2 duties), steering and output (3 corners each) | 12 | 77, 2 and 0.5 | 470 |
 | multiplier_sky130: supply fault rerun | 3 | 40 | 120 |
 | multiplier_sg13g2: grid, grid_slow, memory, fault | 72 | 72, 144, 1, 72 | 3,057 |
 | cim_column_sky130 and cim_column_sg13g2: column, pattern, product | 144 | 5 | 720 |
-| total | 308 | | 5,977 |
+| total | 308 | | 5,953 |
 
-On two cores that is about 50 minutes of simulation, to which the tests (768 s on two cores) and DRC, LVS and extraction of the multiplier add more than 13 minutes, so the 60 minutes of CI do not close on two cores with these figures. The architecture's CI table gives 600 CPU seconds to the cell benches of both kits, and SKY130's alone now take 520, most of it the phase bench. This table is renewed whenever a bench changes.
+On two cores that is about 50 minutes of simulation, to which the tests (740 s on two cores) and DRC, LVS and extraction of the multiplier add more than 12 minutes, so the 60 minutes of CI do not close on two cores with these figures. The architecture's CI table gives 600 CPU seconds to the cell benches of both kits, and SKY130's alone now take 496, most of it the phase bench. This table is renewed whenever a bench changes.
