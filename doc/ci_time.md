@@ -10,7 +10,7 @@
 | signoff: the benches on the extracted cells | 53 | 252 |
 | whole of .ci/run, the two steps together | | 999 |
 
-One run of the phase bench on the extracted generator at tt and 45 % duty takes 77 s of one core and 153,874 Newton iterations (`rusage totiter` added to the deck that signoff ran in that CI run, under `taskset -c 7`, commit ed8cc3d). It was about 14 s before the generator's repair (82 s for its six runs under `taskset -c 6,7`, commit f9b317c). Its largest step of 0.4 ns, which lets the edge count see a pulse of 0.5 ns, sets most of that cost: with ngspice's default chgtol in place of 1e-16 C the same run took 131,344 iterations and 67 s. The phase bench is the longest of the cell benches, and its six runs are most of the signoff run's bench time. The other benches are unchanged since commit f9b317c: memory 15 s (33 runs), steering 5.8 s (3 runs), squarer_step 3.5 s, squarer 2.4 s and output 1.4 s, each by `signoff sim signoff/multiplier_sky130.toml BENCH` under `taskset -c 6,7`.
+One run of the phase bench on the extracted generator at tt and 45 % duty takes 77 s of one core and 153,874 Newton iterations (`rusage totiter` added to the deck that signoff ran in that CI run, under `taskset -c 7`, commit ed8cc3d). It was about 14 s before the generator's repair (82 s for its six runs under `taskset -c 6,7`, commit f9b317c). Its largest step of 0.4 ns, which lets the edge count see a pulse of 0.5 ns, sets most of that cost: with ngspice's default chgtol in place of 1e-16 C the same run took 131,344 iterations and 67 s. The phase bench is the longest of the cell benches, and its six runs are most of the signoff run's bench time. The memory bench took 13 s for its 33 runs (`signoff sim signoff/multiplier_sky130.toml memory` under `taskset -c 6,7`, commit d5c5f22). The other benches are unchanged since commit f9b317c, where the same command gave steering 5.8 s (3 runs), squarer_step 3.5 s, squarer 2.4 s and output 1.4 s.
 
 The slowest tests are the phase generator's schedule at 1, 5 and 20 ns output steps over six multiplications (97 s, three ngspice runs at once) and the phase bench on the schematic at tt (50 s), from `pytest --durations` on eight cores at commit 9eee640.
 
