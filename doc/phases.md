@@ -99,6 +99,8 @@ The repair costs supply. On the schematic the generator drew 0.179 to 0.185 uA b
 
 Before the repair, the generator pulsed S1A across VDD/2 for about 0.7 ns at the start of phase 2, and the multiplier probe (shared/probes/multiplier_probe.py, schematic, tt) read the product at (-2, -2) as 124 to 143 nA and -92 to -100 nA where an input is zero, because cell 1 held about 100 nA more than it wrote. After it, the probe without its filter (run at commit 894d95b after `make netlists`) reads 242.4 to 242.8 nA at the four corners of its 3x3 grid and 0.10 to 0.19 nA where an input is zero, and cell 1 holds within 1 nA of what it wrote in every multiplication. Its first product, (-2, -2) straight after reset, reads 242.50 nA and the same point again 242.51 nA.
 
+The crossings had a first look on the extracted generator at commit c2f7e5b, with `signoff sim signoff/multiplier_sky130.toml phases --corner ss_hot,ff_cold --at temp=-40,125` and `signoff sim signoff/multiplier_sky130.toml phases --at vdd=3.0,3.6`, both duties each. No line crossed VDD/2 outside its schedule and every line held its reset level in all 20 runs, and at 3.0 and 3.6 V the kill window ended 3.9 ns (ff, 3.6 V) to 11.1 ns (ss, 3.0 V) after the decode. Every row but two held. At ff and 125 C with 45 % duty the first sub-phase was 51 ns short of the memory cell's need (phases_first_subphase at -51 ns), and the supply reached 0.79 uA there and 0.81 uA at ss and 3.6 V. Both stay in signoff/pending under classquare:crossings. The least S2 lead was 42 ns (ss, -40 C, 55 %).
+
 ## Simulation
 
 The generator's schedule was compared at output steps of 1, 5 and 20 ns with `classquare schedule --kit sky130 --cell phases` (26 multiplications after reset, tt, 45 % duty, the bench's options) at commit 9bfff98. Every line crossed VDD/2 the same 787 times at each step, in the same senses, and every edge at 5 and 20 ns lay within 0.33 and 0.70 ns of the 1 ns run. ngspice took 995,330, 604,755 and 534,429 Newton iterations.
