@@ -32,9 +32,9 @@ cysb ysb 0 {load_ysb}
 cvalid valid 0 {load_valid}
 
 .control
-* chgtol is 0.1 fC because the default 10 fC is more than a logic node's whole swing (about 6 fC), which let a
-* step flip a held latch at output steps of 5 and 20 ns. The largest step is 0.4 ns, so that
-* a pulse 0.5 ns wide at VDD/2 holds at least one time point.
+* chgtol is 0.1 fC because the default 10 fC is more than a logic node's whole swing (about 6 fC), and with it
+* output steps of 5 and 20 ns changed the counter's schedule. The largest step is 0.4 ns, so that a pulse 0.5 ns
+* wide at VDD/2 holds at least one time point.
 tran 1n 23.5u 0 0.4n
 
 * reset: both cells' switches and cell 2's gate closed, the output gate and VALID low, over one clock period

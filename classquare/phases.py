@@ -38,7 +38,7 @@ LINES = {
 
 # logic at the least size, since every fF switched costs supply; the CLK input and the ramp receivers are longer
 # to limit the current through them while their inputs move slowly. The kill delay's stages are long on the edge
-# that ends the kill window, so that the window outlasts the counter's clock-to-decode delay about fivefold.
+# that ends the kill window, so that the window ends nanoseconds after the counter's decode at every corner.
 FIXED = {"ln": (0.42, 0.5), "lp": (0.42, 0.5), "cn": (0.42, 2.0), "cp": (0.42, 2.0), "wn": (0.42, 0.5), "wp": (0.42, 0.5),
          "kn": (0.42, 4.0), "kp": (0.42, 4.0)}
 SENSE = (0.42, 0.5)

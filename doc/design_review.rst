@@ -198,5 +198,5 @@ Before the bias cell, the top cell and the whole layout were built, the plan and
    * - 29
      - The generator pulsed S1A for about 0.7 ns at the start of phase 2, because the kill window ended about 0.4 ns after the late clock while the counter's decode for cell 1 took about a nanosecond. Cell 1 then held 92 to 117 nA more than it wrote.
      - serious
-     - The kill window's delay stages are slow on the edge that ends it, so the window outlasts the decode by 4.4 to 9.7 ns on the extracted generator. Each S2 opens only while its own S1 is closed and holds itself open until the late clock, so no line follows the decode while the count moves. The phase bench counts every crossing of every line.
+     - The kill window's delay stages are slow on the edge that ends it, so the window outlasts the decode by 4.4 to 9.7 ns on the extracted generator (`make signoff` at commit c11fc6d). Each S2 opens only while its own S1 is closed and holds itself open until the late clock, so no line follows the decode while the count moves. The phase bench counts every crossing of every line.
      - Row phases_edges (exactly 0 unscheduled pulses in the second multiplication, with a largest step of 0.4 ns) and the printed kill_margin_ns, at the three corners and both duties on the extracted generator; tests/test_phases.py (a 1 ns pulse on each line fails the row; the schedule at 1, 5 and 20 ns output steps); the multiplier probe without its filter.

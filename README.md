@@ -32,7 +32,7 @@ The process kits are found through `$PDK_ROOT` (sky130A, ihp-sg13g2).
 | `classquare study --kit sky130 --cell squarer` (`make study`) | doc/sky130/squarer_study.md, the squarer's recorded attempts and TPE against random search (about 30 minutes on eight cores) |
 | `classquare render --kit sky130 [--cell CELL]` (`make netlists`) | build/sky130/netlist/CELL.spice and the bench's bias stand-in |
 | `classquare draw --kit sky130 [--cell CELL]` (`make layout`) | build/sky130/layout/CELL.tcl and .mag, build/sky130/gds/CELL.gds |
-| `classquare schedule --kit sky130 --cell phases` | the phase generator's edges over 26 multiplications at output steps of 1, 5 and 20 ns, compared with the 1 ns run (about 8 minutes on three cores), after `make netlists` |
+| `classquare schedule --kit sky130 --cell phases` | the phase generator's edges over 26 multiplications at output steps of 1, 5 and 20 ns, compared with the 1 ns run (8 minutes on three cores at commit 9bfff98), after `make netlists` |
 | `make signoff` | build/signoff/multiplier_sky130/report.json |
 
 A wrong kit name, a garbled or missing sizing file and a missing tool stop a command with an error that names them, and leave what was built before in place.

@@ -8,7 +8,7 @@ A two-bit Johnson counter (flip-flops fa and fb, states 00, 10, 11, 01 for phase
 
 The flip-flops' slaves open on pre (CLK high and the late clock high), and their masters on open, which rises only once CLK is low and pre has fallen. The two windows never meet, so a skew between a clock and its complement can't let a new state race through both latches.
 
-Cell 1 writes in phases 1 and 3, cell 2 in phase 2, and the output is read in phase 4. A kill window holds every memory switch and the output gate open from CLK's rising edge until the counter's new state has been decoded, so S1 opens as CLK rises and the next switch closes only after the late clock and the decode. The window ends four inverters after the late clock, and each of those stages is slow (a 0.42/4 um device) on the edge that ends the window and fast on the other. The window therefore outlasts the counter's clock-to-decode delay about fivefold, because both are delays of the same logic and track each other over the corners. Cell 1's decode (w1b) settles last in every step, so the margin is measured from it. Cell 2's gate and the steering come from the counter, which moves on the late clock, so they change only after S1 has opened.
+Cell 1 writes in phases 1 and 3, cell 2 in phase 2, and the output is read in phase 4. A kill window holds every memory switch and the output gate open from CLK's rising edge until the counter's new state has been decoded, so S1 opens as CLK rises and the next switch closes only after the late clock and the decode. The window ends four inverters after the late clock, and each of those stages is slow (a 0.42/4 um device) on the edge that ends the window and fast on the other. The window therefore ends 2.3 to 5.1 ns after the decode has settled on the schematic and 4.4 to 9.7 ns after it on the extracted layout (Results), and it tracks the decode over the corners, because both are delays of the same logic. Cell 1's decode (w1b) settles last in every step, so the margin is measured from it. Cell 2's gate and the steering come from the counter, which moves on the late clock, so they change only after S1 has opened.
 
 S2 opens the S2 delay after CLK falls, but only while its own cell's S1 is closed, and it then holds itself open until the late clock, which is after S1 has opened. It is a set-reset gate (S1 sets, the end of the S2 delay enables, the late clock resets), so no S2 follows the counter's decode while the count moves. An earlier S2 took the decode directly and relied on the late clock ending the S2 delay before the decode changed, one gate against five. Because each delay is a capacitance, a voltage and a current set by BIASN, it tracks the bias and not the logic's speed.
 
