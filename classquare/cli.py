@@ -69,7 +69,7 @@ def command_draw(args, kit):
 
 
 def command_schedule(args, kit):
-    from . import phases
+    from .cells import phases
 
     if args.cell != "phases":
         raise ClassquareError(f"there is no schedule of {args.cell}; the schedule is the phase generator's")

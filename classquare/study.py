@@ -2,7 +2,7 @@ import math
 import subprocess
 from pathlib import Path
 
-from . import squarer
+from .cells import squarer
 from .markdown import table
 
 # one optuna study a lever value, the other levers free
@@ -17,7 +17,7 @@ ATTEMPT_TRIALS = 80
 COMPARE_TRIALS = squarer.TRIALS
 COMPARE_SEEDS = (1, 2, 3)
 # the files whose state makes a study's figures; a change elsewhere does not alter them
-SOURCES = ("classquare/squarer.py", "classquare/refit.py", "classquare/device.py", "classquare/points.py",
+SOURCES = ("classquare/cells/squarer.py", "classquare/refit.py", "classquare/device.py", "classquare/points.py",
            "classquare/equations.py", "classquare/render.py", "templates/sky130/squarer.spice.j2",
            "templates/sky130/squarer_bias.spice.j2", "designs/sky130/devices.toml")
 

@@ -79,7 +79,7 @@ First review
      - The supply table charged the NMOS squarer with the PMOS squarer's current.
      - serious
      - One table per kit and polarity.
-     - classquare/squarer.py computes the NMOS squarer's own table, checked against an ngspice operating point (tests/test_squarer.py). The multiplier's check is classquare:supply_headroom_check.
+     - classquare/cells/squarer.py computes the NMOS squarer's own table, checked against an ngspice operating point (tests/test_squarer.py). The multiplier's check is classquare:supply_headroom_check.
    * - 14
      - A quarter-width V2 replica did not track Io over the corners.
      - serious

@@ -3,7 +3,8 @@ import math
 
 import pytest
 
-from classquare import memory, ngspice, points, render, sizing
+from classquare import ngspice, points, render, sizing
+from classquare.cells import memory_cell as memory
 from classquare.errors import ClassquareError
 
 from .conftest import ROOT, assert_same_but_last_digit

@@ -5,7 +5,8 @@ import tomllib
 
 import pytest
 
-from classquare import cli, equations, ngspice, output, render, sizing
+from classquare import cli, equations, ngspice, render, sizing
+from classquare.cells import output
 from classquare.errors import ClassquareError
 from classquare.layout import draw
 from classquare.layout import output as layout

@@ -5,7 +5,8 @@ import tomllib
 import pytest
 
 from classquare import kit as kits
-from classquare import phases, render, sizing
+from classquare import render, sizing
+from classquare.cells import phases
 from classquare.errors import ClassquareError
 
 from .conftest import ROOT, bench_deck, require

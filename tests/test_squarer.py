@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from classquare import cli, equations, ngspice, refit, sizing, squarer
+from classquare import cli, equations, ngspice, refit, sizing
+from classquare.cells import squarer
 from classquare.errors import ClassquareError
 
 from .conftest import ROOT, assert_same_but_last_digit, bench_deck, require

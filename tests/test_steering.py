@@ -7,7 +7,8 @@ import tomllib
 import numpy as np
 import pytest
 
-from classquare import cli, ngspice, render, sizing, steering
+from classquare import cli, ngspice, render, sizing
+from classquare.cells import steering
 from classquare.errors import ClassquareError
 
 from .conftest import ROOT, assert_ports_labelled, assert_same_but_last_digit, bench_deck, require

@@ -2,7 +2,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from classquare import squarer, study
+from classquare import study
+from classquare.cells import squarer
 
 
 def fake(values):

@@ -1,10 +1,10 @@
 import math
 
-from . import device, equations
-from .errors import ClassquareError
-from .markdown import table
-from .points import diode, place
-from .sizing import CELLS, Capacitor, Device, Sizing
+from .. import device, equations
+from ..errors import ClassquareError
+from ..markdown import table
+from ..points import diode, place
+from ..sizing import CELLS, Capacitor, Device, Sizing
 
 CELL = "memory_cell"
 VIEWS = ("memory_cell", "memory_bias")

@@ -1,17 +1,14 @@
 import importlib
 
-from .errors import ClassquareError
-
-# cells whose module is not named after them
-MODULES = {"memory_cell": "memory"}
+from ..errors import ClassquareError
 
 
 def module(cell):
-    """The module that sizes and reports a cell: classquare/CELL.py unless MODULES names another."""
+    """The module that sizes and reports a cell, classquare/cells/CELL.py."""
     try:
-        return importlib.import_module(f"classquare.{MODULES.get(cell, cell)}")
+        return importlib.import_module(f"classquare.cells.{cell}")
     except ModuleNotFoundError as error:
-        if error.name != f"classquare.{MODULES.get(cell, cell)}":
+        if error.name != f"classquare.cells.{cell}":
             raise
         raise ClassquareError(f"there is no sizing module for cell {cell}") from None
 

@@ -5,11 +5,12 @@ from pathlib import Path
 
 import numpy
 
-from . import device, equations, memory, ngspice, sizing
-from .errors import ClassquareError
-from .markdown import table
-from .points import diode
-from .sizing import CELLS, Capacitor, Device, Sizing
+from .. import device, equations, ngspice, sizing
+from . import memory_cell
+from ..errors import ClassquareError
+from ..markdown import table
+from ..points import diode
+from ..sizing import CELLS, Capacitor, Device, Sizing
 
 CELL = "phases"
 VIEWS = ("phases", "phases_bias")
@@ -78,7 +79,7 @@ def line_loads(kit, folder=None):
 
 
 def derived(chosen):
-    from . import kit as kits
+    from .. import kit as kits
 
     x, y = order_literals(int(chosen.bias["order"]))
     loads = line_loads(kits.load(chosen.kit))
@@ -107,7 +108,7 @@ def window(first_need, lead_need, late):
 
 def needs(kit, models):
     chosen = sizing.load(Path("designs") / kit.name / "memory_cell.toml", kit)
-    return memory.needs(memory.analyse(kit, models, chosen))
+    return memory_cell.needs(memory_cell.analyse(kit, models, chosen))
 
 
 def build(kit, late_length, delay_count, capacitor_side, bias):

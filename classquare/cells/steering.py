@@ -3,11 +3,12 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from . import device, equations, sizing, squarer
-from .errors import ClassquareError
-from .markdown import table
-from .points import place
-from .sizing import CELLS, Capacitor, Device, Sizing
+from .. import device, equations, sizing
+from . import squarer
+from ..errors import ClassquareError
+from ..markdown import table
+from ..points import place
+from ..sizing import CELLS, Capacitor, Device, Sizing
 
 CELL = "steering"
 VIEWS = ("steering", "steering_bias")

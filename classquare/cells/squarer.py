@@ -6,11 +6,11 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from . import equations, ngspice, refit, render
-from .errors import ClassquareError
-from .markdown import table
-from .points import diode, place
-from .sizing import CELLS, Capacitor, Device, Sizing
+from .. import equations, ngspice, refit, render
+from ..errors import ClassquareError
+from ..markdown import table
+from ..points import diode, place
+from ..sizing import CELLS, Capacitor, Device, Sizing
 
 CELL = "squarer"
 VIEWS = ("squarer", "squarer_bias")
@@ -474,7 +474,7 @@ def optimise(kit, models, folder, trials=TRIALS, seed=SEED, batch=BATCH, sampler
 
 def size(kit, models=None, trials=TRIALS, seed=SEED, batch=BATCH, folder="build/size/squarer", log=None):
     """The best sizing of an optuna study, with a header that names its generator, seed and trial count."""
-    from . import device
+    from .. import device
 
     models = models or device.load(kit)
     study = optimise(kit, models, folder, trials=trials, seed=seed, batch=batch, log=log)
@@ -498,7 +498,7 @@ def size(kit, models=None, trials=TRIALS, seed=SEED, batch=BATCH, folder="build/
 
 def report(kit, chosen, models=None, folder="build/report/squarer"):
     """The design report of a sized squarer: law, simulated gate figures, supply table and node margins."""
-    from . import device
+    from .. import device
 
     models = models or device.load(kit)
     values = derived(chosen)

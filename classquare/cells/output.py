@@ -1,9 +1,9 @@
 from pathlib import Path
 
-from . import device, equations, sizing
-from .errors import ClassquareError
-from .markdown import table
-from .sizing import CELLS, Device, Sizing
+from .. import device, equations, sizing
+from ..errors import ClassquareError
+from ..markdown import table
+from ..sizing import CELLS, Device, Sizing
 
 CELL = "output"
 VIEWS = ("output", "output_bias")
