@@ -4,7 +4,7 @@ VENV := .venv
 CLASSQUARE := $(VENV)/bin/classquare
 
 # cells drawn and signed off, each sized in designs/KIT/CELL.toml
-CELLS := memory_cell squarer output steering phases
+CELLS := memory_cell squarer output steering phases bias
 NETLISTS := $(CELLS:%=build/$(KIT)/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/$(KIT)/gds/%.gds)
 

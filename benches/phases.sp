@@ -1,6 +1,7 @@
 phases holds reset with the clock running, then runs two multiplications and measures the second one's edges, unscheduled pulses and supply
 .include $ROOT/build/sky130/netlist/phases.spice
-.include $ROOT/build/sky130/netlist/phases_bias.spice
+.include $ROOT/build/sky130/netlist/phases_parameters.spice
+.include $ROOT/build/sky130/netlist/bias.spice
 .option method=gear reltol=1e-4 chgtol=1e-16
 .param vdd=3.3 duty=0.45 period=2.5u edge=10n start=0.5u
 .csparam th={vdd/2} cycle={period} first={first_need} lead={lead_need}
@@ -8,7 +9,8 @@ phases holds reset with the clock running, then runs two multiplications and mea
 * the generator has its own supply, so that only its current is averaged
 vdd vdd 0 {vdd}
 vgen vddg 0 {vdd}
-xbias vdd 0 biasn phases_bias
+ibias ibias 0 0.25u
+xbias ibias vdd 0 biasn biasp biasq vref refn1 refp1 refn2 refp2 bias
 
 * CLK rises at 0.5 us and every period after; RESET_N rises at 2 us, while CLK is low at either duty, so the
 * first multiplication runs from 3 us and the second from 13 to 23 us

@@ -1,11 +1,14 @@
 squarer with an ideal memory: the input at the nine sums from -4 to +4 uA, the k output held at the memory's input
 .include $ROOT/build/sky130/netlist/squarer.spice
-.include $ROOT/build/sky130/netlist/squarer_bias.spice
+.include $ROOT/build/sky130/netlist/squarer_parameters.spice
+.include $ROOT/build/sky130/netlist/bias.spice
 .option reltol=1e-5 abstol=1e-14
 .param vdd=3.3
+.csparam k={k_squarer} r3={r3_squarer} ihold={ihold_squarer}
 
 vdd vdd 0 {vdd}
-xbias vdd 0 biasq biasn vref squarer_bias
+ibias ibias 0 0.25u
+xbias ibias vdd 0 biasn biasp biasq vref refn1 refp1 refn2 refp2 bias
 xdut in out vdd 0 biasq biasn vref squarer
 
 * input current into IN, output current out of OUT into the held load
@@ -50,7 +53,7 @@ let full_scale_na = (f[8] - 2*f[6] + f[4])*1e9
 let fit_a_na = fit_a*1e9
 
 * io from the zero-input output, which is k (1 + r3) io plus k times the holder's current
-let io_ua = (f[4]/v(xbias.k)[0] - v(xbias.ihold)[0]*1e-6)/(1 + v(xbias.r3)[0])*1e6
+let io_ua = (f[4]/k - ihold)/(1 + r3)*1e6
 print nl_pct fit_a_na full_scale_na io_ua
 .endc
 .end

@@ -1,13 +1,15 @@
 squarer k output settling after input steps of +4 uA and -8 uA, the output held at the memory's input
 .include $ROOT/build/sky130/netlist/squarer.spice
-.include $ROOT/build/sky130/netlist/squarer_bias.spice
+.include $ROOT/build/sky130/netlist/squarer_parameters.spice
+.include $ROOT/build/sky130/netlist/bias.spice
 * gear integration, because the trapezoidal rule rings undamped in the loop of wiring capacitors between OUT
 * and the bench's held nodes and read several nA on the extracted cell with every node voltage settled
 .option method=gear reltol=1e-5 abstol=1e-14
 .param vdd=3.3
 
 vdd vdd 0 {vdd}
-xbias vdd 0 biasq biasn vref squarer_bias
+ibias ibias 0 0.25u
+xbias ibias vdd 0 biasn biasp biasq vref refn1 refp1 refn2 refp2 bias
 xdut in out vdd 0 biasq biasn vref squarer
 
 * 0 to +4 uA at 1 us, +4 to -4 uA at 4 us, each held for 3 us

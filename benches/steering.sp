@@ -1,20 +1,20 @@
 steering routes IX and IY at -2, 0 and +2 uA through the four phases into the sized squarer or the dump node
 .include $ROOT/build/sky130/netlist/steering.spice
-.include $ROOT/build/sky130/netlist/steering_bias.spice
 .include $ROOT/build/sky130/netlist/squarer.spice
-.include $ROOT/build/sky130/netlist/squarer_bias.spice
+.include $ROOT/build/sky130/netlist/squarer_parameters.spice
+.include $ROOT/build/sky130/netlist/bias.spice
 .option method=gear reltol=1e-4
 .param vdd=3.3
 
 vdd vdd 0 {vdd}
-xsbias vdd 0 biasq biasn vref squarer_bias
+ibias ibias 0 0.25u
+xbias ibias vdd 0 biasn biasp biasq vref refn1 refp1 refn2 refp2 bias
 xsquarer in out vdd 0 biasq biasn vref squarer
 vload out 0 {vload_squarer}
 
 * the steering cell's own supply runs through vcell, so that its current is the holder's
 vcell vdd vcell 0
-xbias vdd 0 biasn_steering steering_bias
-xdut ix iy in vcell 0 xs xsb ys ysb biasn_steering steering
+xdut ix iy in vcell 0 xs xsb ys ysb biasn steering
 
 * order Ix, 0, Iy, Ix+Iy: X into IN in phases 1 and 4, Y in phases 3 and 4, 2.5 us a phase
 vxs xs 0 pwl(0 {vdd} 2.5u {vdd} 2.51u 0 7.5u 0 7.51u {vdd} 10u {vdd}) r=0

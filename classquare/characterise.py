@@ -12,7 +12,7 @@ from .errors import ClassquareError
 # (w, l) in um; the cell's geometries, one width per length, and a second width where the cell uses two
 GEOMETRIES = {
     "nmos": [(0.42, 0.5), (8, 1), (2, 4), (1, 8), (2, 8), (2, 12), (2, 16)],
-    "pmos": [(0.42, 0.5), (4, 1), (2, 2), (2, 4), (4, 4), (1, 8), (4, 8)],
+    "pmos": [(0.42, 0.5), (4, 1), (2, 2), (1, 4), (2, 4), (4, 4), (0.42, 8), (1, 8), (4, 8)],
 }
 TOP = 3.3
 VGS_STEP = 0.025

@@ -18,11 +18,12 @@ def simulator():
     return NGspiceSimulator
 
 
-def run(kit, deck, folder, name="run"):
-    """Run one deck in batch ngspice in its own folder, through spicelib. Returns the log text."""
+def run(kit, deck, folder, name="run", init=()):
+    """Run one deck in batch ngspice in its own folder, through spicelib, with init added to the kit's .spiceinit.
+    Returns the log text."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(kit.spiceinit())
+    (folder / ".spiceinit").write_text(kit.spiceinit() + "".join(f"{line}\n" for line in init))
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
     code = simulator().run(path.name, cwd=folder, exe_log=True)

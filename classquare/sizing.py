@@ -76,6 +76,32 @@ CELLS = {
         # order: the option of the input order (thesis Table 4), 4 is Ix, 0, Iy, Ix+Iy
         "bias": ("order", "iramp_ua", "first_need_us", "lead_need_us"),
     },
+    "bias": {
+        "devices": {
+            "dq": ("pmos", "BIASQ diode, carrying IBIAS"),
+            "ps": ("pmos", "pass device from BIASQ to IBIAS"),
+            "pfm": ("pmos", "feed of BIASN"),
+            "nm": ("nmos", "BIASN diode, the NMOS master"),
+            "pfr1": ("pmos", "feed of REFN1"),
+            "dn1": ("nmos", "REFN1 diode"),
+            "pfr2": ("pmos", "feed of REFN2"),
+            "dn2": ("nmos", "REFN2 diode"),
+            "nsp": ("nmos", "feed of BIASP"),
+            "dp": ("pmos", "BIASP diode"),
+            "nsr1": ("nmos", "feed of REFP1"),
+            "dp1": ("pmos", "REFP1 diode"),
+            "nsr2": ("nmos", "feed of REFP2"),
+            "dp2": ("pmos", "REFP2 diode"),
+            "vn": ("nmos", "VREF's diode under VDD, in an isolated p-well"),
+            "vp": ("pmos", "VREF's replica of the squarer's mhs"),
+            "nsv": ("nmos", "feed of VREF"),
+        },
+        "capacitors": {"cv": "VREF to VDD"},
+        # line currents in the device that each line drives at tt (uA), and the cell's largest VDD current
+        "bias": ("ibias_ua", "iamp_ua", "replica_ua", "iref_n1_ua", "iref_p1_ua", "iref_n2_ua", "iref_p2_ua", "idd_ua"),
+        # the feeds of the REFN lines are units of one device, and those on BIASN units of its diode
+        "equal": (("pfr1", "pfr2"), ("nm", "nsp"), ("nm", "nsr1"), ("nm", "nsr2"), ("nm", "nsv")),
+    },
     "steering": {
         "devices": {
             "sxi": ("nmos", "switch from IX to IN"),

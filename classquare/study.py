@@ -19,7 +19,7 @@ COMPARE_SEEDS = (1, 2, 3)
 # the files whose state makes a study's figures; a change elsewhere does not alter them
 SOURCES = ("classquare/cells/squarer.py", "classquare/refit.py", "classquare/device.py", "classquare/points.py",
            "classquare/equations.py", "classquare/render.py", "templates/sky130/squarer.spice.j2",
-           "templates/sky130/squarer_bias.spice.j2", "designs/sky130/devices.toml")
+           "templates/sky130/squarer_sizing.spice.j2", "designs/sky130/devices.toml")
 
 
 def commit():

@@ -179,7 +179,7 @@ Before the squarer and the phases, steering and output cells were built, the wor
 Review of the multiplier items and the multiplier probe
 -------------------------------------------------------
 
-Before the bias cell, the top cell and the whole layout were built, the plan and the work items were read against what the extracted cells had measured, and a transient probe of the assembled cells at schematic level (shared/probes/multiplier_probe.py, stand-in bias lines, tt) was run. The two findings below concern the phase generator and are built. The others of that review (23 and 25 to 28) belong to the bias cell, the top cell and its layout, and are added with them.
+Before the bias cell, the top cell and the whole layout were built, the plan and the work items were read against what the extracted cells had measured, and a transient probe of the assembled cells at schematic level (shared/probes/multiplier_probe.py, stand-in bias lines, tt) was run. Findings 24 and 29 concern the phase generator, and 23, 25 and 27 the bias cell. Findings 26 and 28 belong to the top cell and its layout, and are added with them.
 
 .. list-table::
    :header-rows: 1
@@ -200,3 +200,18 @@ Before the bias cell, the top cell and the whole layout were built, the plan and
      - serious
      - The kill window's delay stages are slow on the edge that ends it, so the window outlasts the decode by 4.4 to 9.7 ns on the extracted generator (`make signoff` at commit c11fc6d). Each S2 opens only while its own S1 is closed and holds itself open until the late clock, so no line follows the decode while the count moves. The phase bench counts every crossing of every line.
      - Row phases_edges (exactly 0 unscheduled pulses in the second multiplication, with a largest step of 0.4 ns) and the printed kill_margin_ns, at the three corners and both duties on the extracted generator; tests/test_phases.py (a 1 ns pulse on each line fails the row; the schedule at 1, 5 and 20 ns output steps); the multiplier probe without its filter.
+   * - 23
+     - Cell 2's reference had to rise, not fall: its memory transistor must settle through C1 and C2 in seven time constants within the generator's shortest first sub-phase, which needs about 1.76 uA of net reference at -0.13 uA stored, and the supply table then ran over the 14.5 uA cap.
+     - serious
+     - classquare/references.py computes each instance's least net reference from the squarer's law at every corner: 15 % above cut-off, every device of the cell 100 mV from saturation, and the settling rule at the repaired generator's measured sub-phases (1.301 us and 0.823 us, extracted). Cell 1 needs none and cell 2 1.65 uA. A transient from RESET_N at ss, 125 C and 45 % duty would let cell 2 go down to 1.25 uA on its write error (0.4 nA budget) and first product (0.5 nA), but its cascode mc keeps 100 mV only from 1.65 uA at ss and -40 C, so 1.65 uA stands. The bias cell's REFP2 is trimmed so that the net holds at every kit corner, and its legs enter the supply table in doc/sky130/squarer_report.md.
+     - tests/test_references.py (the rule one step below its figure; the least current in both orders; the history and write-error limits; one step below the chosen reference in ngspice, a listed miss because 1.60 uA meets both figures); the supply table's bias rows.
+   * - 25
+     - The stand-in sized the BIASQ diode from mb's own width, so a patch doubling mb doubled the diode too and mb still carried 0.575 uA, which masked the bias-device fault.
+     - serious
+     - The BIASQ diode lives in designs/sky130/bias.toml. The bias sizing takes the squarer's io and held node as targets and trims the diode in ngspice; the rendered bias netlist reads bias.toml alone.
+     - tests/test_bias.py renders the bias cell with mb doubled in a copy of the squarer's sizing and finds its netlist unchanged; the squarer's io on the real lines within 3 % of io_ua (tests/test_squarer.py). The [[fault]] on spec:supply_current comes with the grid bench.
+   * - 27
+     - With the squarer's held node fixed to VSS, mi's and mhs's margins add to VSG(mi), about 710 mV at ss and 125 C, and mhs had -60 mV at 3.6 V.
+     - moderate
+     - VREF is VDD less one VGS of an isolated NMOS diode and one VSG of a replica of mhs, so the node rides VDD at VDD less VGS(vn), and both margins stay nearly constant from 3.0 to 3.6 V. The node sits at the squarer's 2.36 V at tt and 3.3 V and no lower than the law's floor of 1.9 V at 3.0 V.
+     - Rows bias_node_window (the locked corners at 3.0, 3.3 and 3.6 V), bias_node_window_cold (ss, -40 C) and bias_node_window_fast_hot (ff, 125 C); tests/test_bias.py (a node just past each edge of the window rejected at 3.0 and 3.6 V).

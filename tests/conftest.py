@@ -26,14 +26,21 @@ def models(sky130):
     return device.load(sky130, ROOT / "designs" / "sky130" / "devices.toml")
 
 
-@pytest.fixture(scope="session")
-def squarer_netlists(tmp_path_factory, sky130):
-    """The squarer's netlists rendered from the committed sizing into a folder of the test's own."""
+def render_with_bias(kit, out, *chosen):
+    """The given sizings' netlists and the committed bias cell's, rendered into one folder under out."""
     from classquare import render, sizing
 
-    out = tmp_path_factory.mktemp("build")
-    render.render(sky130, sizing.load(ROOT / "designs/sky130/squarer.toml", sky130), ROOT / "templates", out)
+    for one in (*chosen, sizing.load(ROOT / "designs/sky130/bias.toml", kit)):
+        render.render(kit, one, ROOT / "templates", out)
     return out / "sky130" / "netlist"
+
+
+@pytest.fixture(scope="session")
+def squarer_netlists(tmp_path_factory, sky130):
+    """The squarer's and the bias cell's netlists rendered from the committed sizings into a folder of the test's own."""
+    from classquare import sizing
+
+    return render_with_bias(sky130, tmp_path_factory.mktemp("build"), sizing.load(ROOT / "designs/sky130/squarer.toml", sky130))
 
 
 @pytest.fixture(scope="session")

@@ -9,12 +9,13 @@ from classquare import render, sizing
 from classquare.cells import phases
 from classquare.errors import ClassquareError
 
-from .conftest import ROOT, bench_deck, require
+from .conftest import ROOT, bench_deck, render_with_bias, require
 
 COMMITTED = ROOT / "designs/sky130/phases.toml"
 START = 3e-6
 PERIOD = 2.5e-6
 VDD = 3.3
+BIAS = "xbias ibias vdd 0 biasn biasp biasq vref refn1 refp1 refn2 refp2 bias"
 
 
 @pytest.fixture(scope="module")
@@ -24,9 +25,7 @@ def committed(sky130):
 
 @pytest.fixture(scope="module")
 def phase_netlists(tmp_path_factory, sky130, committed):
-    out = tmp_path_factory.mktemp("build")
-    render.render(sky130, committed, ROOT / "templates", out)
-    return out / "sky130" / "netlist"
+    return render_with_bias(sky130, tmp_path_factory.mktemp("build"), committed)
 
 
 def limits():
@@ -162,8 +161,8 @@ def test_late_clock_and_s2_delay_against_a_transient(tmp_path, sky130, models, c
     deck = "\n".join([
         "late clock and S2 delay of the phase generator",
         sky130.library(corner), f".temp {corner.temp}",
-        f".include {phase_netlists}/phases.spice", f".include {phase_netlists}/phases_bias.spice",
-        ".option method=gear reltol=1e-4", "vdd vdd 0 3.3", "xbias vdd 0 biasn phases_bias",
+        f".include {phase_netlists}/phases.spice", f".include {phase_netlists}/bias.spice",
+        ".option method=gear reltol=1e-4", "vdd vdd 0 3.3", "ibias ibias 0 0.25u", BIAS,
         "vrst rn 0 pwl(0 0 1u 0 1.01u 3.3)", "vclk clk 0 pulse(0 3.3 2.5u 10n 10n 1.115u 2.5u)",
         "xdut clk rn vdd 0 biasn s1a s2a s1b s2b g2 g2b oe oeb xs xsb ys ysb valid phases",
         ".control", "tran 1n 10u",
@@ -185,8 +184,8 @@ def test_counter_steps_once_a_period_with_no_load(tmp_path, sky130, phase_netlis
     deck = "\n".join([
         "phase counter with its outputs unloaded",
         sky130.library(corner), f".temp {corner.temp}",
-        f".include {phase_netlists}/phases.spice", f".include {phase_netlists}/phases_bias.spice",
-        ".option method=gear reltol=1e-4", "vdd vdd 0 3.3", "xbias vdd 0 biasn phases_bias",
+        f".include {phase_netlists}/phases.spice", f".include {phase_netlists}/bias.spice",
+        ".option method=gear reltol=1e-4", "vdd vdd 0 3.3", "ibias ibias 0 0.25u", BIAS,
         "vrst rn 0 pwl(0 0 1u 0 1.01u 3.3)", "vclk clk 0 pulse(0 3.3 2.5u 10n 10n 1.115u 2.5u)",
         "xdut clk rn vdd 0 biasn s1a s2a s1b s2b g2 g2b oe oeb xs xsb ys ysb valid phases",
         ".control", "tran 1n 12.4u",
@@ -395,6 +394,23 @@ def test_missing_or_garbled_waveforms_fail(tmp_path):
     garbled.write_text("Title: not a raw file\n")
     with pytest.raises(ClassquareError, match="can't be read"):
         phases.read_schedule(garbled, VDD / 2)
+
+
+def test_schedule_names_a_missing_bias_cell(tmp_path, sky130, committed):
+    out = tmp_path / "build"
+    render.render(sky130, committed, ROOT / "templates", out)
+    netlists = out / "sky130" / "netlist"
+    with pytest.raises(ClassquareError, match="bias.spice is missing"):
+        phases.schedules(sky130, sky130.corner("tt"), netlists, 1, ["1n"], tmp_path / "schedule")
+    assert not (tmp_path / "schedule").exists()
+
+
+def test_parameters_view_holds_no_circuit(tmp_path, sky130, committed):
+    render.render(sky130, committed, ROOT / "templates", tmp_path)
+    text = (tmp_path / "sky130/netlist/phases_parameters.spice").read_text()
+    assert text.startswith("* phases_parameters, rendered by classquare")
+    assert all(line.startswith(("*", ".param")) for line in text.split("\n") if line)
+    assert f"first_need={committed.bias['first_need_us']:g}u lead_need={committed.bias['lead_need_us']:g}u" in text
 
 
 def test_schedule_command_names_a_missing_netlist_and_a_wrong_cell(tmp_path, capsys):

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -7,10 +8,12 @@ from classquare import cli, equations, ngspice, refit, sizing
 from classquare.cells import squarer
 from classquare.errors import ClassquareError
 
-from .conftest import ROOT, assert_same_but_last_digit, bench_deck, require
+from .conftest import ROOT, assert_same_but_last_digit, bench_deck, render_with_bias, require
 
 SIZING = ROOT / "designs/sky130/squarer.toml"
 REPORT = ROOT / "doc/sky130/squarer_report.md"
+# the bench's io on the bias cell's lines against the sizing's io_ua
+IO_TOLERANCE = 0.03
 
 # A stand-in squarer whose output is a chosen cubic of its input current (uA), so the bench's arithmetic is seen alone.
 STAND_IN = """.subckt squarer IN OUT VDD VSS BIASQ BIASN VREF
@@ -88,6 +91,49 @@ def test_law_against_ngspice_at_the_sized_r3(kit, models, committed, bench_at_tt
     assert values["k"] * c2 == pytest.approx(measured[2], rel=0.2)
 
 
+def io_follows(measured, chosen):
+    return abs(measured / chosen.bias["io_ua"] - 1) <= IO_TOLERANCE
+
+
+def bench_io(kit, folder, chosen):
+    """io (uA) of benches/squarer.sp at tt with the squarer rendered from chosen and the committed bias cell."""
+    netlists = render_with_bias(kit, folder / "build", chosen)
+    return run_bench(kit, folder / "bench", netlists)[1]["io_ua"]
+
+
+@pytest.mark.ngspice
+def test_io_on_the_bias_cell_follows_the_sizing(tmp_path, kit, committed):
+    require("ngspice")
+    measured = bench_io(kit, tmp_path, committed)
+    assert io_follows(measured, committed), f"io {measured:.3f} uA against io_ua {committed.bias['io_ua']:g} uA"
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("change", [1.1, 0.9])
+def test_io_on_the_bias_cell_misses_a_resized_squarer(tmp_path, kit, committed, change):
+    require("ngspice")
+    resized = round(committed.bias["io_ua"] * change, 3)
+    copy = tmp_path / "squarer.toml"
+    copy.write_text(re.sub(r"(?m)^io_ua = .*$", f"io_ua = {resized:g}", SIZING.read_text()))
+    chosen = sizing.load(copy, kit)
+    assert chosen.bias["io_ua"] == pytest.approx(resized)
+    assert not io_follows(bench_io(kit, tmp_path, chosen), chosen)
+
+
+def test_no_bench_takes_the_ideal_sizing_bias():
+    for bench in (ROOT / "benches").glob("*.sp"):
+        assert "_sizing" not in bench.read_text(), bench.name
+
+
+def test_parameters_view_holds_no_circuit(tmp_path, kit, committed):
+    from classquare import render
+
+    render.render(kit, committed, ROOT / "templates", tmp_path)
+    text = (tmp_path / "sky130/netlist/squarer_parameters.spice").read_text()
+    assert text.startswith("* squarer_parameters, rendered by classquare")
+    assert all(line.startswith(("*", ".param")) for line in text.split("\n") if line)
+
+
 @pytest.mark.ngspice
 def test_io_against_the_device_current(tmp_path, kit, committed, squarer_netlists):
     require("ngspice")
@@ -120,7 +166,7 @@ def test_law_supply_against_hand_calculation():
     # r3 = 1, k = 1/2, io = 2.25 uA: the worst point averages (1 + r3) io + Ii^2/8 io over Ii = 4, 2, 0, 2, which
     # is 4.5 + 12/18 ... = 4.8333 uA, plus the holder's 0.15 uA, times 1 + k, plus the replica, one amplifier and
     # the branches not built yet
-    expected = 1.5 * (4.5 + (16 + 4 + 0 + 4) / 4 / (8 * 2.25) + 0.15) + 2.25 / 4 + 0.15 + sum(squarer.NOT_BUILT_UA.values())
+    expected = 1.5 * (4.5 + (16 + 4 + 0 + 4) / 4 / (8 * 2.25) + 0.15) + 2.25 / 4 + 0.15 + sum(squarer.NOT_BUILT_UA.values()) + sum(squarer.PLAN_BIAS_UA.values())
     assert squarer.law_supply_ua(2.25, 1.0, 0.5) == pytest.approx(expected)
 
 
@@ -252,6 +298,8 @@ def test_nodes_and_supply_against_ngspice_op(tmp_path, kit, models, committed, s
     corner = kit.corner("tt")
     predicted = squarer.Corner(kit, models, committed, squarer.CASES[0]).solve(current)
     deck = bench_deck(kit, corner, squarer_netlists, bench="squarer", cell="squarer")
+    # the bias cell gets a supply of its own, so that vdd feeds the squarer alone
+    deck = deck.replace("xbias ibias vdd 0 ", "vbias vbias 0 {vdd}\nxbias ibias vbias 0 ")
     nodes = ("in", "v2", "a", "g", "dp", "fb")
     probes = [f"let node_{name} = v(xdut.{name})\nprint node_{name}" for name in nodes if name != "in"]
     probes.append("let node_in = v(in)\nprint node_in\nlet cell_supply = -i(vdd)\nprint cell_supply")
@@ -261,10 +309,8 @@ def test_nodes_and_supply_against_ngspice_op(tmp_path, kit, models, committed, s
     for name in nodes:
         assert predicted["nodes"][name] == pytest.approx(found[f"node_{name}"], abs=0.05), name
 
-    # VDD also feeds the stand-in bias: the ideal currents through its diodes of mb and ml
     supply = squarer.Corner(kit, models, committed, squarer.CASES[0]).supply(current)
-    stand_in = squarer.derived(committed)["replica_ua"] * 1e-6 + committed.bias["iamp_ua"] * 1e-6
-    assert sum(supply.values()) + stand_in == pytest.approx(found["cell_supply"], rel=0.1)
+    assert sum(supply.values()) == pytest.approx(found["cell_supply"], rel=0.1)
 
 
 def test_held_node_under_the_mirror_gate_is_named(kit, models):
@@ -297,7 +343,7 @@ def test_law_supply_takes_the_worst_point_of_either_sign(r3, corner):
     # r3 under 1 makes negative inputs the costlier, r3 over 1 the positive ones
     point, worst = worst_point_by_hand(2.2, r3, 0.5)
     assert point == corner
-    expected = worst + 2.2 / 4 + 0.15 + sum(squarer.NOT_BUILT_UA.values())
+    expected = worst + 2.2 / 4 + 0.15 + sum(squarer.NOT_BUILT_UA.values()) + sum(squarer.PLAN_BIAS_UA.values())
     assert squarer.law_supply_ua(2.2, r3, 0.5) == pytest.approx(expected)
 
 

@@ -11,7 +11,7 @@ from classquare import cli, ngspice, render, sizing
 from classquare.cells import steering
 from classquare.errors import ClassquareError
 
-from .conftest import ROOT, assert_ports_labelled, assert_same_but_last_digit, bench_deck, require
+from .conftest import ROOT, assert_ports_labelled, assert_same_but_last_digit, bench_deck, render_with_bias, require
 
 SIZING = ROOT / "designs/sky130/steering.toml"
 REPORT = ROOT / "doc/sky130/steering_report.md"
@@ -37,11 +37,8 @@ def squarer_load(kit):
 
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory, kit, committed, squarer_load):
-    """The steering and squarer netlists rendered from the committed sizings into one folder of the test's own."""
-    out = tmp_path_factory.mktemp("build")
-    render.render(kit, committed, ROOT / "templates", out)
-    render.render(kit, squarer_load, ROOT / "templates", out)
-    return out / "sky130" / "netlist"
+    """The steering, squarer and bias netlists rendered from the committed sizings into one folder of the test's own."""
+    return render_with_bias(kit, tmp_path_factory.mktemp("build"), committed, squarer_load)
 
 
 @pytest.fixture(scope="module")
@@ -161,8 +158,8 @@ def test_reach_against_ngspice(tmp_path, kit, netlists, analysis, side):
     text = (netlists / "steering.spice").read_text().replace(HEADER, HEADER + " dump")
     sign = 1 if side == "sink" else -1
     deck = op_deck(kit, netlists, False, False, 0, 0, ["let taken = i(bhold)", "print taken"], cell=text)
-    deck = deck.replace("xdut ix iy in vcell 0 xs xsb ys ysb biasn_steering steering",
-                        f"xdut ix iy in vcell 0 xs xsb ys ysb biasn_steering held steering\n"
+    deck = deck.replace("xdut ix iy in vcell 0 xs xsb ys ysb biasn steering",
+                        f"xdut ix iy in vcell 0 xs xsb ys ysb biasn held steering\n"
                         f"bhold held 0 v=v(in)+{sign * steering.DUMP_LIMIT:g}")
     found = ngspice.values(ngspice.run(kit, deck, tmp_path, "reach"))
     holder, solutions = analysis["tt"]

@@ -5,6 +5,8 @@ import pytest
 from classquare import study
 from classquare.cells import squarer
 
+from .conftest import ROOT
+
 
 def fake(values):
     trials = [SimpleNamespace(number=index, value=value, user_attrs={"values": {"n3": index}, "supply_ua": 14.0})
@@ -32,3 +34,8 @@ def test_summary_takes_the_best_trial_and_counts_the_kept(values):
 def test_a_study_with_no_trial_in_the_constraints_says_so():
     assert study.figure(squarer.PENALTY + 0.5) == "no trial kept the constraints"
     assert study.figure(squarer.PENALTY - 0.001) != "no trial kept the constraints"
+
+
+def test_every_source_of_a_study_exists():
+    for path in study.SOURCES:
+        assert (ROOT / path).is_file(), path

@@ -13,7 +13,7 @@ from ..points import diode
 from ..sizing import CELLS, Capacitor, Device, Sizing
 
 CELL = "phases"
-VIEWS = ("phases", "phases_bias")
+VIEWS = ("phases", "phases_parameters")
 
 # the counter literal that routes X and Y into the squarer, for each input order of the thesis (Table 4):
 # 1 Ix+Iy, Ix, 0, Iy; 2 Ix, Ix+Iy, Iy, 0; 3 0, Ix, Ix+Iy, Iy; 4 Ix, 0, Iy, Ix+Iy
@@ -205,9 +205,10 @@ def schedule_deck(kit, corner, netlists, multiplications, step, duty=DUTY[0], op
     return "\n".join([
         "phase generator schedule at one output step",
         kit.library(corner), f".temp {corner.temp}",
-        f".include {netlists}/phases.spice", f".include {netlists}/phases_bias.spice",
+        f".include {netlists}/phases.spice", f".include {netlists}/phases_parameters.spice", f".include {netlists}/bias.spice",
         f".option {options}", f".param vdd={corner.vdd} duty={duty} period={PERIOD} edge=10n start=0.5u",
-        "vdd vdd 0 {vdd}", "xbias vdd 0 biasn phases_bias", "vrst rn 0 pwl(0 0 2u 0 2.01u {vdd})",
+        "vdd vdd 0 {vdd}", "ibias ibias 0 0.25u", "xbias ibias vdd 0 biasn biasp biasq vref refn1 refp1 refn2 refp2 bias",
+        "vrst rn 0 pwl(0 0 2u 0 2.01u {vdd})",
         "vclk clk 0 pulse(0 {vdd} {start - edge/2} {edge} {edge} {duty*period - edge} {period})",
         "xdut clk rn vdd 0 biasn s1a s2a s1b s2b g2 g2b oe oeb xs xsb ys ysb valid phases", *loads,
         ".control", f"tran {step} {stop:.4e}", "rusage totiter", f"write lines.raw {lines}", ".endc", ".end"])
@@ -254,6 +255,10 @@ def schedule(kit, corner, netlists, multiplications, step, folder, options=SCHED
 
 def schedules(kit, corner, netlists, multiplications, steps, folder, options=SCHEDULE_OPTIONS):
     """{step: (crossings, iterations)}, one ngspice run a step in a folder of its own."""
+    if not (Path(netlists) / "bias.spice").is_file():
+        raise ClassquareError(f"{Path(netlists) / 'bias.spice'} is missing; render the bias cell as well "
+                              f"(`classquare render --kit {kit.name} --cell bias`)")
+
     def one(step):
         return step, schedule(kit, corner, netlists, multiplications, step, Path(folder) / step, options)
 

@@ -13,7 +13,9 @@ from ..points import diode, place
 from ..sizing import CELLS, Capacitor, Device, Sizing
 
 CELL = "squarer"
-VIEWS = ("squarer", "squarer_bias")
+VIEWS = ("squarer", "squarer_parameters", "squarer_sizing")
+# the sizing and study decks take the cell with its ideal bias, which no bench includes
+SIZING_VIEWS = ("squarer", "squarer_sizing")
 
 
 @dataclass(frozen=True)
@@ -50,9 +52,10 @@ def batch_deck(kit, sizings, case):
     lines = [f"squarer batch of {len(sizings)} at {case.name}", kit.library(corner), f".temp {corner.temp:g}",
              f"vdd vdd 0 {case.vdd:g}", "vin control 0 0", f"vload load 0 {loads.pop():g}"]
     for index, chosen in enumerate(sizings):
-        for text in render.texts(kit, chosen, name=f"sq{index}").values():
-            lines += [line for line in text.split("\n") if not line.startswith(".param")]
-        lines += [f"xb{index} vdd 0 bq{index} bn{index} vr{index} sq{index}_bias",
+        texts = render.texts(kit, chosen, name=f"sq{index}")
+        for view in SIZING_VIEWS:
+            lines += [line for line in texts[view].split("\n") if not line.startswith(".param")]
+        lines += [f"xb{index} vdd 0 bq{index} bn{index} vr{index} sq{index}_sizing",
                   f"xs{index} in{index} out{index} vdd 0 bq{index} bn{index} vr{index} sq{index}",
                   f"g{index} 0 in{index} control 0 1e-6", f"vm{index} out{index} load 0"]
     probes = []
@@ -115,7 +118,7 @@ ISOLATED = {"m2", "rb"}
 
 
 class Corner:
-    """The squarer's devices at one case, biased as in its testbench, solved by the fitted device model."""
+    """The squarer's devices at one case, biased as in its sizing deck, solved by the fitted device model."""
 
     def __init__(self, kit, models, chosen, case):
         self.kit, self.chosen, self.case = kit, chosen, case
@@ -220,10 +223,14 @@ class Corner:
 # the supply table: the squarer's branches come from the equations, the rest from the architecture's table
 SUPPLY_CASE = Case("ff_cold", 3.6)
 SUPPLY_CAP_UA = 14.5
-NOT_BUILT_UA = {
+# the plan's bias cell and cell 2 reference, which the squarer's sizing was run against; the design report's table
+# takes the bias cell's own figures in their place
+PLAN_BIAS_UA = {
     "memory cell 2 standing reference": 1.5,
     # the architecture's 1.45 uA less its V2 replica at io/4 (0.625 uA), which the squarer now holds
     "bias less the V2 replica": 0.825,
+}
+NOT_BUILT_UA = {
     "regulated-cascode amplifiers, four at 0.15 uA": 0.6,
     "dump node holder and the unused input's mean": 2.5,
     "phase generator at 400 kHz": 0.2,
@@ -237,7 +244,15 @@ def phase_inputs(x, y):
     return {"x": x, "0": 0, "y": y, "x+y": x + y}
 
 
-def supply_table(kit, models, chosen, case=SUPPLY_CASE):
+def bias_rows(kit):
+    """The bias cell's own VDD current and the memory instances' source references (uA), from its sizing file."""
+    from .. import sizing as sizings
+
+    bias = sizings.load(Path("designs") / kit.name / "bias.toml", kit).bias
+    return {"bias cell, IBIAS included": bias["idd_ua"], "memory references, REFP1 and REFP2": bias["iref_p1_ua"] + bias["iref_p2_ua"]}
+
+
+def supply_table(kit, models, chosen, case=SUPPLY_CASE, bias=None):
     """The whole multiplier's supply at the worst grid point (uA by branch), averaged over the four phases."""
     cell = Corner(kit, models, chosen, case)
     branches = {total: cell.supply(total * 1e-6) for total in SUMS}
@@ -255,7 +270,7 @@ def supply_table(kit, models, chosen, case=SUPPLY_CASE):
             "memory branch at k": mean["k_output"],
             "V2 replica": mean["replica"],
             "squarer output cascode amplifier": mean["amplifier"],
-            **NOT_BUILT_UA}
+            **(PLAN_BIAS_UA if bias is None else bias), **NOT_BUILT_UA}
     return point, rows
 
 
@@ -396,7 +411,7 @@ def law_supply_ua(io, r3, k, amplifier=BIAS["iamp_ua"]):
             inputs = phase_inputs(x, y)
             squared = sum(equations.squarer_law(io, r3, inputs[phase]) for phase in PHASES) / len(PHASES)
             worst = max(worst, (1 + k) * (squared + amplifier))
-    return worst + io / UNITS + amplifier + sum(NOT_BUILT_UA.values())
+    return worst + io / UNITS + amplifier + sum(NOT_BUILT_UA.values()) + sum(PLAN_BIAS_UA.values())
 
 
 def law_full_scale_na(io, r3, k):
@@ -530,11 +545,14 @@ def report(kit, chosen, models=None, folder="build/report/squarer"):
     lines += table(["Case", "Zero-input output, model (uA)", "Ii^2 coefficient, model (nA/uA^2)", "Non-linearity, ngspice (%)",
                     "Full scale, ngspice (nA)", "V2, ngspice (V)", "Output node, ngspice (V)"], rows)
 
-    point, rows = supply_table(kit, models, chosen)
+    point, rows = supply_table(kit, models, chosen, bias=bias_rows(kit))
     lines += ["", "## Supply", "",
               f"The supply table is taken at {SUPPLY_CASE.corner} and {SUPPLY_CASE.vdd:g} V at the worst grid point "
               f"(Ix, Iy) = ({point[0]:+d}, {point[1]:+d}) uA, averaged over the four phases of the order Ix, 0, Iy, Ix+Iy. "
-              "The squarer's rows come from the fitted device model and the others from the architecture's table.", ""]
+              "The squarer's rows come from the fitted device model. The bias cell's own current (its largest over the "
+              f"kit's corners) and the memory references come from designs/{kit.name}/bias.toml, and the others from the "
+              "architecture's table. The sizing was run against the plan's 0.825 uA for the bias cell and 1.5 uA for "
+              "cell 2's reference.", ""]
     lines += table(["Branch", "uA"], [[name, f"{value:.3f}"] for name, value in rows.items()])
     lines += ["", f"The total is {supply_total(rows):.2f} uA against the cap of {SUPPLY_CAP_UA:g} uA.", "",
               "## Margins", "", f"VDS - VDSAT of every device at the nine input sums, least over the sums (mV); the limit is "

@@ -11,9 +11,9 @@ from ..points import place
 from ..sizing import CELLS, Capacitor, Device, Sizing
 
 CELL = "steering"
-VIEWS = ("steering", "steering_bias")
+VIEWS = ("steering",)
 
-# the bias cell's BIASN diode and its current, as in the squarer and the memory cell
+# BIASN as the bias cell sets it, the gate of a 1/8 um NMOS at 0.15 uA, as in the squarer and the memory cell
 BIASN_DEVICE = (1, 8)
 BIAS = {"iamp_ua": 0.15}
 
@@ -37,10 +37,6 @@ SAME = {"rns": "rp1", "mt": "rp1", "mfp": "rp1", "mp": "rp1", "mfn": "rn1", "mn"
         "mpd": "mpi", "mnm": "mnd"}
 SOLVE_LIMIT = 50
 SOLVE_TOLERANCE = 1e-7
-
-
-def derived(chosen):
-    return {"biasn_w": BIASN_DEVICE[0], "biasn_l": BIASN_DEVICE[1]}
 
 
 def squarer_sizing(kit):

@@ -21,6 +21,14 @@ TRACK_WIDTH = 0.28
 VIA_MERGE = 0.3
 VIA1_PAD = rules.VIA_SIZE[1] / 2 + sum(rules.VIA_ABOVE[1])
 VIA2_PAD = rules.VIA_SIZE[2] / 2 + sum(rules.VIA_BELOW[2])
+STRIP_OVERLAP = 0.1
+
+# isolated p-wells over deep n-well
+WELL_DIFF_MARGIN = 0.5
+WELL_POLY_MARGIN = 0.3
+WELL_TAP_MARGIN = 0.3
+TRACK_TO_RING = 0.5
+RING_STRAP = 0.29
 
 MAGIC_TIMEOUT = 300
 MAGIC_COMPLAINTS = re.compile(r"^(?:Unrecognized layer.*|.*couldn't be read|Must specify name.*|Error.*)$", re.M)
@@ -204,6 +212,32 @@ def draw_stub(script, x, y0, y1, width=STUB_WIDTH):
     script.rect(rules.METAL[1], x - width / 2, y0, x + width / 2, y1)
 
 
+def draw_well(script, well):
+    """Deep n-well under an isolated p-well, the kit's n-well ring strapped on metal1, and a p-tap along the
+    well's top on the units' bulk; well has left, bottom, right and top of the deep n-well, tap, units and bulk."""
+    script.add(f"isolate {snap(well.left)} {snap(well.bottom)} {snap(well.right)} {snap(well.top)}")
+    half = rules.CONTACT / 2
+    left, right = well.left - rules.RING_TAP, well.right + rules.RING_TAP
+    bottom, top = well.bottom - rules.RING_TAP, well.top + rules.RING_TAP
+
+    # the bottom side stays bare, as the units' stubs cross it on metal1
+    strap = RING_STRAP / 2
+    for x in (left, right):
+        script.rect(rules.MCON, x - half, well.bottom + rules.RING_TAP_END, x + half, well.top - rules.RING_TAP_END)
+        script.rect(rules.METAL[1], x - strap, bottom - strap, x + strap, top + strap)
+    script.rect(rules.MCON, well.left + rules.RING_TAP_END, top - half, well.right - rules.RING_TAP_END, top + half)
+    script.rect(rules.METAL[1], left - strap, top - strap, right + strap, top + strap)
+
+    # p-tap across the well, with the bulk's strips up to it
+    inner_left = well.left + rules.RING_INSIDE + WELL_TAP_MARGIN
+    inner_right = well.right - rules.RING_INSIDE - WELL_TAP_MARGIN
+    tap(script, rules.PTAP, rules.PTAP_CONTACT, inner_left, inner_right, well.tap, (inner_left, inner_right))
+    for unit in well.units:
+        for x, net in unit.strips():
+            if net == well.bulk:
+                draw_stub(script, x, unit.top - STRIP_OVERLAP, well.tap + TAP_HEIGHT / 2)
+
+
 def draw_channel(script, channel):
     """Every net's track in a routing channel, with the stubs that reach it and their vias."""
     for net, y in channel.tracks.items():
@@ -252,6 +286,16 @@ proc pin {name index layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
     label $name c $layer
     port make $index
+}
+"""
+
+
+# The kit's proc reads the box in Magic's default units and draws nothing once a script has switched them
+# to microns, so no script may do that.
+ISOLATE = """
+proc isolate {x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    sky130::mvdeep_nwell_draw
 }
 """
 

@@ -1,12 +1,14 @@
+import dataclasses
 import math
 from dataclasses import dataclass, field
 
 from ..errors import ClassquareError
 from . import sky130 as rules
-from .primitives import (DEVICE_GAP, EDGE, NMOS_TO_TAP, STUB_WIDTH, TAP_HEIGHT, TRACK_WIDTH, VIA1_PAD,
-                         VIA2_PAD, Capacitor, Script, Transistor, check_least, check_mim, checked_devices, generators,
-                         program, size, tap, tcl_dict)
-from .primitives import draw_channel, draw_stub
+from .primitives import (DEVICE_GAP, EDGE, ISOLATE, NMOS_TO_TAP, STRIP_OVERLAP, STUB_WIDTH, TAP_HEIGHT, TRACK_TO_RING,
+                         TRACK_WIDTH, VIA1_PAD, VIA2_PAD, WELL_DIFF_MARGIN, WELL_POLY_MARGIN, WELL_TAP_MARGIN,
+                         Capacitor, Script, Transistor, check_least, check_mim, checked_devices, generators, program,
+                         size, tap, tcl_dict)
+from .primitives import draw_channel, draw_stub, draw_well
 from .sky130 import snap
 
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
@@ -17,7 +19,6 @@ FINGER_WIDTH = 4.0
 # Magic's HVI round two PMOS rows on one n-tap ends at the tap's own narrower HVI, and leaves a notch beside
 # it that must be at least hvi.2a's 0.7 um tall, so the rows stand a little further from their tap.
 PMOS_TO_TAP = 0.33
-STRIP_OVERLAP = 0.1
 PMOS_WELL_REACH = 0.7
 WELL_MARGIN = 0.1
 
@@ -25,6 +26,7 @@ WELL_MARGIN = 0.1
 TRACK_PITCH = TRACK_WIDTH + rules.METAL_SPACE[2]
 POLY_CONTACT_HALF = 0.165
 PAD_TO_TRACK = 0.4
+RAIL_TO_TRACK = 0.5
 STUB_CLEARANCE = 2 * VIA1_PAD + rules.METAL_SPACE[1]
 SLIDE_STEP = 0.25
 SLIDE_LIMIT = 400
@@ -52,6 +54,8 @@ PLATE_STRIP_REACH = 0.6
 @dataclass
 class Unit(Transistor):
     instance: str = ""
+    # the bulk of an NMOS in an isolated p-well, empty for a unit in a row
+    well: str = ""
 
 
 @dataclass
@@ -101,6 +105,7 @@ class Channel:
     tracks: dict = field(default_factory=dict)
     spans: dict = field(default_factory=dict)
     aligned: list = field(default_factory=list)
+    wells: list = field(default_factory=list)
 
 
 @dataclass(frozen=True)
@@ -109,6 +114,21 @@ class Well:
     bottom: float
     right: float
     top: float
+
+
+@dataclass
+class Isolated:
+    """An isolated p-well over deep n-well: its units, the deep n-well's box and the p-tap along its top."""
+    units: list
+    left: float = 0.0
+    bottom: float = 0.0
+    right: float = 0.0
+    top: float = 0.0
+    tap: float = 0.0
+
+    @property
+    def bulk(self):
+        return self.units[0].well
 
 
 @dataclass
@@ -123,6 +143,7 @@ class Plan:
     height: float = 0.0
     capacitors: list = field(default_factory=list)
     strips: dict = field(default_factory=dict)
+    isolated: list = field(default_factory=list)
 
 
 def transistors(kit, sizing, terminals, finger_width=FINGER_WIDTH):
@@ -136,21 +157,33 @@ def transistors(kit, sizing, terminals, finger_width=FINGER_WIDTH):
     return found
 
 
-def units_of(kit, instances, finger_width=FINGER_WIDTH):
-    """{name: [unit]} of a netlist's transistors, each folded into fingers no wider than finger_width."""
+def units_of(kit, instances, finger_width=FINGER_WIDTH, isolated=False):
+    """{name: [unit]} of a netlist's transistors, each folded into fingers no wider than finger_width. With
+    isolated, an NMOS whose bulk is its own source, off VSS, stands in an isolated p-well on that net."""
     found = {}
     for instance in instances:
         if instance.kind not in RAILS:
             raise ClassquareError(f"device {instance.name} is a {instance.kind}, which a row cannot hold")
         drain, gate, source, bulk = instance.terminals
-        if bulk != RAILS[instance.kind]:
+        own = isolated and instance.kind == "nmos" and bulk == source and bulk != RAILS["nmos"]
+        if bulk != RAILS[instance.kind] and not own:
             raise ClassquareError(f"device {instance.name} has its bulk on {bulk}, but a row's {instance.kind} devices "
                                   f"sit on {RAILS[instance.kind]}")
         check_least(kit, instance.name, instance)
         fingers = max(1, math.ceil(instance.w / finger_width - 1e-9))
         found[instance.name] = [Unit(instance.name, instance.kind, size(instance.w / fingers), size(instance.l), fingers,
-                                     drain, gate, source, instance=instance.name)]
+                                     drain, gate, source, instance=instance.name, well=bulk if own else "")]
     return found
+
+
+def wells_of(units):
+    """One isolated p-well for each bulk net of the units that need one, in the units' order."""
+    found = {}
+    for group in units.values():
+        for unit in group:
+            if unit.well:
+                found.setdefault(unit.well, Isolated([])).units.append(unit)
+    return list(found.values())
 
 
 def capacitors_of(kit, instances):
@@ -403,6 +436,18 @@ def place_row(units, start, shifts):
     return x
 
 
+def place_wells(wells):
+    """Isolated wells left to right from where the first one's deep n-well starts, each unit inside its ring;
+    returns the right end of the last ring."""
+    left = wells[0].left
+    for well in wells:
+        well.left = snap(left)
+        end = place_row(well.units, well.left + rules.RING_INSIDE + WELL_DIFF_MARGIN, {})
+        well.right = snap(max(end + WELL_DIFF_MARGIN + rules.RING_INSIDE, well.left + rules.DNWELL_WIDTH))
+        left = well.right + rules.DNWELL_SPACE
+    return wells[-1].right + rules.RING_OUTSIDE
+
+
 def row_units(units, names, kind, upper):
     found = []
     for name in names:
@@ -422,9 +467,14 @@ def stubs(units, upper):
     found = []
     for unit in units:
         edge = unit.bottom + STRIP_OVERLAP if upper else unit.top - STRIP_OVERLAP
-        found += [Stub(net, x, edge, upper) for x, net in unit.strips() if net != RAILS[unit.kind]]
+        found += [Stub(net, x, edge, upper) for x, net in unit.strips() if net != RAILS[unit.kind] or unit.well]
         found += [Stub(unit.gate, x, unit.gate_pad, upper) for x in unit.gates()]
     return found
+
+
+def ring_stubs(wells):
+    """Each ring's VDD strap runs down its left side into the wells' channel."""
+    return [Stub(RAILS["pmos"], well.left - rules.RING_TAP, well.bottom - rules.RING_TAP, True) for well in wells]
 
 
 def spans_of(stubs, ends):
@@ -618,10 +668,11 @@ def lay_out_x(channels, rail_nets, ports, plates=(), quiet=(), loud=(), least_ri
         right = 0.0
         for channel, (lower, upper), slides in zip(channels, bases, shifts):
             moved = {index: lower.get(index, 0.0) + slides.get(index, 0.0) for index in {*lower, *slides}}
-            right = max(right, place_row(channel.lower, start, moved), place_row(channel.upper, start, upper))
+            upper_end = place_wells(channel.wells) if channel.wells else place_row(channel.upper, start, upper)
+            right = max(right, place_row(channel.lower, start, moved), upper_end)
         right = max(right + rules.NWELL_ENCLOSES_HV + WELL_MARGIN, least_right)
         for channel in channels:
-            channel.stubs = stubs(channel.lower, False) + stubs(channel.upper, True)
+            channel.stubs = stubs(channel.lower, False) + stubs(channel.upper, True) + ring_stubs(channel.wells)
         joined = joined_nets(channels, rail_nets, ports, plates)
         extents = column_extents(channels, rail_nets, joined, plates)
         columns = {}
@@ -670,14 +721,48 @@ def well_of(units, bottom, top):
                 snap(max(unit.x + unit.half_width for unit in units) + rules.NWELL_ENCLOSES_HV + WELL_MARGIN), snap(top))
 
 
+def marker_reach(unit):
+    """How far Magic's thick-oxide marker reaches past a device's diffusion across the row."""
+    return max(rules.HVI_GROW, (rules.HVI_LEAST - unit.w) / 2)
+
+
+def fill_notches(wells, pmos_rows):
+    """The wells of the PMOS rows, one for each row, with a well widened where its row ends short of the row across
+    their n-tap. The last device's own marker then stands out past the well's edge and leaves a notch under the
+    longer row's well, which must be either closed or at least hvi.2a's 0.7 um tall."""
+    wells = list(wells)
+    for index in range(len(wells) - 1):
+        below, above = wells[index], wells[index + 1]
+        if above.bottom >= below.top:
+            continue
+        for side, end in (("left", min), ("right", max)):
+            outer = end(getattr(below, side), getattr(above, side))
+            if getattr(below, side) != outer:
+                unit = end(pmos_rows[index], key=lambda unit: unit.x)
+                notch = above.bottom - unit.top - marker_reach(unit)
+                if 0 < notch < rules.HVI_SPACE:
+                    below = dataclasses.replace(below, **{side: outer})
+            elif getattr(above, side) != outer:
+                unit = end(pmos_rows[index + 1], key=lambda unit: unit.x)
+                notch = unit.bottom - marker_reach(unit) - below.top
+                if 0 < notch < rules.HVI_SPACE:
+                    above = dataclasses.replace(above, **{side: outer})
+        wells[index], wells[index + 1] = below, above
+    return wells
+
+
 def plan(units, pairs, ports, capacitors=(), quiet=(), loud=(), inside=False):
     """Place the rows, tracks, rails and wells of a cell, and its capacitors above the top rail; units is
     {name: [units]} from transistors() or units_of(). Tracks of quiet nets keep a free track between them and
     those of loud nets. With inside, the signal nets' columns stand among the rows, each capacitor just left of
-    its net's column, and not beyond the rows."""
+    its net's column, and not beyond the rows. Units in isolated p-wells stand over the top rail, right of the
+    capacitors, with a channel of their own between the rail and the wells."""
     if not pairs:
         raise ClassquareError("a cell needs at least one pair of rows")
-    rows = rows_of(units, pairs)
+    isolated = wells_of(units)
+    if isolated and inside:
+        raise ClassquareError("isolated p-wells need the columns beyond the rows")
+    rows = rows_of({name: found for name, found in units.items() if not found[0].well}, pairs)
     for lower, upper in rows:
         if not lower or not upper:
             raise ClassquareError("every pair needs devices in both rows")
@@ -700,6 +785,16 @@ def plan(units, pairs, ports, capacitors=(), quiet=(), loud=(), inside=False):
         capacitor.x = snap(x + capacitor.w / 2)
         x = capacitor.reach[1] + CAPACITOR_GAP + rules.CAP_PLATE_MARGIN
     plates = {capacitor.net for capacitor in capacitors}
+
+    # isolated wells right of the capacitors, their units' gate contacts facing their channel
+    bands = []
+    if isolated:
+        start = max([EDGE, *(capacitor.reach[1] + CAPACITOR_GAP for capacitor in capacitors)])
+        isolated[0].left = snap(start + rules.RING_OUTSIDE)
+        band = [unit for well in isolated for unit in well.units]
+        for unit in band:
+            unit.contact_on_top = False
+        bands.append(Channel([], band, wells=isolated))
     if inside:
         widths = {net: footprint([capacitor for capacitor in capacitors if capacitor.net == net]) for net in plates}
         columns, width = lay_out_x(channels, rail_nets, ports, plates, set(quiet), set(loud), inside=widths)
@@ -710,7 +805,7 @@ def plan(units, pairs, ports, capacitors=(), quiet=(), loud=(), inside=False):
                 x = capacitor.reach[0] - CAPACITOR_GAP
     else:
         least_right = max((capacitor.reach[1] + rules.CAPM_TO_METAL3 for capacitor in capacitors), default=0.0)
-        columns, width = lay_out_x(channels, rail_nets, ports, plates, set(quiet), set(loud), least_right)
+        columns, width = lay_out_x(channels + bands, rail_nets, ports, plates, set(quiet), set(loud), least_right)
 
     # from the bottom: a rail, then each pair's lower row, channel, upper row and the rail above it
     first = rows[0][0][0].kind
@@ -742,6 +837,9 @@ def plan(units, pairs, ports, capacitors=(), quiet=(), loud=(), inside=False):
         channel.stubs = stubs(lower, False) + stubs(upper, True)
         y = tap_bottom + TAP_HEIGHT
 
+    wells = fill_notches(wells, [row for channel in channels for row in (channel.lower, channel.upper)
+                                 if row[0].kind == "pmos"])
+
     # taps: the substrate's across the cell, the n-well's across the wells beside it
     for rail in rails:
         if rail.net == RAILS["nmos"]:
@@ -766,8 +864,28 @@ def plan(units, pairs, ports, capacitors=(), quiet=(), loud=(), inside=False):
             if not inside:
                 level += PLATE_STRIP_PITCH
         height = snap(max(strips.values()) + PLATE_STRIP_WIDTH / 2 + EDGE)
+
+    # isolated wells over the top rail, at least the deep n-well's spacing above every n-well
+    for band in bands:
+        band.below = rails[-1]
+        first_track = rails[-1].y + TAP_HEIGHT / 2 + RAIL_TO_TRACK
+        count = max(band.tracks.values(), default=0)
+        band.tracks = {net: snap(first_track + (count - number) * TRACK_PITCH) for net, number in band.tracks.items()}
+        last = first_track + (count - 1) * TRACK_PITCH
+        nwell_top = max((well.top for well in wells), default=0.0)
+        bottom = snap(max(last + TRACK_TO_RING + rules.RING_OUTSIDE, nwell_top + rules.DNWELL_TO_NWELL + 0.1))
+        inner = bottom + rules.RING_INSIDE + WELL_POLY_MARGIN + POLY_CONTACT_HALF + rules.GATE_TO_POLY_CONTACT
+        for unit in band.upper:
+            unit.y = snap(inner + unit.w / 2)
+        well_tap = snap(inner + max(unit.w for unit in band.upper) + NMOS_TO_TAP)
+        top = snap(max(well_tap + TAP_HEIGHT + WELL_TAP_MARGIN + rules.RING_INSIDE, bottom + rules.DNWELL_WIDTH))
+        for well in band.wells:
+            well.bottom, well.top, well.tap = bottom, top, well_tap
+        band.stubs = stubs(band.upper, True) + ring_stubs(band.wells)
+        height = max(height, snap(top + rules.RING_OUTSIDE))
     everything = [unit for name in units for unit in units[name]]
-    return Plan(everything, channels, rails, wells, columns, tuple(ports), width, height, capacitors, strips)
+    return Plan(everything, channels + bands, rails, wells, columns, tuple(ports), width, height, capacitors, strips,
+                isolated)
 
 
 
@@ -784,7 +902,7 @@ def draw_rails(script, plan):
             for unit in units:
                 edge = unit.top - STRIP_OVERLAP if upper else unit.bottom + STRIP_OVERLAP
                 for x, net in unit.strips():
-                    if net == RAILS[unit.kind]:
+                    if net == RAILS[unit.kind] and not unit.well:
                         draw_stub(script, x, edge, rail.y)
 
 
@@ -862,6 +980,10 @@ def tcl(kit, cell, plan, gds):
     script = Script()
     place_devices(script, kit, cell, plan.units, plan.capacitors)
 
+    # isolated wells
+    for well in plan.isolated:
+        draw_well(script, well)
+
     # wells, taps and rails
     draw_rails(script, plan)
 
@@ -874,4 +996,4 @@ def tcl(kit, cell, plan, gds):
     # ports
     draw_ports(script, plan)
 
-    return program(script, gds)
+    return program(script, gds, ISOLATE if plan.isolated else "")

@@ -4,10 +4,11 @@ from fractions import Fraction
 
 from ..errors import ClassquareError
 from . import sky130 as rules
-from .primitives import (DEVICE_GAP, EDGE, NMOS_TO_TAP, STUB_WIDTH, TAP_HEIGHT, TAP_TO_PMOS, TRACK_WIDTH, VIA1_PAD,
-                         VIA2_PAD, Capacitor, Script, Transistor, checked_devices, check_mim, generators, program, size,
-                         tap, tcl_dict)
-from .primitives import draw_channel, draw_stub
+from .primitives import (DEVICE_GAP, EDGE, ISOLATE, NMOS_TO_TAP, STRIP_OVERLAP, STUB_WIDTH, TAP_HEIGHT, TAP_TO_PMOS,
+                         TRACK_TO_RING, TRACK_WIDTH, VIA1_PAD, VIA2_PAD, WELL_POLY_MARGIN, WELL_TAP_MARGIN, Capacitor,
+                         Script, checked_devices, check_mim, generators, program, size, tap, tcl_dict)
+from .primitives import draw_channel, draw_stub, draw_well
+from .rows import Isolated, Unit, place_wells
 from .sky130 import snap
 
 CELL = "squarer"
@@ -46,7 +47,6 @@ LOADS = ("mhl", "ml")
 # rows; a unit wider than a finger is folded, which keeps every diffusion near its tap
 FINGER_WIDTH = 4.0
 PMOS_WELL_REACH = 0.7
-STRIP_OVERLAP = 0.1
 LOAD_GAP = 1.2
 LOAD_TAP_MARGIN = 0.3
 
@@ -56,13 +56,6 @@ POLY_CONTACT_HALF = 0.165
 PAD_TO_TRACK = 0.4
 RAIL_TO_TRACK = 0.5
 CHANNEL_GAP = TRACK_PITCH
-
-# isolated wells
-WELL_DIFF_MARGIN = 0.5
-WELL_POLY_MARGIN = 0.3
-WELL_TAP_MARGIN = 0.3
-TRACK_TO_RING = 0.5
-RING_STRAP = 0.29
 
 # columns, one for each net that leaves its channel
 COLUMN_WIDTH = 0.4
@@ -76,20 +69,6 @@ PLATE_CLEARANCE = 1.0
 PLATE_STRIP_WIDTH = 1.0
 PLATE_STRIP_REACH = 0.6
 STACK_WIDTH = 0.8
-
-# The kit's proc reads the box in Magic's default units and draws nothing once a script has switched them
-# to microns, so no script may do that.
-ISOLATE = """
-proc isolate {x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    sky130::mvdeep_nwell_draw
-}
-"""
-
-
-@dataclass
-class Unit(Transistor):
-    instance: str = ""
 
 
 @dataclass(frozen=True)
@@ -106,21 +85,6 @@ class Channel:
     stubs: list
     tracks: dict = field(default_factory=dict)
     spans: dict = field(default_factory=dict)
-
-
-@dataclass
-class Well:
-    """An isolated p-well: its units, the deep n-well box and the p-tap along its top."""
-    units: list
-    left: float = 0.0
-    bottom: float = 0.0
-    right: float = 0.0
-    top: float = 0.0
-    tap: float = 0.0
-
-    @property
-    def bulk(self):
-        return self.units[0].source
 
 
 @dataclass
@@ -145,7 +109,8 @@ def units_from(kit, sizing):
             raise ClassquareError(f"device {name} has {device.count} units; it needs at least one")
         fingers = max(1, math.ceil(device.w / FINGER_WIDTH - 1e-9))
         found[name] = [Unit(name, device.kind, size(device.w / fingers), size(device.l), fingers, drain, gate, source,
-                            instance=name if device.count == 1 else f"{name}_{index + 1}")
+                            instance=name if device.count == 1 else f"{name}_{index + 1}",
+                            well=source if name in WELLS else "")
                        for index in range(device.count)]
     return found
 
@@ -225,7 +190,7 @@ def plan(kit, sizing):
     capacitor = capacitor_from(kit, sizing)
     pmos = row(units, PMOS_ROW, "pmos", True)
     nmos = row(units, NMOS_ROW, "nmos", False)
-    wells = [Well(row(units, (name,), "nmos", False)) for name in WELLS]
+    wells = [Isolated(row(units, (name,), "nmos", False)) for name in WELLS]
     loads = row(units, LOADS, "nmos", False)
     placed = {unit.name for unit in pmos + nmos + loads} | set(WELLS)
     if placed != set(TERMINALS):
@@ -235,13 +200,8 @@ def plan(kit, sizing):
     pmos_end = place_row(pmos, EDGE + rules.NWELL_ENCLOSES_HV + 0.1)
     nwell_right = pmos_end + rules.NWELL_ENCLOSES_HV + 0.1
     nmos_end = place_row(nmos, EDGE)
-    left = EDGE + rules.RING_OUTSIDE
-    for well in wells:
-        well.left = snap(left)
-        end = place_row(well.units, well.left + rules.RING_INSIDE + WELL_DIFF_MARGIN)
-        well.right = snap(max(end + WELL_DIFF_MARGIN + rules.RING_INSIDE, well.left + rules.DNWELL_WIDTH))
-        left = well.right + rules.DNWELL_SPACE
-    loads_end = place_row(loads, wells[-1].right + rules.RING_OUTSIDE + LOAD_GAP)
+    wells[0].left = snap(EDGE + rules.RING_OUTSIDE)
+    loads_end = place_row(loads, place_wells(wells) + LOAD_GAP)
     capacitor.x = snap(nwell_right + CAP_GAP + rules.CAP_PLATE_MARGIN + capacitor.w / 2)
     right = max(nwell_right, nmos_end, loads_end, capacitor.reach[1])
     first_column = snap(right + COLUMN_MARGIN)
@@ -350,30 +310,6 @@ def draw_rails(script, plan):
         for x, net in unit.strips():
             if net == "VSS":
                 draw_stub(script, x, rows["vss"], rows["loads_tap"] + TAP_HEIGHT / 2)
-
-
-def draw_well(script, well):
-    """Deep n-well with the kit's n-well ring strapped to VDD, and a p-tap on the units' sources."""
-    script.add(f"isolate {snap(well.left)} {snap(well.bottom)} {snap(well.right)} {snap(well.top)}")
-    half = rules.CONTACT / 2
-    left, right = well.left - rules.RING_TAP, well.right + rules.RING_TAP
-    bottom, top = well.bottom - rules.RING_TAP, well.top + rules.RING_TAP
-
-    # the bottom side stays bare, as the units' stubs cross it on metal1
-    for x in (left, right):
-        script.rect(rules.MCON, x - half, well.bottom + rules.RING_TAP_END, x + half, well.top - rules.RING_TAP_END)
-        script.rect(rules.METAL[1], x - RING_STRAP / 2, bottom - RING_STRAP / 2, x + RING_STRAP / 2, top + RING_STRAP / 2)
-    script.rect(rules.MCON, well.left + rules.RING_TAP_END, top - half, well.right - rules.RING_TAP_END, top + half)
-    script.rect(rules.METAL[1], left - RING_STRAP / 2, top - RING_STRAP / 2, right + RING_STRAP / 2, top + RING_STRAP / 2)
-
-    # p-tap across the well, with the sources' stubs up to it
-    inner_left = well.left + rules.RING_INSIDE + WELL_TAP_MARGIN
-    inner_right = well.right - rules.RING_INSIDE - WELL_TAP_MARGIN
-    tap(script, rules.PTAP, rules.PTAP_CONTACT, inner_left, inner_right, well.tap, (inner_left, inner_right))
-    for unit in well.units:
-        for x, net in unit.strips():
-            if net == well.bulk:
-                draw_stub(script, x, unit.top - STRIP_OVERLAP, well.tap + TAP_HEIGHT / 2)
 
 
 def draw_columns(script, plan):

@@ -31,7 +31,7 @@ A write phase is one 2.5 us period of the 400 kHz clock, timed by the phase gene
 
 ## Bench
 
-benches/memory.sp writes +2 uA, reads it at the end of the next phase, writes -2 uA and reads that. The read load is held at 1.3 V through a switched conductance. It prints read_pos, read_neg and error_pct, the larger of the two errors over 2 uA in percent, offset included. The bias lines come from diodes of the size of the devices that they feed, fed by ideal currents (build/sky130/netlist/memory_bias.spice, rendered from templates/sky130/memory_bias.spice.j2).
+benches/memory.sp writes +2 uA, reads it at the end of the next phase, writes -2 uA and reads that. The read load is held at 1.3 V through a switched conductance. It prints read_pos, read_neg and error_pct, the larger of the two errors over 2 uA in percent, offset included. The bias lines come from diodes of the size of the devices that they feed, fed by ideal currents (build/sky130/netlist/memory_bias.spice, rendered from templates/sky130/memory_bias.spice.j2). These diodes stay although the other benches take their lines from the bias cell, because this bench characterises the cell at +2 and -2 uA, which neither instance carries in the multiplier. The bias cell's reference lines are sized for each instance's own currents (REFN1 and REFP1 for cell 1, REFN2 and REFP2 for cell 2), so neither pair fits this bench.
 
 ## Results
 

@@ -55,7 +55,7 @@ benches/squarer.sp is the ideal-memory bench (thesis, Table 7). It sweeps the in
 | io_ua | io from the zero-input output, (f(0)/k - 0.15 uA)/(1 + r3) |
 | iout_m4 to iout_p4 | the raw output currents at the nine sums, in A |
 
-The bias lines come from a stand-in for the bias cell (build/sky130/netlist/squarer_bias.spice, rendered from templates/sky130/squarer_bias.spice.j2): diodes of mb's and ml's size fed by ideal currents, and VREF from a replica of mhs under an ideal held voltage. classquare/refit.py refits nl_pct from the nine printed currents in numpy, and the same fit scores the optuna trials.
+BIASQ, BIASN and VREF come from the bias cell (doc/bias.md) on an ideal 0.25 uA IBIAS, and k, r3 and the load voltage from build/sky130/netlist/squarer_parameters.spice, which holds parameters only. The squarer's sizing and study decks keep an ideal bias of their own (templates/sky130/squarer_sizing.spice.j2), which no bench includes: diodes of mb's and ml's size fed by ideal currents, and VREF from a replica of mhs under the held voltage that the sizing chooses. classquare/refit.py refits nl_pct from the nine printed currents in numpy, and the same fit scores the optuna trials.
 
 benches/squarer_step.sp steps the input from 0 to +4 uA and then to -4 uA, each held for 3 us, and prints settle_na, the largest distance of the k output from its final value 1 us after a step, and settle_half_na at 0.5 us. The deck integrates with the gear method, because the trapezoidal rule rang undamped in the loop of wiring capacitors between OUT and the bench's held nodes, and read several nA on the extracted cell while every node voltage had settled. The holder slews its gate g with its 0.15 uA, so a larger cg slows it. In a probe with this deck's stimulus and gear integration on the schematic at ss and 125 C, run while cg was chosen and not kept in the project, the output was 682 nA from its final value 0.6 us after the 8 uA step with a 12 x 12 um cg and 0.04 nA with 3 x 3 um, so cg is at 3 x 3 um.
 
@@ -82,6 +82,16 @@ The figures below were made at commit 63397b8 by `make signoff` (`signoff run si
 | io_ua (uA) | 2.329 | 2.335 | 2.327 | 2.322 | 2.319 |
 | settle_na (nA) | 0.002 | 0.031 | 0.000 | | |
 | settle_half_na (nA) | 4.93 | 18.78 | 0.86 | | |
+
+The table above was made with the bias stand-in. With BIASQ, BIASN and VREF from the extracted bias cell (`signoff sim signoff/multiplier_sky130.toml squarer` and `squarer_step` on the extracted cells, with the bias sizing and templates of commit COMMIT), the node sits at VDD less one VGS of the bias cell's vn instead of the held 2.36 V, and the rows read:
+
+| Figure | tt | ss at 125 C | ff at -40 C | ss at -40 C, 3.0 V | ss at -40 C, 3.3 V |
+|---|---|---|---|---|---|
+| nl_pct (%) | 0.121 | 0.151 | 0.210 | 0.223 | 0.135 |
+| full_scale_na (nA) | 243.9 | 232.4 | 258.4 | 239.0 | 237.1 |
+| settle_na (nA) | 0.416 | 0.215 | 0.347 | | |
+
+The gate rows hold. The stretch row squarer_settling misses on the extracted cells (0.001 to 0.028 nA on the schematic), because the extracted bias cell's lines recover slowly from what the input steps couple into them (classquare:squarer_settling_bias in signoff/pending). io on the real lines is 2.314 uA at tt on the schematic, 0.6 % over the sizing's figure, which tests/test_squarer.py holds within 3 %.
 
 io stays within 0.7 % of its 2.3 uA over the five cases, so the replica tracks. Outside the gate's cases, `--at vdd=3.0,3.6` gave 0.049 to 0.162 % (the worst at ss, 125 C and 3.0 V) with a full scale of 237.9 nA or more, and `--corner ss_hot,ff_cold --at temp=-40,125` gave at most 0.233 % (ff at 125 C and 3.3 V). These are a first look at the crossings, which stay open in signoff/pending.
 

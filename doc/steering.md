@@ -44,7 +44,7 @@ The report gives for every corner the standing current by leg, the offset, the l
 
 ## Bench
 
-benches/steering.sp drives the extracted steering cell with the sized squarer as the load (the squarer's own netlist and its bias stand-in), since a bare diode can't carry the squarer's current (design review, finding 21). The controls are PWL sources at the 400 kHz clock, 2.5 us a phase with 10 ns edges, and the inputs step through all nine combinations of IX and IY at -2, 0 and +2 uA, one multiplication of four phases each. Each input source is clamped by diodes about 1 V either side of V(IN). BIASN comes from a 1/8 um diode fed by an ideal 0.15 uA (build/sky130/netlist/steering_bias.spice, rendered from templates/sky130/steering_bias.spice.j2). The deck integrates with the gear method at a 20 ns largest step, which read within 1 % of a 1 ns reference run.
+benches/steering.sp drives the extracted steering cell with the sized squarer as the load (the squarer's own netlist, biased by the bias cell), since a bare diode can't carry the squarer's current (design review, finding 21). The controls are PWL sources at the 400 kHz clock, 2.5 us a phase with 10 ns edges, and the inputs step through all nine combinations of IX and IY at -2, 0 and +2 uA, one multiplication of four phases each. Each input source is clamped by diodes about 1 V either side of V(IN). BIASN, BIASQ and VREF come from the bias cell on an ideal 0.25 uA IBIAS. The deck integrates with the gear method at a 20 ns largest step, which read within 1 % of a 1 ns reference run.
 
 | Figure | Meaning | Row | Limit |
 |---|---|---|---|
@@ -64,6 +64,8 @@ The figures below were made at commit c85a755 by `signoff sim signoff/multiplier
 | dump_mv (mV) | schematic | 150.4 | 198.3 | 118.1 |
 | standing_ua (uA) | extracted | 0.401 | 0.392 | 0.439 |
 | standing_ua (uA) | schematic | 0.400 | 0.392 | 0.437 |
+
+With BIASN, BIASQ and VREF from the extracted bias cell (the same command with the bias sizing and templates of commit COMMIT), dump_mv reads 177.6, 226.9 and 149.9 mV and standing_ua 0.401, 0.413 and 0.398 uA at tt, ss at 125 C and ff at -40 C.
 
 The largest gap comes at the phase edges, where one input moves between IN and the dump node and the two nodes step apart: IN by the squarer's own input resistance, the dump node by the class-AB law until the amplifier restores it within about 1 us. With the phases settled the dump node is within 15 mV of IN. The extracted cell reads higher than the schematic because the wiring loads the output gates.
 

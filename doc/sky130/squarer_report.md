@@ -17,7 +17,7 @@ By the square law the squarer gives Im = 4.6 uA + 0 Ii + 54.35 nA/uA^2 Ii^2 befo
 
 ## Supply
 
-The supply table is taken at ff_cold and 3.6 V at the worst grid point (Ix, Iy) = (+2, +2) uA, averaged over the four phases of the order Ix, 0, Iy, Ix+Iy. The squarer's rows come from the fitted device model and the others from the architecture's table.
+The supply table is taken at ff_cold and 3.6 V at the worst grid point (Ix, Iy) = (+2, +2) uA, averaged over the four phases of the order Ix, 0, Iy, Ix+Iy. The squarer's rows come from the fitted device model. The bias cell's own current (its largest over the kit's corners) and the memory references come from designs/sky130/bias.toml, and the others from the architecture's table. The sizing was run against the plan's 0.825 uA for the bias cell and 1.5 uA for cell 2's reference.
 
 | Branch | uA |
 |---|---|
@@ -25,14 +25,14 @@ The supply table is taken at ff_cold and 3.6 V at the worst grid point (Ix, Iy) 
 | memory branch at k | 2.588 |
 | V2 replica | 0.575 |
 | squarer output cascode amplifier | 0.150 |
-| memory cell 2 standing reference | 1.500 |
-| bias less the V2 replica | 0.825 |
+| bias cell, IBIAS included | 1.216 |
+| memory references, REFP1 and REFP2 | 1.977 |
 | regulated-cascode amplifiers, four at 0.15 uA | 0.600 |
 | dump node holder and the unused input's mean | 2.500 |
 | phase generator at 400 kHz | 0.200 |
 | output path | 0.000 |
 
-The total is 14.13 uA against the cap of 14.5 uA.
+The total is 14.99 uA against the cap of 14.5 uA.
 
 ## Margins
 
