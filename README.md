@@ -29,7 +29,7 @@ The process kits are found through `$PDK_ROOT` (sky130A, ihp-sg13g2).
 | `classquare size --kit sky130` | designs/sky130/memory_cell.toml and doc/sky130/memory_cell_report.md |
 | `classquare size --kit sky130 --cell squarer` | designs/sky130/squarer.toml and doc/sky130/squarer_report.md, by optuna (3 minutes on six cores) |
 | `classquare size --kit sky130 --cell CELL` for output, steering and phases (all cells: `make size`) | designs/sky130/CELL.toml and doc/sky130/CELL_report.md; phases reads the memory cell's sizing, so it is sized after it |
-| `classquare size --kit sky130 --cell bias` | designs/sky130/bias.toml and doc/sky130/bias_report.md, after the squarer and the memory cell are sized and `make netlists` has run, because the reference budget runs the assembled cells (10 minutes on three cores at commit FILLME) |
+| `classquare size --kit sky130 --cell bias` | designs/sky130/bias.toml and doc/sky130/bias_report.md, after the squarer and the memory cell are sized and `make netlists` has run, because the reference budget runs the assembled cells (10 minutes on three cores at commit 43b288e) |
 | `classquare study --kit sky130 --cell squarer` (`make study`) | doc/sky130/squarer_study.md, the squarer's recorded attempts and TPE against random search (about 30 minutes on eight cores) |
 | `classquare render --kit sky130 [--cell CELL]` (`make netlists`) | build/sky130/netlist/CELL.spice and the views that its benches and sizing include |
 | `classquare draw --kit sky130 [--cell CELL]` (`make layout`) | build/sky130/layout/CELL.tcl and .mag, build/sky130/gds/CELL.gds |

@@ -56,7 +56,7 @@ benches/bias.sp runs the cell on an ideal 0.25 uA IBIAS, with the sized squarer 
 
 ## Results
 
-The rows below were measured by `make signoff` on the extracted cells (the squarer and the bias cell both extracted) at the working tree that became commit COMMIT, and the crossings by `signoff sim signoff/multiplier_sky130.toml bias --schematic` at the same tree. The bench is a DC operating point, so the schematic and the extracted cell give the same figures to the fourth digit.
+The rows below were measured by `make signoff` on the extracted cells (the squarer and the bias cell both extracted) with the cells and sizings of commit 43b288e, and the crossings by `signoff sim signoff/multiplier_sky130.toml bias --schematic` at the same tree. The bench is a DC operating point, so the schematic and the extracted cell give the same figures to the fourth digit.
 
 | Row | tt | ss at 125 C | ff at -40 C | Other cases |
 |---|---|---|---|---|

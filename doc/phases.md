@@ -78,7 +78,7 @@ The figures below are from `signoff sim signoff/multiplier_sky130.toml phases --
 | phases_reset | exactly 0 | 0 | every run |
 | phases_supply | at most 0.2 uA | 0.213 uA, missed | ss_hot, 45 % (0.206 to 0.213 uA) |
 
-With BIASN from the bias cell in place of the stand-in diode, on the extracted generator and the extracted bias cell (`signoff sim signoff/multiplier_sky130.toml phases` over the three corners and both duties, with the bias sizing and templates of commit COMMIT), the least figures are phases_gap 72.7 ns, phases_first_subphase 99.5 ns (ss_hot, 45 %), phases_s2_lead 347.2 ns and phases_cell2_gate 73.3 ns, every count is 4 and every edge and reset count 0, and phases_supply reads 0.703 to 0.721 uA, as with the stand-in.
+With BIASN from the bias cell in place of the stand-in diode, on the extracted generator and the extracted bias cell (`signoff sim signoff/multiplier_sky130.toml phases` over the three corners and both duties, with the bias sizing and templates of commit 43b288e), the least figures are phases_gap 72.7 ns, phases_first_subphase 99.5 ns (ss_hot, 45 %), phases_s2_lead 347.2 ns and phases_cell2_gate 73.3 ns, every count is 4 and every edge and reset count 0, and phases_supply reads 0.703 to 0.721 uA, as with the stand-in.
 
 The kill window ends 2.3 ns (ff_cold) to 5.1 ns (ss_hot) after cell 1's decode.
 

@@ -83,7 +83,7 @@ The figures below were made at commit 63397b8 by `make signoff` (`signoff run si
 | settle_na (nA) | 0.002 | 0.031 | 0.000 | | |
 | settle_half_na (nA) | 4.93 | 18.78 | 0.86 | | |
 
-The table above was made with the bias stand-in. With BIASQ, BIASN and VREF from the extracted bias cell (`signoff sim signoff/multiplier_sky130.toml squarer` and `squarer_step` on the extracted cells, with the bias sizing and templates of commit COMMIT), the node sits at VDD less one VGS of the bias cell's vn instead of the held 2.36 V, and the rows read:
+The table above was made with the bias stand-in. With BIASQ, BIASN and VREF from the extracted bias cell (`signoff sim signoff/multiplier_sky130.toml squarer` and `squarer_step` on the extracted cells, with the bias sizing and templates of commit 43b288e), the node sits at VDD less one VGS of the bias cell's vn instead of the held 2.36 V, and the rows read:
 
 | Figure | tt | ss at 125 C | ff at -40 C | ss at -40 C, 3.0 V | ss at -40 C, 3.3 V |
 |---|---|---|---|---|---|

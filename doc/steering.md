@@ -65,7 +65,7 @@ The figures below were made at commit c85a755 by `signoff sim signoff/multiplier
 | standing_ua (uA) | extracted | 0.401 | 0.392 | 0.439 |
 | standing_ua (uA) | schematic | 0.400 | 0.392 | 0.437 |
 
-With BIASN, BIASQ and VREF from the extracted bias cell (the same command with the bias sizing and templates of commit COMMIT), dump_mv reads 177.6, 226.9 and 149.9 mV and standing_ua 0.401, 0.413 and 0.398 uA at tt, ss at 125 C and ff at -40 C.
+With BIASN, BIASQ and VREF from the extracted bias cell (the same command with the bias sizing and templates of commit 43b288e), dump_mv reads 177.6, 226.9 and 149.9 mV and standing_ua 0.401, 0.413 and 0.398 uA at tt, ss at 125 C and ff at -40 C.
 
 The largest gap comes at the phase edges, where one input moves between IN and the dump node and the two nodes step apart: IN by the squarer's own input resistance, the dump node by the class-AB law until the amplifier restores it within about 1 us. With the phases settled the dump node is within 15 mV of IN. The extracted cell reads higher than the schematic because the wiring loads the output gates.
 
