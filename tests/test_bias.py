@@ -2,6 +2,7 @@ import shutil
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from classquare import cli, ngspice, render, sizing
@@ -183,3 +184,20 @@ def test_garbled_and_missing_sizing(tmp_path, sky130):
 def test_wrong_kit(capsys):
     assert cli.main(["render", "--kit", "nokit", "--cell", "bias"]) == 2
     assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+# mismatch against a second simulation
+def test_biasq_spread_against_the_diode_alone(tmp_path, sky130, models, committed, goal):
+    require("ngspice")
+    samples = 80
+    found = bias.line_spreads(sky130, models, committed, goal, tmp_path / "cell", samples=samples)
+    dq = committed.devices["dq"]
+    corner = sky130.corner("tt")
+    lines = ["BIASQ diode alone", sky130.library(corner, mismatch=True), f".temp {corner.temp:g}", "vdd vdd 0 3.3"]
+    for index in range(samples):
+        lines += [f"x{index} g{index} g{index} vdd vdd {sky130.model('pmos')} w={dq.w:g} l={dq.l:g}", f"i{index} g{index} 0 0.25u"]
+    lines += [".control", "op", "wrdata alone.dat " + " ".join(f"v(g{index})" for index in range(samples)), ".endc", ".end"]
+    ngspice.run(sky130, "\n".join(lines) + "\n", tmp_path / "alone", "alone", init=("set rndseed=11",))
+    alone = float(np.std(np.loadtxt(tmp_path / "alone" / "alone.dat", ndmin=2).ravel()[1::2], ddof=1))
+    # BIASQ is the diode's own voltage, so the two sigmas agree within the spread of an 80-sample estimate
+    assert found["BIASQ"][0] == pytest.approx(alone, rel=0.35)

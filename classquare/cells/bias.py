@@ -14,11 +14,8 @@ from . import squarer
 CELL = "bias"
 VIEWS = ("bias", "bias_loads")
 IBIAS_UA = 0.25
-# the IBIAS diode is four feed units, so a feed carries a quarter of IBIAS
-PIN_UNITS = 4
-# long and narrow feeds run in strong inversion, where they match best at a tenth of a microamp
-UNIT = (0.42, 16)
-LINE_LENGTH = 16
+# feeds are of the kit's least width, so that a feed unit carries the least current
+FEED_WIDTH = 0.42
 # every REFN line carries one feed unit, the least the cell makes without a tie-off
 REFN_FEEDS = 1
 CAPACITOR_SIDE = 5
@@ -32,7 +29,7 @@ VDDS = (3.0, 3.3, 3.6)
 # supply per uA of the squarer's whole zero-input current Io = 2 io (the architecture's supply section)
 SUPPLY_PER_IO = 1.55
 SPREAD_LIMIT_UA = 0.3
-QUARTER_STEPS = 24
+MOST_FEEDS = 24
 VREF_LENGTHS = (4, 8, 12, 16)
 LINES = ("BIASN", "BIASP", "BIASQ", "VREF", "REFN1", "REFP1", "REFN2", "REFP2")
 LOAD_OF = {"BIASN": "BIASN", "BIASP": "BIASP", "BIASQ": "BIASQ", "REFN1": "REFN", "REFN2": "REFN", "REFP1": "REFP", "REFP2": "REFP"}
@@ -202,20 +199,6 @@ def window_holds(window):
     return mi >= MARGIN and mhs >= MARGIN and floor >= 0
 
 
-def fit_width(make, goal, low=None, high=40.0):
-    """The width on the grid at which make(width) reaches goal, make rising with width."""
-    low = low or UNIT[0]
-    if make(low) > goal:
-        return low
-    if make(high) < goal:
-        raise ClassquareError(f"{CELL}: no width up to {high:g} um reaches the line's current")
-    for _ in range(40):
-        middle = (low + high) / 2
-        low, high = (middle, high) if make(middle) < goal else (low, middle)
-    width = round(high / sizing.GRID) * sizing.GRID
-    return round(width, 2)
-
-
 def build(kit, values):
     """A bias sizing from {device: (w, l, count)}, its capacitor and the lines' currents (uA)."""
     rules = CELLS[CELL]["devices"]
@@ -225,7 +208,7 @@ def build(kit, values):
     return Sizing(kit.name, CELL, devices, capacitors, dict(values["bias"]))
 
 
-def diode_width(models, kind, length, current, vgs, corner, low=UNIT[0], high=60.0):
+def diode_width(models, kind, length, current, vgs, corner, low=FEED_WIDTH, high=60.0):
     """The width on the grid whose diode carries current at vgs; below the kit's least width, that width."""
     def excess(width):
         return diode(models.transistor(kind, width, length, corner), current) - vgs
@@ -249,11 +232,11 @@ def least_width(kit, models, kind, length):
 def line_diode(kit, models, kind, length, feed_current, load, target, corner, feeds=1):
     """(width, feeds) of a line's diode: the fewest feed units whose diode is no narrower than least_width."""
     vgs = load.vgs(target, 0.0, LOAD_VDS)
-    for count in range(feeds, QUARTER_STEPS + 1):
+    for count in range(feeds, MOST_FEEDS + 1):
         width = diode_width(models, kind, length, count * feed_current, vgs, corner)
         if width >= least_width(kit, models, kind, length):
             return width, count
-    raise ClassquareError(f"{CELL}: no feed of up to {QUARTER_STEPS} units sets a {kind} line at {target * 1e6:.3g} uA")
+    raise ClassquareError(f"{CELL}: no feed of up to {MOST_FEEDS} units sets a {kind} line at {target * 1e6:.3g} uA")
 
 
 def size(kit, models=None, nets=None, squarer_sizing=None, memory_sizing=None, folder=Path("build") / "references"):
@@ -271,13 +254,13 @@ def size(kit, models=None, nets=None, squarer_sizing=None, memory_sizing=None, f
     v2 = squarer.Corner(kit, models, squarer_sizing, squarer.Case("tt", vdd)).v2
     vsg_q = load["BIASQ"].vgs(goal.replica_ua * 1e-6, 0.0, vdd - v2)
     values = {"dq": (diode_width(models, "pmos", mb.l, ibias, vsg_q, tt), mb.l, 1),
-              "ps": (UNIT[0], kit.devices["pmos"]["min_l"], 1)}
+              "ps": (FEED_WIDTH, kit.devices["pmos"]["min_l"], 1)}
 
     # BIASN, the NMOS master, on one PMOS feed of BIASQ's length, so that their ratio holds over the corners; the
     # feeds on BIASN have its length
-    feed_p = ("pmos", UNIT[0], mb.l)
-    feed_n = ("nmos", UNIT[0], goal.loads["BIASN"].l)
-    feed_r = ("pmos", UNIT[0], goal.loads["BIASP"].l)
+    feed_p = ("pmos", FEED_WIDTH, mb.l)
+    feed_n = ("nmos", FEED_WIDTH, goal.loads["BIASN"].l)
+    feed_r = ("pmos", FEED_WIDTH, goal.loads["BIASP"].l)
     values["pfm"] = (*feed_p[1:], 1)
     p_unit = models.transistor("pmos", *feed_p[1:], tt).current(vsg_q, 0.0, vdd - 1.0)
     vgs_n = load["BIASN"].vgs(goal.iamp_ua * 1e-6, 0.0, LOAD_VDS)
@@ -316,7 +299,7 @@ def size(kit, models=None, nets=None, squarer_sizing=None, memory_sizing=None, f
 
     # VREF: vp at mhs's current density, vn putting the node at the squarer's held node at tt and 3.3 V
     mhs = goal.loads["mhs"]
-    feeds = next(count for count in range(1, QUARTER_STEPS + 1)
+    feeds = next(count for count in range(1, MOST_FEEDS + 1)
                  if mhs.w * count * n_unit / (goal.iamp_ua * 1e-6) >= least_width(kit, models, "pmos", mhs.l))
     values["vp"] = (round(mhs.w * feeds * n_unit / (goal.iamp_ua * 1e-6), 2), mhs.l, 1)
     values["nsv"] = (*feed_n[1:], feeds)
@@ -329,7 +312,7 @@ def size(kit, models=None, nets=None, squarer_sizing=None, memory_sizing=None, f
             return Corner(kit, models, trial, goal.loads, tt, vdd).solve(v2)["node"]
 
         # a wider vn has the smaller VGS, so the node rises with its width
-        low, high = UNIT[0], VREF_WIDEST
+        low, high = FEED_WIDTH, VREF_WIDEST
         if node(low) > goal.vhold or node(high) < goal.vhold:
             continue
         for _ in range(30):
