@@ -1,14 +1,16 @@
 # CI time
 
-.ci/run installs the Python libraries into a virtual environment, runs the tests and runs `signoff run signoff/multiplier_sky130.toml` on the netlists and layouts that it has just built. The table gives what it measured in a clean clone with an empty HOME, held to two cores with `taskset -c 0,1` (commit ed8cc3d).
+.ci/run installs the Python libraries into a virtual environment, runs the tests and runs `signoff run signoff/multiplier_sky130.toml` on the netlists and layouts that it has just built. The table gives what it measured in a clean clone with an empty HOME, held to two cores with `taskset -c 0,1` (commit f26a29c).
 
 | Step | Runs | Seconds |
 |---|---|---|
-| venv, netlists and pytest (308 tests) | | 740 |
-| `make signoff`: layouts (five Magic runs) and the signoff run | | 258 |
-| signoff: drc, lvs and pex of memory_cell, squarer, output, steering and phases | | about 18 |
-| signoff: the benches on the extracted cells | 53 | 252 |
-| whole of .ci/run, the two steps together | | 999 |
+| venv, netlists and pytest (369 tests and 6 listed misses) | | 1,475 for pytest |
+| venv, layouts (six Magic runs) and the signoff run, the whole less pytest | | 412 |
+| signoff: drc, lvs and pex of memory_cell, squarer, output, steering, phases and bias | | about 20 |
+| signoff: the benches on the extracted cells | 68 | 367 |
+| whole of .ci/run, the two steps together | | 1,887 |
+
+The tests took 740 s at commit ed8cc3d. The bias cell's issue added about 735 s of them: the memory reference budget's transient of the assembled cells, two runs of 145,000 Newton iterations and about 90 s each (one step below cell 2's chosen reference, a listed miss), the bias bench at two corners and with a raised leg, the squarer bench with its sizing's io at three values, and the phase tests, which now run the generator on the bias cell. The bias bench is an operating point, run 15 times; its time was not measured alone and is taken as about 1 s a run below. The phase bench now includes the bias cell, and its six runs are still most of the signoff run's bench time.
 
 One run of the phase bench on the extracted generator at tt and 45 % duty takes 77 s of one core and 153,874 Newton iterations (`rusage totiter` added to the deck that signoff ran in that CI run, under `taskset -c 7`, commit ed8cc3d). It was about 14 s before the generator's repair (82 s for its six runs under `taskset -c 6,7`, commit f9b317c). Its largest step of 0.4 ns, which lets the edge count see a pulse of 0.5 ns, sets most of that cost: with ngspice's default chgtol in place of 1e-16 C the same run took 131,344 iterations and 67 s. The phase bench is the longest of the cell benches, and its six runs are most of the signoff run's bench time. The memory bench took 13 s for its 33 runs (`signoff sim signoff/multiplier_sky130.toml memory` under `taskset -c 6,7`, commit d5c5f22). The other benches are unchanged since commit f9b317c, where the same command gave steering 5.8 s (3 runs), squarer_step 3.5 s, squarer 2.4 s and output 1.4 s.
 
@@ -27,9 +29,10 @@ The locked rows need about 280 bench runs (design review, finding 7). The grid t
 | multiplier_sky130: memory | 33 | 0.54 | 18 |
 | multiplier_sky130: squarer and squarer_step | 8 | about 1 | 8 |
 | multiplier_sky130: phases (3 corners, 2 duties), steering and output (3 corners each) | 12 | 77, 2 and 0.5 | 470 |
+| multiplier_sky130: bias (the locked corners at three supplies, and six crossing cases) | 15 | about 1 | 15 |
 | multiplier_sky130: supply fault rerun | 3 | 40 | 120 |
 | multiplier_sg13g2: grid, grid_slow, memory, fault | 72 | 72, 144, 1, 72 | 3,057 |
 | cim_column_sky130 and cim_column_sg13g2: column, pattern, product | 144 | 5 | 720 |
-| total | 308 | | 5,953 |
+| total | 323 | | 5,968 |
 
-On two cores that is about 50 minutes of simulation, to which the tests (740 s on two cores) and DRC, LVS and extraction of the multiplier add more than 12 minutes, so the 60 minutes of CI do not close on two cores with these figures. The architecture's CI table gives 600 CPU seconds to the cell benches of both kits, and SKY130's alone now take 496, most of it the phase bench. This table is renewed whenever a bench changes.
+On two cores that is about 50 minutes of simulation, to which the tests (1,475 s on two cores at commit f26a29c) and DRC, LVS and extraction of the multiplier add more than 12 minutes, so the 60 minutes of CI do not close on two cores with these figures. The architecture's CI table gives 600 CPU seconds to the cell benches of both kits, and SKY130's alone now take about 511, most of it the phase bench. This table is renewed whenever a bench changes.
