@@ -26,9 +26,9 @@ def place(transistor, vgs, vsb, vds, switch=False):
                  transistor.vdsat(vgs, vsb, vds), switch)
 
 
-def diode(transistor, current):
-    """VGS of a diode-connected device carrying current."""
-    vgs = transistor.vgs(current, 0.0, 1.0)
+def diode(transistor, current, vsb=0.0):
+    """VGS of a diode-connected device carrying current, its bulk vsb from its source."""
+    vgs = transistor.vgs(current, vsb, 1.0)
     for _ in range(10):
-        vgs = transistor.vgs(current, 0.0, vgs)
+        vgs = transistor.vgs(current, vsb, vgs)
     return vgs

@@ -65,24 +65,14 @@ def targets(kit, squarer_sizing=None, memory_sizing=None):
     return Targets(chosen.bias["io_ua"] / d["m1"].count, chosen.bias["iamp_ua"], chosen.bias["vhold"], chosen.bias["io_ua"], loads)
 
 
-def body_diode(transistor, current, vsb):
-    """VGS of a diode-connected device with its bulk vsb from its source."""
-    vgs = transistor.vgs(current, vsb, 1.0)
-    for _ in range(10):
-        vgs = transistor.vgs(current, vsb, vgs)
-    return vgs
-
-
 class Corner:
     """The bias cell and the devices that its lines drive at one corner and supply, by the fitted device model."""
 
-    def __init__(self, kit, models, chosen, loads, corner, vdd, squarer_sizing=None):
+    def __init__(self, kit, models, chosen, loads, corner, vdd):
         self.kit, self.chosen, self.corner, self.vdd = kit, chosen, corner, vdd
         self.units = {name: models.transistor(entry.kind, entry.w, entry.l, corner) for name, entry in chosen.devices.items()}
         self.counts = {name: entry.count for name, entry in chosen.devices.items()}
         self.loads = {name: models.transistor(entry.kind, entry.w, entry.l, corner) for name, entry in loads.items()}
-        self.squarer = squarer_sizing
-        self.models = models
 
     def feed_p(self, name, line):
         """Current of the PMOS feed name into an NMOS line at line volts."""
@@ -131,7 +121,7 @@ class Corner:
         for _ in range(8):
             current = self.feed_n("nsv", vref)
             top = self.vdd - diode(self.units["vn"], current)
-            vref = top - body_diode(self.units["vp"], current, self.vdd - top)
+            vref = top - diode(self.units["vp"], current, self.vdd - top)
         legs["VREF"] = current
         hold = self.loads["mhl"].current(lines["BIASN"][0], 0.0, LOAD_VDS)
         node = top
