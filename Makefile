@@ -5,7 +5,9 @@ CLASSQUARE := $(VENV)/bin/classquare
 
 # cells drawn and signed off, each sized in designs/KIT/CELL.toml
 CELLS := memory_cell squarer output steering phases bias
-NETLISTS := $(CELLS:%=build/$(KIT)/netlist/%.spice)
+# the top cell, rendered from its own sizing file and every cell's; its layout is a later step
+TOP := multiplier
+NETLISTS := $(CELLS:%=build/$(KIT)/netlist/%.spice) build/$(KIT)/netlist/$(TOP).spice
 LAYOUTS := $(CELLS:%=build/$(KIT)/gds/%.gds)
 
 .PHONY: all netlists layout signoff test size study characterise report clean
@@ -20,6 +22,9 @@ $(CLASSQUARE): pyproject.toml
 
 build/$(KIT)/netlist/%.spice: $(CLASSQUARE) designs/$(KIT)/%.toml $(wildcard templates/$(KIT)/*.j2)
 	$(CLASSQUARE) render --kit $(KIT) --cell $*
+
+build/$(KIT)/netlist/$(TOP).spice: $(CLASSQUARE) $(wildcard designs/$(KIT)/*.toml) $(wildcard templates/$(KIT)/*.j2)
+	$(CLASSQUARE) render --kit $(KIT) --cell $(TOP)
 
 build/$(KIT)/gds/%.gds: $(CLASSQUARE) designs/$(KIT)/%.toml $(wildcard classquare/layout/*.py) $(wildcard templates/$(KIT)/*.j2)
 	$(CLASSQUARE) draw --kit $(KIT) --cell $*

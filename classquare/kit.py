@@ -17,6 +17,18 @@ class Corner:
     mim_scale: float = 1.0
 
 
+@dataclass(frozen=True)
+class Case:
+    """A kit corner at one supply."""
+
+    corner: str
+    vdd: float
+
+    @property
+    def name(self):
+        return f"{self.corner}_{self.vdd:g}v"
+
+
 class Kit:
     def __init__(self, data):
         self.data = data

@@ -102,6 +102,14 @@ CELLS = {
         # the feeds of the REFN lines are units of one device, and those on BIASN units of its diode
         "equal": (("pfr1", "pfr2"), ("nm", "nsp"), ("nm", "nsr1"), ("nm", "nsr2"), ("nm", "nsv")),
     },
+    "multiplier": {
+        # the top cell has no devices of its own: it wires the cells, each sized in its own file
+        "devices": {},
+        "capacitors": {},
+        # order: the input order (thesis Table 4), which the phase generator's sizing must name too; vout: where
+        # the benches hold IOUT, at the centre of the summing node's window
+        "bias": ("order", "vout"),
+    },
     "steering": {
         "devices": {
             "sxi": ("nmos", "switch from IX to IN"),

@@ -22,11 +22,11 @@ SOURCES = ("classquare/cells/squarer.py", "classquare/refit.py", "classquare/dev
            "templates/sky130/squarer_sizing.spice.j2", "designs/sky130/devices.toml")
 
 
-def commit():
-    """The commit the study ran at, marked where the sources that set its figures differ from it."""
+def commit(sources=None):
+    """The commit a run was made at, marked where the sources that set its figures differ from it."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], capture_output=True, text=True,
+        changed = subprocess.run(["git", "status", "--porcelain", "--", *(SOURCES if sources is None else sources)], capture_output=True, text=True,
                                  check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown (no git)"

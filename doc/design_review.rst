@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture found the faults below, a second review of the plan added four cases, a review of the work items for the squarer, phases, steering and output cells added five more, and a review of the multiplier's work items and a transient probe of the assembled cells added two that concern the phase generator. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row names the step that will cover it and the item stays in signoff/pending.
+The design review of the architecture found the faults below, a second review of the plan added four cases, a review of the work items for the squarer, phases, steering and output cells added five more, a review of the multiplier's work items and a transient probe of the assembled cells added two that concern the phase generator, and the review after the generator's repair three that concern the supply. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row names the step that will cover it and the item stays in signoff/pending.
 
 First review
 ------------
@@ -24,7 +24,7 @@ First review
      - The supply budget did not close at Ix = Iy = -2 uA (14.6 to 18.6 uA against 15 uA).
      - serious
      - Phase-by-phase budget, class-AB dump, replica at Io/4, no output bias, cell 2's reference counted, k as a lever, current as a hard cap.
-     - The squarer's sizing holds the tool's supply table at the worst grid point under a 14.5 uA cap (doc/sky130/squarer_report.md; the cap is tested just past its limit). The check against ngspice at the multiplier's worst point is classquare:supply_headroom_check, and the row is multiplier_sky130:spec:supply_current (step 3).
+     - The squarer's sizing holds the multiplier's supply table (classquare/supply.py) at its worst grid point, with what extraction adds, under a cap at the 14.0 uA supply budget (doc/sky130/squarer_report.md; the cap is tested just past its limit). The table agrees with the top cell's supply bench branch by branch (finding 30, tests/test_supply.py). The rows are supply_budget on the top cell and multiplier_sky130:spec:supply_current, which needs the grid bench (step 3).
    * - 3
      - Squarer non-linearity at microamp bias passed tt and failed ss at 125 C.
      - serious
@@ -215,3 +215,33 @@ Before the bias cell, the top cell and the whole layout were built, the plan and
      - moderate
      - VREF is VDD less one VGS of an isolated NMOS diode and one VSG of a replica of mhs, so the node rides VDD at VDD less VGS(vn), and both margins stay nearly constant from 3.0 to 3.6 V. The node sits at the squarer's 2.36 V at tt and 3.3 V and no lower than the law's floor of 1.9 V at 3.0 V.
      - Rows bias_node_window (the locked corners at 3.0, 3.3 and 3.6 V), bias_node_window_cold (ss, -40 C) and bias_node_window_fast_hot (ff, 125 C); tests/test_bias.py (a node just past each edge of the window rejected at 3.0 and 3.6 V).
+
+Review after the generator's repair
+-----------------------------------
+
+The multiplier probe, run without its filter on the schematic and on the cells' extracted netlists at the three locked corners, found that the block multiplies and that its supply and its grid's cost are the faults left. Finding 30 and the two that the next review added to it (32 and 36) concern the supply and are covered here; finding 31 belongs to the grid benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The tool's supply table named (+2, +2) the worst grid point and added the cells to 13.3 uA there, while the assembled cells drew 14.8 to 15.0 uA at (-2, -2) extracted: the dump node was a constant 2.5 uA, so an input drawn out of the block and fed from VDD through the dump node was not counted by its sign.
+     - serious
+     - The top cell and its supply bench (benches/supply.sp, five points after reset). The table (classquare/supply.py) gives each branch from its devices' currents phase by phase, the dump node by the sign of the dump current in each phase, on the bias cell's lines from ngspice; it agrees with the bench branch by branch (doc/sky130/supply_report.md). Own row supply_budget of 14.0 uA at every locked corner.
+     - tests/test_supply.py: the table against the bench at tt and at ff, -40 C and 3.3 V; the inputs' sign ignored or swapped fails it and moves the worst point to (+2, +2); a doubled branch fails it. Row supply_budget on the schematic (its figures and the extracted cells' in doc/multiplier.md).
+   * - 32
+     - A table corrected to the schematic and a cap applied to it would not see the 1.15 uA that extraction adds, so the squarer would not be sized again for the extracted block.
+     - serious
+     - The table carries one measured branch for what extraction adds at each locked corner (the extracted cells' assembly less the schematic), and the squarer's sizing applies its cap to the table with it.
+     - designs/sky130/supply_measured.toml from `classquare supply`; tests/test_squarer.py (the screen rejects a sizing just past the cap).
+   * - 36
+     - No row judged the supply over the 30 mismatch samples, and BIASQ's mismatch moves Io and the supply with it.
+     - serious
+     - Own row supply_current_mismatch: grid.idd_ua at most 15 uA in each of 30 samples.
+     - The row is in signoff/multiplier_sky130.toml and stays in signoff/pending until the grid bench exists; the supply bench's spread over 30 samples is in doc/multiplier.md.

@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from .. import equations, ngspice, refit, render
+from .. import equations, ngspice, refit, render, supply
 from ..errors import ClassquareError
+from ..kit import Case
 from ..markdown import table
 from ..points import diode, place
 from ..sizing import CELLS, Capacitor, Device, Sizing
@@ -17,15 +18,6 @@ VIEWS = ("squarer", "squarer_parameters", "squarer_sizing")
 # the sizing and study decks take the cell with its ideal bias, which no bench includes
 SIZING_VIEWS = ("squarer", "squarer_sizing")
 
-
-@dataclass(frozen=True)
-class Case:
-    corner: str
-    vdd: float
-
-    @property
-    def name(self):
-        return f"{self.corner}_{self.vdd:g}v"
 
 
 # the three locked corners, and ss at -40 C at 3.0 and 3.3 V
@@ -220,66 +212,114 @@ class Corner:
                 "amplifier": self.amplifier}
 
 
-# the supply table: the squarer's branches come from the equations, the rest from the architecture's table
-SUPPLY_CASE = Case("ff_cold", 3.6)
-SUPPLY_CAP_UA = 14.5
-# the plan's bias cell and cell 2 reference, which the squarer's sizing was run against; the design report's table
-# takes the bias cell's own figures in their place
-PLAN_BIAS_UA = {
-    "memory cell 2 standing reference": 1.5,
-    # the architecture's 1.45 uA less its V2 replica at io/4 (0.625 uA), which the squarer now holds
-    "bias less the V2 replica": 0.825,
-}
-NOT_BUILT_UA = {
-    "regulated-cascode amplifiers, four at 0.15 uA": 0.6,
-    "dump node holder and the unused input's mean": 2.5,
-    "phase generator at 400 kHz": 0.2,
-    "output path": 0.0,
-}
-# default order Ix, 0, Iy, Ix+Iy: the squarer sees each of these once in a multiplication
-PHASES = ("x", "0", "y", "x+y")
+# the supply cap: the multiplier's table (classquare/supply.py) with what extraction adds, at every locked corner,
+# held to the supply budget, so that a sizing sees the extracted block (design review, findings 30 and 32)
+SUPPLY_CAP_UA = supply.BUDGET_UA
+# squarer branches of the table, which a sizing changes; the rest stand as the committed design gives them
+SQUARER_BRANCHES = ("squarer_input", "k_output", "replica", "squarer_amplifier")
 
 
-def phase_inputs(x, y):
-    return {"x": x, "0": 0, "y": y, "x+y": x + y}
+@dataclass(frozen=True)
+class SupplyContext:
+    """What the squarer's supply cap takes from the rest of the block: the other cells' sizings, the bias cell's
+    lines from ngspice, the measured branches, and the table's rows other than the squarer's at every grid point."""
+
+    loaded: dict
+    lines: dict
+    measured: dict
+    others: dict
+    references: dict
 
 
-def bias_rows(kit):
-    """The bias cell's own VDD current and the memory instances' source references (uA), from its sizing file."""
-    from .. import sizing as sizings
+def reference_rule(kit, models, chosen, loaded):
+    """{instance: net reference (uA)} that the reference budget's rule gives the memory instances for the squarer
+    sized as chosen: its law sets the currents that each instance writes."""
+    from .. import references
 
-    bias = sizings.load(Path("designs") / kit.name / "bias.toml", kit).bias
-    return {"bias cell, IBIAS included": bias["idd_ua"], "memory references, REFP1 and REFP2": bias["iref_p1_ua"] + bias["iref_p2_ua"]}
+    cells = references.Cells(loaded["memory_cell"], chosen, loaded["output"])
+    refn = loaded["bias"].bias["iref_n2_ua"]
+    return {instance: verdict.net for instance, verdict in references.rules(kit, models, cells, refn).items()}
 
 
-def supply_table(kit, models, chosen, case=SUPPLY_CASE, bias=None):
-    """The whole multiplier's supply at the worst grid point (uA by branch), averaged over the four phases."""
-    cell = Corner(kit, models, chosen, case)
-    branches = {total: cell.supply(total * 1e-6) for total in SUMS}
-    worst = None
-    for x in refit.GRID:
-        for y in refit.GRID:
-            inputs = phase_inputs(x, y)
-            mean = {key: sum(branches[inputs[phase]][key] for phase in PHASES) / len(PHASES) * 1e6
-                    for key in branches[0]}
-            total = sum(mean.values())
-            if worst is None or total > worst[0]:
-                worst = (total, (x, y), mean)
-    _, point, mean = worst
-    rows = {"squarer and its mirror input, with the holder": mean["mirror_input"],
-            "memory branch at k": mean["k_output"],
-            "V2 replica": mean["replica"],
-            "squarer output cascode amplifier": mean["amplifier"],
-            **(PLAN_BIAS_UA if bias is None else bias), **NOT_BUILT_UA}
-    return point, rows
+def reference_legs(kit, models, loaded):
+    """{instance: the bias cell's REFP leg current over its line's current} at tt, by the fitted device model."""
+    from . import bias as bias_cell
+
+    tt = kit.corner("tt")
+    goal = bias_cell.targets(kit, loaded["squarer"], loaded["memory_cell"])
+    v2 = Corner(kit, models, loaded["squarer"], Case("tt", tt.vdd)).v2
+    solution = bias_cell.Corner(kit, models, loaded["bias"], goal.loads, tt, tt.vdd).solve(v2)
+    return {instance: solution["legs"][f"REFP{instance}"] / solution["lines"][f"REFP{instance}"][1] for instance in (1, 2)}
+
+
+def reference_cost(kit, models, chosen, context):
+    """(added block supply, added bias cell supply) in uA when the squarer sized as chosen moves the memory instances'
+    net references from the committed design's: each instance's source reference and the bias cell's leg for it."""
+    now, legs = context.references["nets"], context.references["legs"]
+    wanted = reference_rule(kit, models, chosen, context.loaded)
+    block = sum((wanted[instance] - now[instance]) * (1 + legs[instance]) for instance in now)
+    cell = sum((wanted[instance] - now[instance]) * legs[instance] for instance in now)
+    return block, cell
+
+
+def supply_context(kit, models, folder, netlists=None):
+    from . import bias as bias_cell
+    from . import multiplier
+
+    loaded = multiplier.parts(kit)
+    netlists = netlists or Path("build") / kit.name / "netlist"
+    lines = supply.bias_lines(kit, supply.LOCKED, Path(folder) / "lines", netlists)
+    measured = supply.load_measured(kit)
+    others = {}
+    for case in supply.LOCKED:
+        grid = supply.grid_table(kit, models, loaded, case, measured, lines)
+        extra = supply.measured_value(measured, supply.EXTRACTION, case)
+        others[case.name] = {point: sum(value for key, value in rows.items() if key not in SQUARER_BRANCHES) + extra
+                             for point, rows in grid.items()}
+    # the reference budget's rule for the committed squarer, the bias cell's legs for the REFP lines, and the bias
+    # cell's largest supply over the locked corners, against which a sizing's change of the references is counted
+    references = {"nets": reference_rule(kit, models, loaded["squarer"], loaded), "legs": reference_legs(kit, models, loaded),
+                  "bias_ua": max(lines[case.name]["idd_ua"] for case in supply.LOCKED), "bias_limit_ua": bias_cell.SUPPLY_UA}
+    return SupplyContext(loaded, lines, measured, others, references)
+
+
+def supply_table(kit, models, chosen, context):
+    """(case, worst grid point, {branch: uA}) of the multiplier's table with the sizing chosen for the squarer and the
+    rest of the block as context gives it, the measured extraction branch included, at the locked corner where its
+    total is largest."""
+    loaded = {**context.loaded, "squarer": chosen}
+    found = None
+    for case in supply.LOCKED:
+        cell = supply.Corner(kit, models, loaded, case, context.lines)
+        for point, rest in context.others[case.name].items():
+            rows = cell.squarer_branches(*point)
+            value = supply.total(rows) + rest
+            if found is None or value > found[3]:
+                found = (case, point, rows, value)
+    case, point, rows, _ = found
+    grid = supply.grid_table(kit, models, loaded, case, context.measured, context.lines, [point])
+    return case, point, supply.with_extraction({**grid[point], **rows}, context.measured, case)
+
+
+def cap_of(header):
+    """The supply cap (uA) that a sizing file's header names in its generator's command, the budget if none."""
+    import re
+
+    found = re.search(r"--cap (\S+?)`", header.split("\n")[0])
+    if not found:
+        return SUPPLY_CAP_UA
+    try:
+        return float(found.group(1))
+    except ValueError:
+        raise ClassquareError(f"{CELL}: the sizing's command names a cap of {found.group(1)!r} uA") from None
 
 
 def supply_total(rows):
-    return sum(rows.values())
+    return supply.total(rows)
 
 
 def within_cap(rows, cap=SUPPLY_CAP_UA):
-    return supply_total(rows) <= cap
+    return supply.within_budget(supply_total(rows), cap)
 
 
 def margins(kit, models, chosen, cases=CASES):
@@ -294,7 +334,14 @@ BATCH = 40
 UNITS = 4
 LENGTHS = (4, 8, 12, 16)
 MIRROR_LENGTHS = (2, 4, 8)
-BIAS_LENGTHS = (2, 4, 8)
+# mb runs at the current density at which the bias cell's BIASQ diode feeds it (the committed 2.2/4 um mb at
+# 0.5724 uA, commit 67ac75d), so that the bias cell's least-width feeds on BIASQ keep the currents that its legs
+# are sized for: a sizing with mb at 0.19 uA/um made the bias sizing add feed units, and the cell drew 1.62 uA
+# against its 1.25 uA row. Its width follows io, and its length is the diode's.
+MB_LENGTH = 4
+MB_DENSITY_UA_PER_UM = 0.26
+# values that follow from others rather than being drawn
+DERIVED = ("wb", "lb")
 # (mirror input units, k output units)
 RATIOS = {"1/3": (3, 1), "1/2": (2, 1), "2/3": (3, 2)}
 FIXED = {"mhs": (2, 4), "mhl": (1, 8), "ma": (2, 4), "ml": (1, 8)}
@@ -302,11 +349,18 @@ CAPACITOR_SIDE = 3
 BIAS = {"iamp_ua": 0.15, "vload": 1.3}
 HOLD_RANGE = (1.9, 2.7)
 WEAKER_SHARE = 0.15
-IO_RANGE = (2.0, 3.0)
-# the square law reads the supply 0.1 to 0.25 uA under the fitted model, so its bound on io keeps this much back
-LAW_SUPPLY_GUARD_UA = 0.3
+# from the weaker device's least io (weakest_io, 1.63 uA) to 3 uA
+IO_RANGE = (1.6, 3.0)
+# the square law reads the multiplier's table about 0.5 uA under the fitted model (the committed sizing at ss and
+# 125 C), so its bound on io keeps this much back
+LAW_SUPPLY_GUARD_UA = 0.6
 # a trial that breaks a constraint scores above every trial that keeps them
 PENALTY = 10.0
+
+
+def mb_width(io):
+    """mb's width (um) for io (uA) at the bias cell's BIASQ density, on the 0.05 um step of the study."""
+    return round(round(io / UNITS / MB_DENSITY_UA_PER_UM / 0.05) * 0.05, 2)
 
 
 def weakest_io(largest_input=4.0, share=WEAKER_SHARE):
@@ -332,16 +386,16 @@ def build(kit, values):
     return Sizing(kit.name, CELL, devices, capacitors, bias)
 
 
-def io_bounds(r3, k, low=IO_RANGE[0], high=IO_RANGE[1], step=0.05):
+def io_bounds(r3, k, others, low=IO_RANGE[0], high=IO_RANGE[1], step=0.05, cap=SUPPLY_CAP_UA):
     """(least, largest) io on the grid (uA) for which the square law keeps the supply cap and the full scale."""
     low = max(low, math.ceil(weakest_io() / step - 1e-9) * step)
     fits = [round(low + step * index, 2) for index in range(round((high - low) / step) + 1)]
-    fits = [io for io in fits if law_supply_ua(io, r3, k) <= SUPPLY_CAP_UA - LAW_SUPPLY_GUARD_UA
+    fits = [io for io in fits if law_supply_ua(io, r3, k, others) <= cap - LAW_SUPPLY_GUARD_UA
             and law_full_scale_na(io, r3, k) >= FULL_SCALE_NA]
     return (fits[0], fits[-1]) if fits else (low, low)
 
 
-def suggest(trial, fixed):
+def suggest(trial, fixed, others, cap=SUPPLY_CAP_UA):
     values = {}
 
     def pick(name, make):
@@ -355,29 +409,32 @@ def suggest(trial, fixed):
 
     # io is drawn inside the square law's bounds for the chosen r3 and k, so that few trials break the cap
     inputs, outputs = RATIOS[values["ratio"]]
-    low, high = io_bounds(values["n3"] / UNITS, outputs / inputs)
+    low, high = io_bounds(values["n3"] / UNITS, outputs / inputs, others, cap=cap)
     pick("io_ua", lambda: round((low + (high - low) * trial.suggest_float("io_share", 0.0, 1.0, step=0.05)) / 0.05) * 0.05)
     values["io_ua"] = round(values["io_ua"], 2)
     pick("vhold", lambda: trial.suggest_float("vhold", *HOLD_RANGE, step=0.02))
     pick("wi", lambda: trial.suggest_float("wi", 1.0, 8.0, step=0.25))
     pick("li", lambda: trial.suggest_categorical("li", MIRROR_LENGTHS))
-    pick("wb", lambda: trial.suggest_float("wb", 0.5, 4.0, step=0.05))
-    pick("lb", lambda: trial.suggest_categorical("lb", BIAS_LENGTHS))
+    pick("wb", lambda: mb_width(values["io_ua"]))
+    pick("lb", lambda: MB_LENGTH)
     pick("wc", lambda: trial.suggest_float("wc", 4.0, 24.0, step=0.5))
     values["vhold"] = round(values["vhold"], 2)
     return values
 
 
-def screen(kit, models, chosen):
+def screen(kit, models, chosen, context, cap=SUPPLY_CAP_UA):
     """(passes, penalty, figures) of the hand equations: the supply cap and the VDS margins at the extreme inputs."""
     try:
-        _, rows = supply_table(kit, models, chosen)
-        total = supply_total(rows)
+        _, _, rows = supply_table(kit, models, chosen, context)
         worst = min(margins_at(kit, models, chosen, (-4, 0, 4)).values())
+        block, cell = reference_cost(kit, models, chosen, context)
     except (ClassquareError, ValueError):
         return False, 10 * PENALTY, {}
-    figures = {"supply_ua": total, "margin_v": worst}
-    excess = max(total - SUPPLY_CAP_UA, 0.0) + max(MARGIN - worst, 0.0)
+    total = supply_total(rows) + block
+    bias_ua = context.references["bias_ua"] + cell
+    figures = {"supply_ua": total, "margin_v": worst, "bias_ua": bias_ua}
+    excess = (max(total - cap, 0.0) + max(MARGIN - worst, 0.0)
+              + max(bias_ua - context.references["bias_limit_ua"], 0.0))
     return excess == 0, PENALTY + excess, figures
 
 
@@ -403,15 +460,15 @@ def score(per_case):
     return worst
 
 
-def law_supply_ua(io, r3, k, amplifier=BIAS["iamp_ua"]):
-    """The supply table's total (uA) at the worst grid point by the square law, for io in uA."""
-    worst = 0.0
-    for x in refit.GRID:
-        for y in refit.GRID:
-            inputs = phase_inputs(x, y)
-            squared = sum(equations.squarer_law(io, r3, inputs[phase]) for phase in PHASES) / len(PHASES)
-            worst = max(worst, (1 + k) * (squared + amplifier))
-    return worst + io / UNITS + amplifier + sum(NOT_BUILT_UA.values()) + sum(PLAN_BIAS_UA.values())
+def law_supply_ua(io, r3, k, others, amplifier=BIAS["iamp_ua"]):
+    """The supply table's total (uA) with the squarer's branches by the square law, for io in uA; others gives each
+    case's rows other than the squarer's at every grid point (SupplyContext.others)."""
+    worst = -math.inf
+    for rows in others.values():
+        for (x, y), rest in rows.items():
+            squared = sum(equations.squarer_law(io, r3, supply.routed(x, y, phase)[0]) for phase in supply.PHASES) / len(supply.PHASES)
+            worst = max(worst, (1 + k) * (squared + amplifier) + io / UNITS + amplifier + rest)
+    return worst
 
 
 def law_full_scale_na(io, r3, k):
@@ -419,25 +476,33 @@ def law_full_scale_na(io, r3, k):
     return 1e3 * k * 2 * c2 * 4
 
 
-def start_values():
-    """The hand-equation starting point: r3 = 1, k = 1/2 and the largest io on the grid that the square law keeps
-    under the supply cap with a tenth of margin on the full scale."""
-    values = {"l1": 8, "w1": 2.0, "r2": 1.0, "n3": UNITS, "vhold": 2.3, "ratio": "1/2", "wi": 4.0, "li": 4,
-              "wb": 2.0, "lb": 4, "wc": 16.0}
+def start_values(others, cap=SUPPLY_CAP_UA):
+    """The hand-equation starting point: k = 1/2, the largest r3 (M3's units, from M1's count down) at which the
+    square law keeps the supply cap with a tenth of margin on the full scale at some io, and the largest such io
+    on the grid at or above the weaker device's least."""
+    # the shape of the sizing made before the supply was closed on the assembled block (io 2.3 uA, seed 7, best
+    # trial 166), whose held node keeps mhs's margin at ss and 125 C
+    values = {"l1": 8, "w1": 2.05, "r2": 1.0, "n3": UNITS, "vhold": 2.36, "ratio": "1/2", "wi": 3.5, "li": 4,
+              "lb": MB_LENGTH, "wc": 19.0}
     inputs, outputs = RATIOS[values["ratio"]]
-    k, r3 = outputs / inputs, values["n3"] / UNITS
-    steps = round((IO_RANGE[1] - IO_RANGE[0]) / 0.05)
-    for step in range(steps, -1, -1):
-        io = round(IO_RANGE[0] + 0.05 * step, 2)
-        if law_supply_ua(io, r3, k) <= SUPPLY_CAP_UA - LAW_SUPPLY_GUARD_UA and law_full_scale_na(io, r3, k) >= 1.1 * FULL_SCALE_NA:
-            return {**values, "io_ua": io}
-    return {**values, "io_ua": IO_RANGE[0]}
+    k = outputs / inputs
+    least = math.ceil(weakest_io() / 0.05 - 1e-9) * 0.05
+    steps = round((IO_RANGE[1] - least) / 0.05)
+    for n3 in range(UNITS, 1, -1):
+        r3 = n3 / UNITS
+        for step in range(steps, -1, -1):
+            io = round(least + 0.05 * step, 2)
+            if law_supply_ua(io, r3, k, others) <= cap - LAW_SUPPLY_GUARD_UA and law_full_scale_na(io, r3, k) >= 1.1 * FULL_SCALE_NA:
+                return {**values, "n3": n3, "io_ua": io, "wb": mb_width(io)}
+    return {**values, "io_ua": round(least, 2), "wb": mb_width(least)}
 
 
 def optimise(kit, models, folder, trials=TRIALS, seed=SEED, batch=BATCH, sampler="tpe", fixed=None, log=None,
-             workers=len(CASES), start=True):
+             workers=len(CASES), start=True, context=None, cap=SUPPLY_CAP_UA):
     """Run the optuna study; returns the study, whose trials carry their figures as user attributes."""
     import optuna
+
+    context = context or supply_context(kit, models, Path(folder) / "supply")
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     fixed = dict(fixed or {})
@@ -449,11 +514,11 @@ def optimise(kit, models, folder, trials=TRIALS, seed=SEED, batch=BATCH, sampler
         raise ClassquareError(f"unknown sampler {sampler!r}; use tpe or random")
     study = optuna.create_study(direction="minimize", sampler=chosen_sampler)
     if sampler == "tpe" and start:
-        start = start_values()
+        start = start_values(context.others, cap)
         inputs, outputs = RATIOS[start["ratio"]]
-        low, high = io_bounds(start["n3"] / UNITS, outputs / inputs)
+        low, high = io_bounds(start["n3"] / UNITS, outputs / inputs, context.others, cap=cap)
         start["io_share"] = round((start.pop("io_ua") - low) / (high - low) / 0.05) * 0.05 if high > low else 0.0
-        study.enqueue_trial({key: value for key, value in start.items() if key not in fixed})
+        study.enqueue_trial({key: value for key, value in start.items() if key not in fixed and key not in DERIVED})
 
     done = 0
     while done < trials:
@@ -461,11 +526,11 @@ def optimise(kit, models, folder, trials=TRIALS, seed=SEED, batch=BATCH, sampler
         asked = [study.ask() for _ in range(size)]
         sizings = []
         for trial in asked:
-            values = suggest(trial, fixed)
+            values = suggest(trial, fixed, context.others, cap)
             trial.set_user_attr("values", values)
             sizings.append(build(kit, values))
         with ProcessPoolExecutor(max_workers=workers) as pool:
-            screened = list(pool.map(screen, [kit] * size, [models] * size, sizings))
+            screened = list(pool.map(screen, [kit] * size, [models] * size, sizings, [context] * size, [cap] * size))
         candidates = []
         for trial, chosen, (passes, penalty, figures) in zip(asked, sizings, screened):
             for key, value in figures.items():
@@ -487,26 +552,29 @@ def optimise(kit, models, folder, trials=TRIALS, seed=SEED, batch=BATCH, sampler
     return study
 
 
-def size(kit, models=None, trials=TRIALS, seed=SEED, batch=BATCH, folder="build/size/squarer", log=None):
+def size(kit, models=None, trials=TRIALS, seed=SEED, batch=BATCH, folder="build/size/squarer", log=None, cap=SUPPLY_CAP_UA):
     """The best sizing of an optuna study, with a header that names its generator, seed and trial count."""
     from .. import device
 
     models = models or device.load(kit)
-    study = optimise(kit, models, folder, trials=trials, seed=seed, batch=batch, log=log)
+    study = optimise(kit, models, folder, trials=trials, seed=seed, batch=batch, log=log, cap=cap)
     best = study.best_trial
     if best.value >= PENALTY:
-        raise ClassquareError(f"{CELL}: none of {trials} trials kept the supply cap, the VDS margins and the full scale")
+        raise ClassquareError(f"{CELL}: none of {trials} trials kept the {cap:g} uA supply cap, the VDS margins, the bias "
+                              "cell's supply and the full scale")
     chosen = build(kit, best.user_attrs["values"])
     cases = best.user_attrs["cases"]
     command = f"classquare size --kit {kit.name} --cell {CELL}"
     if (trials, seed, batch) != (TRIALS, SEED, BATCH):
         command += f" --trials {trials} --seed {seed} --batch {batch}"
+    if cap != SUPPLY_CAP_UA:
+        command += f" --cap {cap:g}"
     chosen.header = "\n".join([
         f"generated by `{command}`; do not edit",
         f"optuna TPE sampler, seed {seed}, {trials} trials in batches of {batch}; best trial {best.number}",
         f"worst non-linearity {best.value:.3f} % over {', '.join(cases)} with an ideal memory, least full scale "
         f"{min(case['full_scale_na'] for case in cases.values()):.1f} nA, supply table {best.user_attrs['supply_ua']:.2f} uA "
-        f"against the {SUPPLY_CAP_UA:g} uA cap",
+        f"with what extraction adds and the memory references that its law needs, against the {cap:g} uA cap",
     ])
     return chosen
 
@@ -545,16 +613,23 @@ def report(kit, chosen, models=None, folder="build/report/squarer"):
     lines += table(["Case", "Zero-input output, model (uA)", "Ii^2 coefficient, model (nA/uA^2)", "Non-linearity, ngspice (%)",
                     "Full scale, ngspice (nA)", "V2, ngspice (V)", "Output node, ngspice (V)"], rows)
 
-    point, rows = supply_table(kit, models, chosen, bias=bias_rows(kit))
+    context = supply_context(kit, models, Path(folder) / "supply")
+    case, point, rows = supply_table(kit, models, chosen, context)
     lines += ["", "## Supply", "",
-              f"The supply table is taken at {SUPPLY_CASE.corner} and {SUPPLY_CASE.vdd:g} V at the worst grid point "
-              f"(Ix, Iy) = ({point[0]:+d}, {point[1]:+d}) uA, averaged over the four phases of the order Ix, 0, Iy, Ix+Iy. "
-              "The squarer's rows come from the fitted device model. The bias cell's own current (its largest over the "
-              f"kit's corners) and the memory references come from designs/{kit.name}/bias.toml, and the others from the "
-              "architecture's table. The sizing was run against the plan's 0.825 uA for the bias cell and 1.5 uA for "
-              "cell 2's reference.", ""]
-    lines += table(["Branch", "uA"], [[name, f"{value:.3f}"] for name, value in rows.items()])
-    lines += ["", f"The total is {supply_total(rows):.2f} uA against the cap of {SUPPLY_CAP_UA:g} uA.", "",
+              f"The multiplier's supply table (classquare/supply.py) is largest at {case.corner} and {case.vdd:g} V, at the "
+              f"grid point (Ix, Iy) = ({point[0]:+d}, {point[1]:+d}) uA, averaged over the four phases of the order Ix, 0, "
+              "Iy, Ix+Iy. Every branch comes from its devices' currents by the fitted device model on the bias cell's lines "
+              "from an ngspice operating point, with the squarer's io moved from tt as BIASQ moves it; the generator's "
+              f"branch and what extraction adds are measured (designs/{kit.name}/{supply.MEASURED_FILE}). "
+              "doc/sky130/supply_report.md holds the table against the supply bench.", ""]
+    block, _ = reference_cost(kit, models, chosen, context)
+    rows = {**rows, "references": block}
+    words = {**supply.BRANCHES, supply.EXTRACTION: supply.EXTRACTION_WORDS,
+             "references": "memory references that this law needs beyond those the bias cell is sized for, with their legs"}
+    lines += table(["Branch", "uA"], [[words[name], f"{value:.3f}"] for name, value in rows.items()])
+    cap = cap_of(chosen.header)
+    lines += ["", f"The total is {supply_total(rows):.2f} uA against the cap of {cap:g} uA that the sizing was run with; "
+              f"the supply budget is {SUPPLY_CAP_UA:g} uA.", "",
               "## Margins", "", f"VDS - VDSAT of every device at the nine input sums, least over the sums (mV); the limit is "
               f"{MARGIN * 1e3:.0f} mV.", ""]
     found = margins(kit, models, chosen)

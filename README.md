@@ -1,6 +1,6 @@
 # classquare
 
-classquare sizes switched-current (SI) circuits from hand equations, renders their netlists from Jinja2 templates, checks them in ngspice and draws them as Magic Tcl. Its proof is the four-phase quarter-square SI multiplier on SKY130 and SG13G2 at 3.3 V and microwatt bias, and a compute-in-memory column read through the same memory cell. The cells built so far on SKY130 are the SI memory cell (doc/memory_cell.md), the squarer (doc/squarer.md), the output cell (doc/output.md), the phase generator (doc/phases.md), the input steering (doc/steering.md) and the bias cell (doc/bias.md).
+classquare sizes switched-current (SI) circuits from hand equations, renders their netlists from Jinja2 templates, checks them in ngspice and draws them as Magic Tcl. Its proof is the four-phase quarter-square SI multiplier on SKY130 and SG13G2 at 3.3 V and microwatt bias, and a compute-in-memory column read through the same memory cell. The cells built so far on SKY130 are the SI memory cell (doc/memory_cell.md), the squarer (doc/squarer.md), the output cell (doc/output.md), the phase generator (doc/phases.md), the input steering (doc/steering.md) and the bias cell (doc/bias.md), and the top cell that wires them is measured at schematic level for its supply (doc/multiplier.md).
 
 ## On a fresh machine
 
@@ -27,10 +27,12 @@ The process kits are found through `$PDK_ROOT` (sky130A, ihp-sg13g2).
 |---|---|
 | `classquare characterise --kit sky130` | designs/sky130/devices.toml, the fitted device model |
 | `classquare size --kit sky130` | designs/sky130/memory_cell.toml and doc/sky130/memory_cell_report.md |
-| `classquare size --kit sky130 --cell squarer` | designs/sky130/squarer.toml and doc/sky130/squarer_report.md, by optuna (3 minutes on six cores) |
+| `classquare size --kit sky130 --cell squarer [--cap UA]` | designs/sky130/squarer.toml and doc/sky130/squarer_report.md, by optuna, its supply screened on the multiplier's table (doc/multiplier.md); needs `make netlists` and designs/sky130/supply_measured.toml (about 25 minutes on eight cores at this issue's tree, most of it the screen's reference rule) |
 | `classquare size --kit sky130 --cell CELL` for output, steering and phases (all cells: `make size`) | designs/sky130/CELL.toml and doc/sky130/CELL_report.md; phases reads the memory cell's sizing, so it is sized after it |
 | `classquare size --kit sky130 --cell bias` | designs/sky130/bias.toml and doc/sky130/bias_report.md, after the squarer and the memory cell are sized and `make netlists` has run, because the reference budget runs the assembled cells (10 minutes on three cores at commit 43b288e) |
 | `classquare study --kit sky130 --cell squarer` (`make study`) | doc/sky130/squarer_study.md, the squarer's recorded attempts and TPE against random search (about 30 minutes on eight cores) |
+| `classquare size --kit sky130 --cell multiplier` | designs/sky130/multiplier.toml and doc/sky130/multiplier_report.md: the input order and VOUT at the centre of the summing node's window, which it prints |
+| `classquare supply --kit sky130 --extracted build/signoff/multiplier_sky130/netlists` | the supply bench on the schematic and on the cells' extracted netlists of a signoff run at the three locked corners, designs/sky130/supply_measured.toml (the generator's branch and what extraction adds), doc/sky130/supply_report.md (the tool's table against the bench) and the test cases in tests/cases/supply; after `make signoff` (4 minutes on six cores) |
 | `classquare render --kit sky130 [--cell CELL]` (`make netlists`) | build/sky130/netlist/CELL.spice and the views that its benches and sizing include |
 | `classquare draw --kit sky130 [--cell CELL]` (`make layout`) | build/sky130/layout/CELL.tcl and .mag, build/sky130/gds/CELL.gds |
 | `classquare schedule --kit sky130 --cell phases` | the phase generator's edges over 26 multiplications at output steps of 1, 5 and 20 ns, compared with the 1 ns run (8 minutes on three cores at commit 9bfff98), after `make netlists` |

@@ -18,7 +18,7 @@ Sizes are in designs/sky130/bias.toml, written by `classquare size --kit sky130 
 |---|---|---|
 | IBIAS | current out | 0.25 uA sunk by the external source |
 | VDD, VSS | supply | 3.3 V (3.0 to 3.6 V) |
-| BIASQ | output | gate of the squarer's mb, 0.575 uA (io/4 for io = 2.3 uA) |
+| BIASQ | output | gate of the squarer's mb, 0.41 uA (io/4 for io = 1.65 uA) |
 | BIASN | output | gates of the 1/8 um amplifier loads (0.15 uA each) in the squarer and the memory cells, the steering cell's reference sink and the generator's ramp sinks |
 | BIASP | output | gates of the 1/8 um amplifier loads of the memory cells (0.15 uA each) |
 | VREF | output | gate of the squarer's mhs; the squarer's node sits at VDD less VGS(vn) |
@@ -27,21 +27,21 @@ Sizes are in designs/sky130/bias.toml, written by `classquare size --kit sky130 
 
 ## Sizing
 
-The hand equations on the fitted device model give each diode's first width. The model scales the fitted width nearest to a device's, and it reads mirrors between unlike geometries up to about 25 % apart (a 0.67/4 um PMOS diode against the 2.2/4 um mb, narrow feeds against 1 um loads). The sizing therefore trims the diodes of BIASQ, BIASN, BIASP, REFP1 and REFP2 in ngspice at tt until each load carries its target within 1 % or one width step, adding a feed unit where a diode would fall under the kit's least width. It then measures the net references at the four kit corners and raises the REFP targets until the least of them keeps the reference budget's figure. vn's width and length are chosen by the equations so that the squarer's node sits at its held node, 2.36 V, at tt and 3.3 V, and the squarer's node window is checked at every kit corner at 3.0, 3.3 and 3.6 V.
+The hand equations on the fitted device model give each diode's first width. The model scales the fitted width nearest to a device's, and it reads mirrors between unlike geometries up to about 25 % apart (a 0.67/4 um PMOS diode against a 2.2/4 um mb, narrow feeds against 1 um loads). The sizing therefore trims the diodes of BIASQ, BIASN, BIASP, REFP1 and REFP2 in ngspice at tt until each load carries its target within 1 % or one width step, adding a feed unit where a diode would fall under the kit's least width. It then measures the net references at the four kit corners and raises the REFP targets until the least of them keeps the reference budget's figure. vn's width and length are chosen by the equations so that the squarer's node sits at its held node (2.40 V) at tt and 3.3 V, and the squarer's node window is checked at every kit corner at 3.0, 3.3 and 3.6 V.
 
 The window needs mi's VSD at least its VDSAT and 100 mV, mhs's VSD at least its VDSAT and 100 mV, and the node at least 1.9 V, the floor of the squarer's law. With an ideal memory and the node held, the squarer's non-linearity at the five cases of its gate was at most 0.25 % with the node at 1.9 V, 0.18 % at 2.0 V and 0.11 % at 2.36 V, and the node above 2.5 V at 3.0 V drove mi out of saturation (a sweep of the held node in the squarer's sizing deck during this work).
 
 ## Reference budget
 
-classquare/references.py gives each memory instance its net reference, REFP less REFN. From the squarer's law at every corner, cell 1 writes +2.40 to +2.68 uA and cell 2 writes -0.136 to 0 uA. Each instance gets the least net reference, in steps of 0.05 uA, that keeps its memory transistor 15 % above cut-off (its least current at least 15 % of its largest), every device of the cell 100 mV from saturation, and the gate settled: seven time constants of C1 and C2 within the generator's shortest first sub-phase (1.301 us, extracted) and five of C1 within its shortest S2 lead (0.823 us). Cell 1 needs none. For cell 2 the settling rule gives 1.65 uA at ss and 125 C.
+classquare/references.py gives each memory instance its net reference, REFP less REFN. From the squarer's law at every corner, cell 1 writes +1.74 to +2.11 uA and cell 2 writes -0.18 to 0 uA (the squarer of the supply issue; +2.40 to +2.68 and -0.136 to 0 uA with the earlier one). Each instance gets the least net reference, in steps of 0.05 uA, that keeps its memory transistor 15 % above cut-off (its least current at least 15 % of its largest), every device of the cell 100 mV from saturation, and the gate settled: seven time constants of C1 and C2 within the generator's shortest first sub-phase (1.301 us, extracted) and five of C1 within its shortest S2 lead (0.823 us). Cell 1 needs none. For cell 2 the settling rule gives 1.70 uA with the squarer of the supply issue (1.65 uA with the earlier sizing).
 
-Cell 2's write is then run in a transient of the assembled cells from RESET_N at ss, 125 C and 45 % duty, stepping the net reference down from the rule's figure. The first flagged product must agree with the same point repeated within 0.5 nA, and every product must stay within 0.4 nA (half the memory's planned 0.8 nA) of the run at the rule's figure. The table in the design report gives every step. The write alone would allow 1.25 uA, where the first product after reset reads 0.34 nA off, but at that reference the cascode mc of cell 2 keeps only 61 mV at ss and -40 C. mc's margin needs 1.65 uA there, so cell 2's net reference stays at 1.65 uA, and REFP2 is trimmed so that the net is at least that at every kit corner.
+Cell 2's write is then run in a transient of the assembled cells from RESET_N at ss, 125 C and 45 % duty, stepping the net reference down from the rule's figure. The first flagged product must agree with the same point repeated within 0.5 nA, and every product must stay within 0.4 nA (half the memory's planned 0.8 nA) of the run at the rule's figure. The table in the design report gives every step. The write alone would allow 1.25 uA, where the first product after reset reads 0.34 nA off, but at that reference the cascode mc of cell 2 keeps only 61 mV at ss and -40 C. mc's margin needs 1.70 uA there, so cell 2's net reference stays at 1.70 uA, and REFP2 is trimmed so that the net is at least that at every kit corner.
 
 ## Supply and mismatch
 
-The cell draws 1.15 uA at tt (IBIAS included) and at most 1.22 uA over the kit's corners in ngspice. The supply table (doc/sky130/squarer_report.md) takes the largest, and the cell's row bias_supply holds it to 1.25 uA. The table also takes REFP1 and REFP2 from bias.toml in place of the plan's 1.5 uA for cell 2's reference.
+The cell draws 1.12 uA at tt (IBIAS included) and 1.14 uA at ff and -40 C in ngspice, and its row bias_supply holds it to 1.25 uA. The multiplier's supply table (classquare/supply.py) takes the cell's current and its lines from an ngspice operating point of the bias bench at each case.
 
-Each leg's mismatch moves its line. The design report gives the sigma of every line's voltage over 200 samples of the kit's mismatch models, the sigma that it gives its load's current, and the block supply that moves by three sigma. BIASQ's diode carries IBIAS itself, with no feed chain, and has mb's density, so it cannot be scaled further, and its three-sigma spread of about 1.2 uA is over the 0.3 uA allowed (classquare:biasq_mismatch in signoff/pending). A separate BIASQ leg of mb's full size behind the feed chain would cost 0.575 uA more and match no better, because the chain's own mismatch adds to the diode's. mb's own mismatch moves Io by as much again, so the lever is mb's geometry in the squarer's next sizing.
+Each leg's mismatch moves its line. The design report gives the sigma of every line's voltage over 200 samples of the kit's mismatch models, the sigma that it gives its load's current, and the block supply that moves by three sigma. BIASQ's diode carries IBIAS itself, with no feed chain, and has mb's density, so it cannot be scaled further, and its three-sigma spread of about 0.78 uA (1.24 uA with the earlier squarer) is over the 0.3 uA allowed (classquare:biasq_mismatch in signoff/pending). A separate BIASQ leg of mb's full size behind the feed chain would cost mb's current again and match no better, because the chain's own mismatch adds to the diode's. mb's own mismatch moves Io by as much again, so the lever is mb's geometry in the squarer's next sizing.
 
 ## Bench
 
@@ -56,16 +56,16 @@ benches/bias.sp runs the cell on an ideal 0.25 uA IBIAS, with the sized squarer 
 
 ## Results
 
-The rows below were measured by `make signoff` on the extracted cells (the squarer and the bias cell both extracted) with the cells and sizings of commit 43b288e, and the crossings by `signoff sim signoff/multiplier_sky130.toml bias --schematic` at the same tree. The bench is a DC operating point, so the schematic and the extracted cell give the same figures to the fourth digit.
+The rows below were measured by `make signoff` on the extracted cells (the squarer and the bias cell both extracted) with the cells and sizings of the supply issue's commit (the squarer sized again for the supply, io = 1.65 uA, doc/multiplier.md). The bench is a DC operating point, so the schematic and the extracted cell give the same figures to the fourth digit. The crossings were last run by `signoff sim signoff/multiplier_sky130.toml bias --schematic` at commit 43b288e, with the earlier sizing, and were not run again.
 
 | Row | tt | ss at 125 C | ff at -40 C | Other cases |
 |---|---|---|---|---|
-| bias_supply (uA) | 1.200 | 1.182 | 1.217 | 1.255 at ff, 125 C and 3.6 V, outside the row's cases |
-| bias_node_window, least over 3.0 to 3.6 V (mV) | 136.9 | 159.2 | 111.7 | |
-| bias_node_window_cold, ss at -40 C (mV) | | | | 55.7 at 3.0 V, the node 56 mV over the law's floor |
-| bias_node_window_fast_hot, ff at 125 C (mV) | | | | 112.8 at 3.0 V |
+| bias_supply (uA) | 1.123 | 1.115 | 1.139 | |
+| bias_node_window, least over 3.0 to 3.6 V (mV) | 145.6 | 166.6 | 119.6 | |
+| bias_node_window_cold, ss at -40 C (mV) | | | | 104.0 at 3.0 V |
+| bias_node_window_fast_hot, ff at 125 C (mV) | | | | 104.8 at 3.0 V |
 
-The squarer's node at 3.3 V is 2.336 V at tt, 2.386 V at ss and 125 C and 2.311 V at ff and -40 C, against the 2.36 V that its sizing held. At tt its io on the real lines is 2.314 uA, 0.6 % over the sizing's 2.3 uA. Over the kit's four corners the net reference of cell 2 is 1.67 to 1.94 uA, at least the budget's 1.65 uA. The squarer's gate rows, measured with its BIASQ, BIASN and VREF from the extracted bias cell in the same run, stayed inside their limits: squarer_nonlinearity 0.121 to 0.210 %, squarer_nonlinearity_cold 0.135 and 0.223 %, squarer_full_scale 232 to 258 nA.
+The squarer's node at 3.3 V is 2.380 V at tt, 2.451 V at ss and 125 C and 2.337 V at ff and -40 C, against the 2.40 V that its sizing holds. At tt its io on the real lines is 1.675 uA, 1.5 % over the sizing's 1.65 uA (1.593 to 1.762 uA over the locked corners). REFP2 carries 1.93 uA at tt, 2.10 uA at ss and 125 C and 1.78 uA at ff and -40 C, so cell 2's net reference keeps the budget's 1.70 uA. The squarer's gate rows, measured with its BIASQ, BIASN and VREF from the extracted bias cell in the same run, stayed inside their limits: squarer_nonlinearity 0.147 to 0.347 %, squarer_nonlinearity_cold 0.327 and 0.225 %, squarer_full_scale 315 to 344 nA.
 
 ## Layout
 

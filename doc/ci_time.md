@@ -18,6 +18,12 @@ The slowest tests are the phase generator's schedule at 1, 5 and 20 ns output st
 
 One memory bench run on the extracted cell takes 0.54 s of one core (commit 96d998a), because signoff loads only the model sections that the netlist uses.
 
+## The supply bench
+
+benches/supply.sp runs the top cell at schematic level through reset and five multiplications (53 us) at a 20 ns output step with chgtol 3e-16 C. One run at tt took 86 s of one core and 102,499 Newton iterations (`signoff sim signoff/multiplier_sky130.toml supply --schematic --corner tt`, alone on an eight-core machine, before the squarer was sized again); with the committed sizing the tt run takes 101,694 iterations on the schematic and 91,372 on the cells' extracted netlists (doc/sky130/supply_report.md). signoff runs it at the three locked corners, about 270 CPU seconds. `classquare supply` runs six at once, in about 4 minutes on eight cores.
+
+The squarer's sizing tests now build the multiplier's supply table: a context of three operating points of the bias bench and the reference budget's rule, and the screen at about 20 s a sizing, most of it the rule. tests/test_supply.py runs two operating points and the table over the 5x5 grid at two cases.
+
 ## Extrapolation to the full table
 
 The locked rows need about 280 bench runs (design review, finding 7). The grid targets are the architecture's and are not measured yet: 40 s a grid run on SKY130 and 72 s on SG13G2 on the extracted block, twice that at the 100 kHz clock of grid_slow, and 5 s for each column bench run. The 1 s for a memory run on SG13G2 is an estimate from SKY130's 0.54 s. SG13G2's own phase, steering and output benches are not counted.
@@ -31,8 +37,9 @@ The locked rows need about 280 bench runs (design review, finding 7). The grid t
 | multiplier_sky130: phases (3 corners, 2 duties), steering and output (3 corners each) | 12 | 77, 2 and 0.5 | 470 |
 | multiplier_sky130: bias (the locked corners at three supplies, and six crossing cases) | 15 | about 1 | 15 |
 | multiplier_sky130: supply fault rerun | 3 | 40 | 120 |
+| multiplier_sky130: supply (3 corners, schematic) | 3 | 86 | 258 |
 | multiplier_sg13g2: grid, grid_slow, memory, fault | 72 | 72, 144, 1, 72 | 3,057 |
 | cim_column_sky130 and cim_column_sg13g2: column, pattern, product | 144 | 5 | 720 |
-| total | 323 | | 5,968 |
+| total | 326 | | 6,226 |
 
 On two cores that is about 50 minutes of simulation, to which the tests (1,475 s on two cores at commit f26a29c) and DRC, LVS and extraction of the multiplier add more than 12 minutes, so the 60 minutes of CI do not close on two cores with these figures. The architecture's CI table gives 600 CPU seconds to the cell benches of both kits, and SKY130's alone now take about 511, most of it the phase bench. This table is renewed whenever a bench changes.

@@ -29,17 +29,11 @@ Every transistor is a thick-oxide device (nfet_g5v0d10v5, pfet_g5v0d10v5), and c
 
 ## Sizing
 
-`classquare size --kit sky130 --cell squarer` runs an optuna study (TPE sampler, fixed seed and trial count, both written into the sizing file). It draws the unit size and length of M1 and M2, M2's width ratio, M3's unit count, io, the held node voltage, the mirror ratio k (1/3, 1/2 or 2/3), the mirror's units, mb and the output cascode's width. The first trial is the hand-equation point (r3 = 1, k = 1/2 and the largest io that the square law keeps under the supply cap with a tenth of margin on the full scale), and the square law also bounds io for each r3 and k.
+`classquare size --kit sky130 --cell squarer` runs an optuna study (TPE sampler, fixed seed and trial count, both written into the sizing file). It draws the unit size and length of M1 and M2, M2's width ratio, M3's unit count, io (from the weaker device's least, 1.65 uA, to 3 uA), the held node voltage, the mirror ratio k (1/3, 1/2 or 2/3), the mirror's units, mb and the output cascode's width. The first trial is the hand-equation point: k = 1/2, the largest r3 and then the largest io that the square law keeps under the supply cap with a tenth of margin on the full scale, with the shape of the sizing made before the supply was closed on the assembled block; the square law also bounds io for each r3 and k.
 
-Each trial is screened by the hand equations on the fitted device model before it is simulated. The supply table of the whole multiplier, with the architecture's figures for the cells not built yet, must stay at or under 14.5 uA at the worst grid point at ff, -40 C and 3.6 V, and every device must keep 100 mV of VDS margin at -4, 0 and +4 uA in every case. A trial that passes is simulated with the other trials of its batch in one ngspice run a case. The objective is the worst non-linearity over the five cases of the gate, with a penalty where the full scale falls under 200 nA.
+Each trial is screened by the hand equations on the fitted device model before it is simulated. The whole multiplier's supply table (classquare/supply.py, doc/multiplier.md) with the trial's squarer, the measured branch for what extraction adds, and the change in the memory instances' net references that the trial's law needs (the reference budget's rule, with the bias cell's legs for them) must stay at or under the cap at its worst grid point at every locked corner; the bias cell's own supply must stay under its 1.25 uA row; and every device must keep 100 mV of VDS margin at -4, 0 and +4 uA in every case. The cap is the 14.0 uA supply budget unless `--cap` names another. A trial that passes is simulated with the other trials of its batch in one ngspice run a case. The objective is the worst non-linearity over the five cases of the gate, with a penalty where the full scale falls under 200 nA.
 
-| Case | Corner | Temperature | VDD |
-|---|---|---|---|
-| tt_3.3v | tt | 27 C | 3.3 V |
-| ss_hot_3.3v | ss | 125 C | 3.3 V |
-| ff_cold_3.3v | ff | -40 C | 3.3 V |
-| ss_cold_3v | ss | -40 C | 3.0 V |
-| ss_cold_3.3v | ss | -40 C | 3.3 V |
+At the 14.0 uA budget no trial of the 240 passed the screen: the closest was 0.046 uA over it (attempt 3 in doc/multiplier.md). designs/sky130/squarer.toml is therefore the study run with `--cap 14.5`, its command in its first line: io = 1.65 uA, r3 = 1, k = 1/2, 0.176 % worst non-linearity with an ideal memory and a table of 14.22 uA. The sizing before it (io = 2.3 uA, M1 of 2.05/8 um) had been made under a 14.5 uA cap on the plan's table at ff, -40 C and 3.6 V, and drew 16.2 uA on the extracted cells' assembly. doc/squarer_study.md was made under that earlier cap and was not run again.
 
 The recorded attempts over io, M3's shift, length, the held node voltage and k, and TPE against random search, are in doc/squarer_study.md.
 
@@ -72,6 +66,18 @@ The rows of signoff/multiplier_sky130.toml that judge the squarer are its own, n
 The limits are 1.0 % less the memory's planned 0.4 %, and a full scale at which the memory's planned 0.8 nA stays at 0.4 %. The cold cases run from the ss corner (passives high) with the temperature and supply set.
 
 ## Results
+
+With the sizing of the supply issue (io = 1.65 uA, M1 of 1.25/8 um, mb 1.6/4 um), `make signoff` on this issue's tree, with BIASQ, BIASN and VREF from the extracted bias cell, gave:
+
+| Row | tt | ss at 125 C | ff at -40 C | ss at -40 C, 3.0 V | ss at -40 C, 3.3 V |
+|---|---|---|---|---|---|
+| squarer_nonlinearity, squarer_nonlinearity_cold (%) | 0.147 | 0.347 | 0.295 | 0.327 | 0.225 |
+| squarer_full_scale, squarer_full_scale_cold (nA) | 329.6 | 315.1 | 343.8 | 331.0 | 328.5 |
+| squarer_settling, stretch (nA) | 0.029 | 0.258 | 0.025 | | |
+| io_ua on the real lines (uA) | 1.675 | 1.762 | 1.593 | | |
+| squarer.area_um2 | 2,104.4 | | | | |
+
+The rest of this section is the earlier sizing (io = 2.3 uA), kept for its crossings and layout notes, which were not run again with the new one.
 
 The figures below were made at commit 63397b8 by `make signoff` (`signoff run signoff/multiplier_sky130.toml`) on the extracted layout, and the last two columns by `signoff sim signoff/multiplier_sky130.toml squarer` with the options shown. The DC bench sees the extracted devices and not the wiring capacitance, so the schematic gives the same non-linearity to four digits.
 

@@ -7,14 +7,14 @@ Every figure below is predicted by the hand equations on the fitted device model
 
 ## Switches
 
-A switch must drop at most 50 mV at 4 uA with both ends at 1.474 V, the highest V(IN) of the squarer at +/-4 uA over the corners plus the dump node's 300 mV allowance.
+A switch must drop at most 50 mV at 4 uA with both ends at 1.562 V, the highest V(IN) of the squarer at +/-4 uA over the corners plus the dump node's 300 mV allowance.
 
 | Corner | On-resistance (kOhm) | Drop at 4 uA (mV) |
 |---|---|---|
-| tt | 7.2 | 28.8 |
-| ss_hot | 11.4 | 45.7 |
-| ff_cold | 6.3 | 25.2 |
-| ss_cold | 6.8 | 27.2 |
+| tt | 7.6 | 30.5 |
+| ss_hot | 12.4 | 49.4 |
+| ff_cold | 6.6 | 26.4 |
+| ss_cold | 7.3 | 29.3 |
 
 ## Holder
 
@@ -22,10 +22,10 @@ The loop gain is the amplifier's gain at gn times the outputs' gm over their gds
 
 | Corner | Standing (uA) | Offset (mV) | Loop gain | Open Rout (MOhm) | Closed Rout (kOhm) | Sink reach (uA) | Source reach (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.381 | +8.1 | 11045 | 38 | 3.47 | 523.7 | 419.2 |
-| ss_hot | 0.412 | +13.4 | 8580 | 42 | 4.92 | 322.8 | 329.0 |
-| ff_cold | 0.346 | +5.2 | 12494 | 35 | 2.84 | 728.8 | 522.0 |
-| ss_cold | 0.395 | +2.0 | 14443 | 37 | 2.55 | 726.1 | 468.9 |
+| tt | 0.381 | +8.2 | 11050 | 38 | 3.48 | 541.1 | 418.2 |
+| ss_hot | 0.411 | +13.4 | 8621 | 43 | 4.93 | 339.5 | 327.8 |
+| ff_cold | 0.346 | +5.2 | 12483 | 36 | 2.85 | 742.8 | 521.2 |
+| ss_cold | 0.394 | +2.0 | 14419 | 37 | 2.56 | 747.5 | 467.8 |
 
 ## Currents and nodes
 
@@ -33,10 +33,10 @@ Standing currents by leg, and the output gates at no dump current and at 4 uA ei
 
 | Corner | PMOS reference (nA) | NMOS reference (nA) | Tail (nA) | Control (nA) | mp (nA) | mn (nA) | gn / gp at 0 (V) | at +4 uA (V) | at -4 uA (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 35.0 | 37.8 | 70.7 | 70.0 | 167.9 | 167.9 | 0.696 / 2.369 | 0.879 / 2.396 | 0.671 / 2.167 |
-| ss_hot | 36.9 | 40.8 | 76.5 | 73.8 | 183.8 | 183.8 | 0.578 / 2.510 | 0.809 / 2.546 | 0.546 / 2.266 |
-| ff_cold | 32.3 | 34.2 | 63.7 | 64.5 | 151.1 | 151.1 | 0.769 / 2.281 | 0.917 / 2.302 | 0.749 / 2.109 |
-| ss_cold | 38.3 | 39.2 | 73.8 | 76.6 | 166.7 | 166.7 | 0.844 / 2.183 | 0.990 / 2.205 | 0.822 / 2.011 |
+| tt | 35.0 | 37.8 | 70.4 | 70.0 | 167.9 | 167.9 | 0.696 / 2.369 | 0.878 / 2.396 | 0.671 / 2.167 |
+| ss_hot | 36.9 | 40.8 | 76.3 | 73.8 | 183.8 | 183.8 | 0.578 / 2.510 | 0.808 / 2.546 | 0.546 / 2.266 |
+| ff_cold | 32.3 | 34.2 | 63.6 | 64.5 | 151.1 | 151.1 | 0.769 / 2.281 | 0.917 / 2.302 | 0.749 / 2.109 |
+| ss_cold | 38.3 | 39.2 | 73.5 | 76.6 | 166.6 | 166.6 | 0.843 / 2.183 | 0.989 / 2.205 | 0.822 / 2.011 |
 
 ## Stability
 
@@ -61,14 +61,14 @@ VDS - VDSAT of every device, least over the dump currents 0 and +/-4 uA (mV); th
 | rns | 1.6/1 x 1 | 1585 | 1828 | 1435 | 1269 |
 | rn1 | 1.6/1 x 1 | 642 | 508 | 726 | 800 |
 | rn2 | 1/1 x 1 | 900 | 739 | 995 | 1087 |
-| mt | 1.6/1 x 2 | 938 | 1048 | 872 | 766 |
-| mpi | 2/4 x 1 | 1332 | 1241 | 1389 | 1421 |
-| mpd | 2/4 x 1 | 1427 | 1375 | 1455 | 1496 |
-| mnd | 1/4 x 1 | 715 | 586 | 800 | 857 |
+| mt | 1.6/1 x 2 | 909 | 1008 | 853 | 736 |
+| mpi | 2/4 x 1 | 1360 | 1281 | 1407 | 1450 |
+| mpd | 2/4 x 1 | 1456 | 1415 | 1473 | 1526 |
+| mnd | 1/4 x 1 | 715 | 585 | 800 | 857 |
 | mnm | 1/4 x 1 | 604 | 457 | 699 | 768 |
 | mfp | 1.6/1 x 2 | 836 | 664 | 938 | 1039 |
 | mfn | 1.6/1 x 2 | 620 | 482 | 708 | 780 |
-| mcp | 1/1 x 1 | 1431 | 1625 | 1311 | 1141 |
-| mcn | 1/1 x 1 | 1435 | 1644 | 1312 | 1139 |
-| mp | 1.6/1 x 4 | 2116 | 2119 | 2119 | 2070 |
-| mn | 1.6/1 x 4 | 923 | 850 | 967 | 1013 |
+| mcp | 1/1 x 1 | 1431 | 1625 | 1311 | 1142 |
+| mcn | 1/1 x 1 | 1435 | 1643 | 1311 | 1138 |
+| mp | 1.6/1 x 4 | 2080 | 2068 | 2096 | 2033 |
+| mn | 1.6/1 x 4 | 958 | 900 | 990 | 1050 |
