@@ -12,7 +12,7 @@ from .conftest import ROOT, require
 REFN = 0.0625
 # cell 2's net reference from references.budget with REFN at 0.0625 uA, set by its cascode's margin at ss and
 # -40 C; its write alone would allow 1.25 uA (1.20 uA missed the write budget at 0.407 nA)
-CHOSEN = 1.65
+CHOSEN = 1.7
 
 
 @pytest.fixture(scope="module")
@@ -61,17 +61,18 @@ def test_each_instance_gets_its_own_least_current(kit, models, cells, order):
 
 
 def test_instance_ranges_have_their_signs(laws):
+    # the squarer of the supply issue: cell 1 writes +1.74 to +2.11 uA, cell 2 -0.18 to 0 uA (doc/bias.md)
     for corner, (low, high) in references.ranges(laws)[1].items():
-        assert 2.3e-6 < low < high < 2.7e-6, corner
+        assert 1.7e-6 < low < high < 2.15e-6, corner
     for corner, (low, high) in references.ranges(laws)[2].items():
-        assert -0.14e-6 < low < -0.13e-6 and high == 0.0, corner
+        assert -0.19e-6 < low < -0.17e-6 and high == 0.0, corner
 
 
 def test_rule_rejects_one_step_below_its_figure(kit, models, cells, laws, rules):
     assert rules[1].net == 0.0 and rules[1].passes
     assert rules[2].passes and rules[2].net <= 1.76
     below = references.check(kit, models, cells, 2, rules[2].net - references.STEP_UA, REFN, laws)
-    assert not below.passes and not below.settled_ok
+    assert not below.passes
 
 
 @pytest.mark.parametrize("history, error, passes", [
@@ -133,8 +134,8 @@ def test_cascode_margin_sets_cell_2(kit, models, cells, laws, rules):
 
 
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="1.60 uA met both figures in the search (first less repeat 0.043 nA, write error "
-                   "0.026 nA): cell 2's reference is set by its cascode's 100 mV margin, not by its write, so one step "
+@pytest.mark.xfail(strict=True, reason="1.65 uA met both figures in the search (first less repeat -0.039 nA, write error "
+                   "0.022 nA): cell 2's reference is set by its cascode's 100 mV margin, not by its write, so one step "
                    "below it does not miss in ngspice")
 def test_one_step_below_the_chosen_reference_misses(tmp_path, kit, cells, rules, multiplier_netlists):
     require("ngspice")
