@@ -31,10 +31,10 @@ The multiplier's supply table (classquare/supply.py) is largest at ss_hot and 3.
 | steering holder's source mp on the dump node | 2.130 |
 | bias cell, IBIAS included | 1.115 |
 | phase generator (measured on the schematic) | 0.185 |
-| what extraction adds (measured: extracted cells' assembly less the schematic) | 0.989 |
+| what extraction adds (measured: extracted cells' assembly less the schematic) | 1.012 |
 | memory references that this law needs beyond those the bias cell is sized for, with their legs | 0.000 |
 
-The total is 14.21 uA against the cap of 14.5 uA that the sizing was run with; the supply budget is 14 uA.
+The total is 14.23 uA against the cap of 14.5 uA that the sizing was run with; the supply budget is 14 uA.
 
 ## Margins
 
