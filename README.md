@@ -27,7 +27,7 @@ The process kits are found through `$PDK_ROOT` (sky130A, ihp-sg13g2).
 |---|---|
 | `classquare characterise --kit sky130` | designs/sky130/devices.toml, the fitted device model |
 | `classquare size --kit sky130` | designs/sky130/memory_cell.toml and doc/sky130/memory_cell_report.md |
-| `classquare size --kit sky130 --cell squarer [--cap UA]` | designs/sky130/squarer.toml and doc/sky130/squarer_report.md, by optuna, its supply screened on the multiplier's table (doc/multiplier.md); needs `make netlists` and designs/sky130/supply_measured.toml (about 25 minutes on eight cores at this issue's tree, most of it the screen's reference rule) |
+| `classquare size --kit sky130 --cell squarer [--cap UA]` | designs/sky130/squarer.toml and doc/sky130/squarer_report.md, by optuna, its supply screened on the multiplier's table (doc/multiplier.md); needs `make netlists` and designs/sky130/supply_measured.toml (about 25 minutes on eight cores at commit d385321, most of it the screen's reference rule) |
 | `classquare size --kit sky130 --cell CELL` for output, steering and phases (all cells: `make size`) | designs/sky130/CELL.toml and doc/sky130/CELL_report.md; phases reads the memory cell's sizing, so it is sized after it |
 | `classquare size --kit sky130 --cell bias` | designs/sky130/bias.toml and doc/sky130/bias_report.md, after the squarer and the memory cell are sized and `make netlists` has run, because the reference budget runs the assembled cells (10 minutes on three cores at commit 43b288e) |
 | `classquare study --kit sky130 --cell squarer` (`make study`) | doc/sky130/squarer_study.md, the squarer's recorded attempts and TPE against random search (about 30 minutes on eight cores) |

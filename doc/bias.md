@@ -56,7 +56,7 @@ benches/bias.sp runs the cell on an ideal 0.25 uA IBIAS, with the sized squarer 
 
 ## Results
 
-The rows below were measured by `make signoff` on the extracted cells (the squarer and the bias cell both extracted) with the cells and sizings of the supply issue's commit (the squarer sized again for the supply, io = 1.65 uA, doc/multiplier.md). The bench is a DC operating point, so the schematic and the extracted cell give the same figures to the fourth digit. The crossings were last run by `signoff sim signoff/multiplier_sky130.toml bias --schematic` at commit 43b288e, with the earlier sizing, and were not run again.
+The rows below were measured by `make signoff` on the extracted cells (the squarer and the bias cell both extracted) with the cells and sizings of commit d385321 (the squarer sized again for the supply, io = 1.65 uA, doc/multiplier.md). The bench is a DC operating point, so the schematic and the extracted cell give the same figures to the fourth digit. The crossings were last run by `signoff sim signoff/multiplier_sky130.toml bias --schematic` at commit 43b288e, with the earlier sizing, and were not run again.
 
 | Row | tt | ss at 125 C | ff at -40 C | Other cases |
 |---|---|---|---|---|

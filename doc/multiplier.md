@@ -53,7 +53,7 @@ The table before this issue (the squarer's design report at commit 67ac75d) was 
 - cell 2's branch did not carry the current that it stores in the phases where it is off SUM;
 - the amplifiers were the plan's four at 0.15 uA, the generator the plan's 0.2 uA, and nothing was counted for extraction, which adds about 1 uA.
 
-With these corrections, at tt and at ff, -40 C and 3.3 V every branch at every one of the bench's five points is within 0.1 uA of the bench, every total within 0.3 uA, and both name (-2, -2) the worst point (doc/sky130/supply_report.md, made by `classquare supply` on this issue's tree, its first line naming the commit). The branches at the worst point at tt:
+With these corrections, at tt and at ff, -40 C and 3.3 V every branch at every one of the bench's five points is within 0.1 uA of the bench, every total within 0.3 uA, and both name (-2, -2) the worst point (doc/sky130/supply_report.md, made by `classquare supply` on the tree committed as d385321, before it was committed (its first line names 67ac75d with uncommitted changes)). The branches at the worst point at tt:
 
 | Branch at (-2, -2) uA | Table (uA) | Bench (uA) | Difference (uA) |
 |---|---|---|---|
@@ -73,7 +73,7 @@ The squarer's sizing applies its cap to this table with the extraction branch, a
 
 ### Budget and what was tried
 
-The figures below are from `make signoff` (the schematic, supply_budget/schematic) and `classquare supply --kit sky130 --extracted build/signoff/multiplier_sky130/netlists` (both views) on this issue's tree; doc/sky130/supply_report.md holds every point. The extracted column wires the cells' extracted netlists from that signoff run by the top cell's own subcircuit, so it has no wiring of the top cell.
+The figures below are from `make signoff` (the schematic, supply_budget/schematic) and `classquare supply --kit sky130 --extracted build/signoff/multiplier_sky130/netlists` (both views) on the tree committed as d385321; doc/sky130/supply_report.md holds every point. The extracted column wires the cells' extracted netlists from that signoff run by the top cell's own subcircuit, so it has no wiring of the top cell.
 
 | Corner | Schematic (uA) | Extracted cells (uA) | At most 14.0 uA |
 |---|---|---|---|
@@ -94,7 +94,7 @@ io is bounded below by the weaker device's 15 % at 4 uA (1.63 uA), so at r3 = 1 
 
 ### Mismatch
 
-`signoff sim signoff/multiplier_sky130.toml supply --schematic --samples 30` (tt, the kit's mismatch models, fixed seeds; run once outside CI on this issue's tree) gave idd_ua from 10.91 to 14.73 uA, 0.84 uA sigma about 12.73 uA nominal. The sigma of each branch at (-2, -2) over the same samples, with its least and largest:
+`signoff sim signoff/multiplier_sky130.toml supply --schematic --samples 30` (tt, the kit's mismatch models, fixed seeds; run once outside CI on the tree committed as d385321) gave idd_ua from 10.91 to 14.73 uA, 0.84 uA sigma about 12.73 uA nominal. The sigma of each branch at (-2, -2) over the same samples, with its least and largest:
 
 | Branch | Least (uA) | Largest (uA) | Sigma (uA) |
 |---|---|---|---|

@@ -67,7 +67,7 @@ The limits are 1.0 % less the memory's planned 0.4 %, and a full scale at which 
 
 ## Results
 
-With the sizing of the supply issue (io = 1.65 uA, M1 of 1.25/8 um, mb 1.6/4 um), `make signoff` on this issue's tree, with BIASQ, BIASN and VREF from the extracted bias cell, gave:
+With the sizing of the supply issue (io = 1.65 uA, M1 of 1.25/8 um, mb 1.6/4 um), `make signoff` on the tree committed as d385321, with BIASQ, BIASN and VREF from the extracted bias cell, gave:
 
 | Row | tt | ss at 125 C | ff at -40 C | ss at -40 C, 3.0 V | ss at -40 C, 3.3 V |
 |---|---|---|---|---|---|
