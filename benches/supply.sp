@@ -31,6 +31,7 @@ save @m.xdut.xcell2.xmal.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xcell2.xmrp.m
 save @m.xdut.xsteering.xrp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsteering.xrns_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsteering.xmt_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsteering.xmt_2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsteering.xmfp_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsteering.xmfp_2.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xdut.xsteering.xmp_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsteering.xmp_2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsteering.xmp_3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsteering.xmp_4.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xdut.xbias.xdq.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xpfm_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xpfr1_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xpfr2_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xdp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xdp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xdp2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xbias.xvn.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(xdut.in) v(xdut.xsquarer.dp) v(xdut.xcell1.d) v(xdut.xcell1.dp)
 * end of branches
 save i(vdd) i(vout) v(valid)
 tran 20n 53.1u
@@ -202,6 +203,29 @@ print squarer_input_m2p2_ua k_output_m2p2_ua replica_m2p2_ua squarer_amplifier_m
 print squarer_input_p2m2_ua k_output_p2m2_ua replica_p2m2_ua squarer_amplifier_p2m2_ua cell1_p2m2_ua cell2_p2m2_ua holder_p2m2_ua dump_p2m2_ua bias_p2m2_ua generator_p2m2_ua
 print squarer_input_p2p2_ua k_output_p2p2_ua replica_p2p2_ua squarer_amplifier_p2p2_ua cell1_p2p2_ua cell2_p2p2_ua holder_p2p2_ua dump_p2p2_ua bias_p2p2_ua generator_p2p2_ua
 print squarer_input_0_0_ua k_output_0_0_ua replica_0_0_ua squarer_amplifier_0_0_ua cell1_0_0_ua cell2_0_0_ua holder_0_0_ua dump_0_0_ua bias_0_0_ua generator_0_0_ua
+* the nodes on which the summing node's window rests, over the last tenth of each output phase
+meas tran node_in_m2m2_v avg v(xdut.in) from=12.75u to=12995n
+meas tran node_squarer_dp_m2m2_v avg v(xdut.xsquarer.dp) from=12.75u to=12995n
+meas tran node_cell1_d_m2m2_v avg v(xdut.xcell1.d) from=12.75u to=12995n
+meas tran node_cell1_dp_m2m2_v avg v(xdut.xcell1.dp) from=12.75u to=12995n
+meas tran node_in_m2p2_v avg v(xdut.in) from=22.75u to=22995n
+meas tran node_squarer_dp_m2p2_v avg v(xdut.xsquarer.dp) from=22.75u to=22995n
+meas tran node_cell1_d_m2p2_v avg v(xdut.xcell1.d) from=22.75u to=22995n
+meas tran node_cell1_dp_m2p2_v avg v(xdut.xcell1.dp) from=22.75u to=22995n
+meas tran node_in_p2m2_v avg v(xdut.in) from=32.75u to=32995n
+meas tran node_squarer_dp_p2m2_v avg v(xdut.xsquarer.dp) from=32.75u to=32995n
+meas tran node_cell1_d_p2m2_v avg v(xdut.xcell1.d) from=32.75u to=32995n
+meas tran node_cell1_dp_p2m2_v avg v(xdut.xcell1.dp) from=32.75u to=32995n
+meas tran node_in_p2p2_v avg v(xdut.in) from=42.75u to=42995n
+meas tran node_squarer_dp_p2p2_v avg v(xdut.xsquarer.dp) from=42.75u to=42995n
+meas tran node_cell1_d_p2p2_v avg v(xdut.xcell1.d) from=42.75u to=42995n
+meas tran node_cell1_dp_p2p2_v avg v(xdut.xcell1.dp) from=42.75u to=42995n
+meas tran node_in_0_0_v avg v(xdut.in) from=52.75u to=52995n
+meas tran node_squarer_dp_0_0_v avg v(xdut.xsquarer.dp) from=52.75u to=52995n
+meas tran node_cell1_d_0_0_v avg v(xdut.xcell1.d) from=52.75u to=52995n
+meas tran node_cell1_dp_0_0_v avg v(xdut.xcell1.dp) from=52.75u to=52995n
+print node_in_m2m2_v node_squarer_dp_m2m2_v node_cell1_d_m2m2_v node_cell1_dp_m2m2_v node_in_m2p2_v node_squarer_dp_m2p2_v node_cell1_d_m2p2_v node_cell1_dp_m2p2_v
+print node_in_p2m2_v node_squarer_dp_p2m2_v node_cell1_d_p2m2_v node_cell1_dp_p2m2_v node_in_p2p2_v node_squarer_dp_p2p2_v node_cell1_d_p2p2_v node_cell1_dp_p2p2_v node_in_0_0_v node_squarer_dp_0_0_v node_cell1_d_0_0_v node_cell1_dp_0_0_v
 * end of branches
 rusage totiter traniter
 .endc

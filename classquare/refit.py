@@ -85,3 +85,50 @@ def check(text, tolerance=TOLERANCE_PCT):
     if abs(bench - own) > tolerance:
         raise ClassquareError(f"the bench printed nl_pct = {bench:.4f} %, the refit gives {own:.4f} %")
     return bench, own
+
+
+# the multiplier's grid benches (classquare/grid.py): the bench's own figures against a refit from its 25 products
+GRID_FIGURES = ("nl_pct", "offset_na", "full_scale_na")
+GRID_TOLERANCES = {"nl_pct": 0.01, "offset_na": 0.1, "full_scale_na": 0.1}
+
+
+def grid_figures(points, found):
+    """nl_pct, offset_na and full_scale_na of products found (nA) at the grid points (x, y) in uA."""
+    x, y = (np.array(axis, dtype=float) for axis in zip(*points))
+    found = np.asarray(found, dtype=float)
+    if not np.all(np.isfinite(found)):
+        raise ClassquareError("the grid's products hold a value that is not a number")
+    xy = x * y
+    a, b = fit(xy, found)
+    scale = abs(a) * np.abs(xy).max()
+    residual = np.abs(found - (a * xy + b)).max()
+    zero = (x == 0) | (y == 0)
+    return {
+        "nl_pct": float(100 * residual / scale) if scale > 0 else math.inf,
+        "offset_na": float(np.abs(found[zero]).max()),
+        "full_scale_na": float(a * np.abs(xy).max()),
+    }
+
+
+def grid_refit(text):
+    """(the bench's figures, the refit's) from the log of one grid bench run."""
+    from . import grid
+
+    found = printed(text)
+    names = [grid.product_name(*point) for point in grid.POINTS]
+    missing = [name for name in (*names, *GRID_FIGURES) if name not in found]
+    if missing:
+        raise ClassquareError(f"the grid bench log lacks {', '.join(missing)}")
+    bench = {name: found[name] for name in GRID_FIGURES}
+    if not all(math.isfinite(value) for value in bench.values()):
+        raise ClassquareError("the grid bench log holds a figure that is not a number")
+    return bench, grid_figures(grid.POINTS, [found[name] for name in names])
+
+
+def grid_check(text):
+    """The refit agrees with the grid bench's own figures within GRID_TOLERANCES; returns both."""
+    bench, own = grid_refit(text)
+    for name in GRID_FIGURES:
+        if abs(bench[name] - own[name]) > GRID_TOLERANCES[name]:
+            raise ClassquareError(f"the grid bench printed {name} = {bench[name]:.4f}, the refit gives {own[name]:.4f}")
+    return bench, own

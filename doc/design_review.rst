@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture found the faults below, a second review of the plan added four cases, a review of the work items for the squarer, phases, steering and output cells added five more, a review of the multiplier's work items and a transient probe of the assembled cells added two that concern the phase generator, and the review after the generator's repair three that concern the supply. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row names the step that will cover it and the item stays in signoff/pending.
+The design review of the architecture found the faults below, a second review of the plan added four cases, a review of the work items for the squarer, phases, steering and output cells added five more, a review of the multiplier's work items and a transient probe of the assembled cells added two that concern the phase generator, the review after the generator's repair three that concern the supply, and the grid benches' cost is covered in its own section below. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row names the step that will cover it and the item stays in signoff/pending.
 
 First review
 ------------
@@ -64,7 +64,7 @@ First review
      - Doubling the V2 stack's diodes lowers the squarer current, so that fault could not fail the current row.
      - minor
      - The fault doubles the source that sets the stack's current.
-     - Not built: classquare:fault_bias_device (step 3).
+     - The [[fault]] bias_device_doubled in signoff/multiplier_sky130.toml (tests/faults/bias_device_doubled.patch doubles mb's W) fails spec:supply_current on the schematic: 15.84, 16.68 and 15.08 uA at tt, ss_hot and ff_cold against 15 uA (doc/multiplier.md).
    * - 11
      - The PMOS Bult squarer reached only 1.9 to 2.1 % on SKY130.
      - serious
@@ -89,7 +89,7 @@ First review
      - The doubled-W fault named an NMOS sink that the SKY130 replica does not have.
      - moderate
      - The fault names the bias device per kit.
-     - Not built: classquare:fault_bias_device.
+     - On SKY130 the patch names mb, the PMOS source that feeds the replica, and the [[fault]] bias_device_doubled is caught on the schematic (doc/multiplier.md); SG13G2's entry comes with its configuration.
    * - 16
      - A VDD/2 load sits at the edge of the summing node's window.
      - moderate
@@ -127,9 +127,9 @@ The second review read the plan and the specification without simulating. Each c
      - squarer_nonlinearity_cold and squarer_full_scale_cold in signoff/multiplier_sky130.toml.
    * - 3
      - IOUT has opposite polarity on the two kits and no row sees it.
-     - not built yet
+     - built on SKY130
      - The port table, datasheet and model must give the positive direction of IX, IY and IOUT per kit, and the grid bench must fail when the fitted a has the wrong sign.
-     - classquare:iout_polarity.
+     - On SKY130: doc/multiplier.md's port table gives IX and IY into the block and IOUT out of it, so the fitted a is positive; the own row multiplier_full_scale holds grid.full_scale_na at 200 nA or more, and tests/test_grid.py runs the grid bench on a stand-in whose products have the wrong sign or half the size and finds the figure under the row. SG13G2, the datasheet and the model are not built yet (classquare:sg13g2, classquare:datasheet, classquare:verilog_a).
    * - 4
      - A column INL bench that turns rows on in order can pass while another word with the same count fails.
      - not built yet
@@ -194,7 +194,7 @@ Before the bias cell, the top cell and the whole layout were built, the plan and
      - With S1 of both cells and cell 2's gate open in reset, the gates fall to about 0.27 V and the first product after RESET_N reads about 3 nA wrong at ss and 125 C while VALID flags it.
      - serious
      - The generator closes S1 of both cells and cell 2's gate, and keeps both S2 closed, from reset until the first kill window after RESET_N rises, so the cells sit on SUM as diodes. VALID flags the first product, whose three writes start from settled gates.
-     - Row phases_reset (benches/phases.sp holds RESET_N low over a whole clock period and counts the lines away from their reset level) at the three corners and both duties on the extracted generator; tests/test_phases.py on the schematic at tt. The grid's first point repeated at the end of its run comes with the grid bench (step 3).
+     - Row phases_reset (benches/phases.sp holds RESET_N low over a whole clock period and counts the lines away from their reset level) at the three corners and both duties on the extracted generator; tests/test_phases.py on the schematic at tt. The grid bench multiplies its first point, (-2, -2) uA, once more at the end of its run, and the own row grid_history holds the two products within 0.5 nA at the three locked corners (tests/test_grid.py checks the bench's arithmetic on a stand-in whose first product is 0.6 nA apart).
    * - 29
      - The generator pulsed S1A for about 0.7 ns at the start of phase 2, because the kill window ended about 0.4 ns after the late clock while the counter's decode for cell 1 took about a nanosecond. Cell 1 then held 92 to 117 nA more than it wrote.
      - serious
@@ -209,7 +209,7 @@ Before the bias cell, the top cell and the whole layout were built, the plan and
      - The stand-in sized the BIASQ diode from mb's own width, so a patch doubling mb doubled the diode too and mb still carried 0.575 uA, which masked the bias-device fault.
      - serious
      - The BIASQ diode lives in designs/sky130/bias.toml. The bias sizing takes the squarer's io and held node as targets and trims the diode in ngspice; the rendered bias netlist reads bias.toml alone.
-     - tests/test_bias.py renders the bias cell with mb doubled in a copy of the squarer's sizing and finds its netlist unchanged; the squarer's io on the real lines within 3 % of io_ua (tests/test_squarer.py). The [[fault]] on spec:supply_current comes with the grid bench.
+     - tests/test_bias.py renders the bias cell with mb doubled in a copy of the squarer's sizing and finds its netlist unchanged; the squarer's io on the real lines within 3 % of io_ua (tests/test_squarer.py). The [[fault]] bias_device_doubled on spec:supply_current is caught on the schematic (doc/multiplier.md).
    * - 27
      - With the squarer's held node fixed to VSS, mi's and mhs's margins add to VSG(mi), about 710 mV at ss and 125 C, and mhs had -60 mV at 3.6 V.
      - moderate
@@ -245,3 +245,29 @@ The multiplier probe, run without its filter on the schematic and on the cells' 
      - serious
      - Own row supply_current_mismatch: grid.idd_ua at most 15 uA in each of 30 samples.
      - The row is in signoff/multiplier_sky130.toml and stays in signoff/pending until the grid bench exists; the supply bench's spread over 30 samples is in doc/multiplier.md.
+
+Grid benches
+------------
+
+Finding 26 of the first review's second round and finding 31 of the review after the generator's repair concern the cost of the grid benches, which the top cell's grid runs measure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - CI on two cores does not fit: the extracted generator alone takes about 0.41 s a simulated microsecond at a 20 ns step, so SKY130's grid runs alone are thousands of CPU seconds.
+     - serious
+     - A 40 s target a SKY130 grid run on the extracted block, settings proven against a 1 ns reference, and no run dropped where the target is not reached.
+     - The grid benches' settings were chosen against a reference run at a 1 ns step and reltol 1e-5 (doc/ci_time.md, with every candidate's iterations and differences). On the schematic the chosen settings take 575,547 Newton iterations a grid run, eight times the target's cost, and every looser setting tried moved products by nA; the target is not reached and stands in signoff/pending (classquare:grid_cost). No run was dropped. .ci/run runs the tests beside the signoff run; its time on eight cores is in doc/ci_time.md, and its time on two cores was not measured and is estimated there from its CPU seconds.
+   * - 31
+     - A grid run costs far more than the CI plan's 40 s, and most of its time points are the generator's.
+     - serious
+     - The grid benches keep chgtol at 3e-16 C and record Newton iterations; the generator's simulated cost per clock period becomes a figure that it is designed for.
+     - benches/grid.sp and grid_slow.sp print ngspice's iteration counts, and doc/ci_time.md records them for the reference and every candidate setting. The generator has not been redesigned for its cost per period yet (classquare:grid_cost in signoff/pending).
+

@@ -305,3 +305,90 @@ def test_top_cell_has_no_ideal_element_and_no_multiplier(kit):
     assert top.split("\n")[0] == ".subckt multiplier IX IY IOUT VDD VSS IBIAS CLK RESET_N VALID"
     assert [line.split()[-1] for line in top.split("\n") if line.startswith("X")] == [
         "bias", "phases", "steering", "squarer", "memory_cell", "memory_cell", "output"]
+
+
+# the supply and headroom check at ff, -40 C and 3.6 V (classquare:supply_headroom_check)
+HEADROOM_BENCH = ROOT / "tests" / "cases" / "supply" / f"{supply.HEADROOM.name}.txt"
+NODES = {"in": 1.0, "squarer_dp": 2.4, "cell1_d": 1.0, "cell1_dp": 2.4}
+
+
+def headroom_rows():
+    table, found = bench_rows()
+    tool = {point: dict(NODES) for point in supply.POINTS}
+    bench_nodes = {point: dict(NODES) for point in supply.POINTS}
+    return table, found, tool, bench_nodes
+
+
+@pytest.mark.parametrize("scale, misses", [(1.0999, 0), (1.1001, 1), (0.9001, 0), (0.8999, 1)])
+def test_headroom_branch_just_either_side_of_ten_percent(scale, misses):
+    table, found, tool, bench_nodes = headroom_rows()
+    table[(2, 2)]["cell2"] = found[(2, 2)]["cell2"] * scale
+    found_misses = supply.headroom(table, found, tool, bench_nodes, list(supply.SHARED_SIGN))
+    assert [miss[:2] for miss in found_misses] == [((2, 2), "cell2")] * misses
+
+
+@pytest.mark.parametrize("offset, misses", [(0.0499, 0), (0.0501, 1), (-0.0501, 1)])
+def test_headroom_node_just_either_side_of_fifty_millivolts(offset, misses):
+    table, found, tool, bench_nodes = headroom_rows()
+    tool[(-2, -2)]["cell1_d"] += offset
+    found_misses = supply.headroom(table, found, tool, bench_nodes, list(supply.SHARED_SIGN))
+    assert [miss[:2] for miss in found_misses] == [((-2, -2), "cell1_d")] * misses
+
+
+def test_headroom_does_not_compare_the_measured_generator():
+    table, found, tool, bench_nodes = headroom_rows()
+    table[(2, 2)]["generator"] *= 3
+    assert supply.headroom(table, found, tool, bench_nodes, list(supply.SHARED_SIGN)) == []
+
+
+def test_headroom_needs_every_point_and_node():
+    table, found, tool, bench_nodes = headroom_rows()
+    del tool[(2, 2)]["cell1_dp"]
+    with pytest.raises(ClassquareError, match="no cell1_dp node"):
+        supply.headroom(table, found, tool, bench_nodes, list(supply.SHARED_SIGN))
+    with pytest.raises(ClassquareError, match="no point"):
+        supply.headroom(table, found, {}, bench_nodes, list(supply.SHARED_SIGN))
+
+
+@pytest.mark.parametrize("totals, expected", [((13.0, 13.5), [(1, 0), (-2, -2), (2, 2)]), ((13.5, 13.0), [(0, 0), (-2, -2), (2, 2)])])
+def test_headroom_points_in_both_orders(totals, expected):
+    assert supply.headroom_points(rows(*totals)) == expected
+
+
+def test_headroom_points_name_the_worst_once():
+    table = {point: {name: 1.0 for name in supply.BRANCHES} for point in supply.POINTS}
+    table[(-2, -2)]["dump"] = 2.0
+    assert supply.headroom_points(table) == [(-2, -2), (2, 2)]
+
+
+def test_bench_nodes_must_all_be_printed():
+    values = ngspice.values(HEADROOM_BENCH.read_text())
+    del values["node_cell1_d_p2p2_v"]
+    with pytest.raises(ClassquareError, match="printed no node_cell1_d_p2p2_v"):
+        supply.read_nodes(values, "bench")
+
+
+# listed miss: the steering holder's model reads its standing branch 12 % low at ff, -40 C (0.199 against 0.226 uA, and
+# 0.196 against 0.221 uA at 3.3 V) and its dump source 24 % low at (+2, +2) (0.108 against 0.142 uA), so three
+# branches miss the 10 % (doc/sky130/headroom_report.md); every node is within 14 mV
+@pytest.mark.xfail(strict=True, reason="listed miss: the steering holder's standing branches at ff, -40 C")
+@pytest.mark.ngspice
+def test_headroom_check_on_the_recorded_bench(kit, models, loaded, squarer_netlists, tmp_path):
+    require("ngspice")
+    values = ngspice.values(HEADROOM_BENCH.read_text())
+    lines = supply.bias_lines(kit, [supply.HEADROOM], tmp_path, squarer_netlists)
+    points, *_, misses = supply.headroom_check(kit, models, loaded, values, lines, HEADROOM_BENCH)
+    assert points[0] == (-2, -2) and set(supply.SHARED_SIGN) <= set(points)
+    assert [miss[1] for miss in misses if miss[1] in multiplier.NODES] == []
+    assert misses == []
+
+
+@pytest.mark.ngspice
+def test_headroom_nodes_on_the_recorded_bench(kit, models, loaded, squarer_netlists, tmp_path):
+    # the nodes alone, which the listed miss above does not cover
+    require("ngspice")
+    values = ngspice.values(HEADROOM_BENCH.read_text())
+    lines = supply.bias_lines(kit, [supply.HEADROOM], tmp_path, squarer_netlists)
+    *_, misses = supply.headroom_check(kit, models, loaded, values, lines, HEADROOM_BENCH)
+    assert [miss for miss in misses if miss[1] in multiplier.NODES] == []
+    assert sorted(miss[1] for miss in misses) == ["dump", "holder", "holder"]

@@ -48,23 +48,29 @@ def stored(kit, models, squarer_sizing, case):
     return min(held), max(held)
 
 
-def window(kit, models, loaded, corner, vdd):
-    """(low, high, {bound: volts}) of the summing node in the output phase at one corner and supply: above, memory
-    cell 1's cascode mc keeps its margin at the current that it holds; below, the squarer's output cascode and cell
-    1's source-reference cascode mrc keep theirs."""
+def _cells(kit, models, loaded, corner, vdd):
+    """(squarer, memory cell 1) at one corner and supply by the fitted device model, cell 1 on the bias cell's
+    REFP1 and REFN1 lines by the same model."""
     case = squarer.Case(corner.name, vdd)
     sq = squarer.Corner(kit, models, loaded["squarer"], case)
-    bounds = {}
-    # the squarer's k output: its cascode's source dp sits one VSG of its amplifier under VDD
-    bounds["squarer mc"] = min(solution["nodes"]["dp"] - solution["points"]["mc"].vdsat
-                               for solution in (sq.solve(total * 1e-6) for total in (-4, 0, 4))) - MARGIN
-
     lines = bias_cell.Corner(kit, models, loaded["bias"], bias_cell.targets(kit, loaded["squarer"], loaded["memory_cell"]).loads,
                              corner, vdd).solve(sq.v2)["lines"]
     memory = loaded["memory_cell"]
     held_memory = Sizing(memory.kit, memory.cell, memory.devices, memory.capacitors,
                          {**memory.bias, "iref_p_ua": lines["REFP1"][1] * 1e6, "iref_n_ua": lines["REFN1"][1] * 1e6})
-    cell = memory_cell.Corner(kit, models, held_memory, _at(corner, vdd))
+    return sq, memory_cell.Corner(kit, models, held_memory, _at(corner, vdd))
+
+
+def window(kit, models, loaded, corner, vdd):
+    """(low, high, {bound: volts}) of the summing node in the output phase at one corner and supply: above, memory
+    cell 1's cascode mc keeps its margin at the current that it holds; below, the squarer's output cascode and cell
+    1's source-reference cascode mrc keep theirs."""
+    case = squarer.Case(corner.name, vdd)
+    sq, cell = _cells(kit, models, loaded, corner, vdd)
+    bounds = {}
+    # the squarer's k output: its cascode's source dp sits one VSG of its amplifier under VDD
+    bounds["squarer mc"] = min(solution["nodes"]["dp"] - solution["points"]["mc"].vdsat
+                               for solution in (sq.solve(total * 1e-6) for total in (-4, 0, 4))) - MARGIN
     least, largest = stored(kit, models, loaded["squarer"], case)
     lows, highs = [], []
     for current in (least, largest):
@@ -77,6 +83,26 @@ def window(kit, models, loaded, corner, vdd):
     low = bounds["cell 1 mc"]
     high = min(bounds["squarer mc"], bounds["cell 1 mrc"])
     return low, high, bounds
+
+
+# the nodes on which the summing node's window rests, in the output phase: the squarer's input node and its output
+# cascode's source, and memory cell 1's regulated nodes at the current that it holds
+NODES = {"in": "the squarer's input node IN", "squarer_dp": "the squarer's output cascode source dp",
+         "cell1_d": "memory cell 1's cascode source d", "cell1_dp": "memory cell 1's source-reference cascode source dp"}
+
+
+def nodes(kit, models, loaded, corner, vdd, points):
+    """{(x, y): {node: volts}} in the output phase at the grid points (x, y) in uA, where the squarer's input is
+    x + y and cell 1 holds f(x) + f(y) - f(0)."""
+    sq, cell = _cells(kit, models, loaded, corner, vdd)
+    found = {}
+    for x, y in points:
+        f = {total: sq.solve(total * 1e-6) for total in {x + y, x, y, 0}}
+        held = f[x]["output"] + f[y]["output"] - f[0]["output"]
+        memory = cell.solve(held)["nodes"]
+        found[(x, y)] = {"in": f[x + y]["nodes"]["in"], "squarer_dp": f[x + y]["nodes"]["dp"],
+                         "cell1_d": memory["d"], "cell1_dp": memory["dp"]}
+    return found
 
 
 def _at(corner, vdd):

@@ -1,6 +1,6 @@
 # classquare
 
-classquare sizes switched-current (SI) circuits from hand equations, renders their netlists from Jinja2 templates, checks them in ngspice and draws them as Magic Tcl. Its proof is the four-phase quarter-square SI multiplier on SKY130 and SG13G2 at 3.3 V and microwatt bias, and a compute-in-memory column read through the same memory cell. The cells built so far on SKY130 are the SI memory cell (doc/memory_cell.md), the squarer (doc/squarer.md), the output cell (doc/output.md), the phase generator (doc/phases.md), the input steering (doc/steering.md) and the bias cell (doc/bias.md), and the top cell that wires them is measured at schematic level for its supply (doc/multiplier.md).
+classquare sizes switched-current (SI) circuits from hand equations, renders their netlists from Jinja2 templates, checks them in ngspice and draws them as Magic Tcl. Its proof is the four-phase quarter-square SI multiplier on SKY130 and SG13G2 at 3.3 V and microwatt bias, and a compute-in-memory column read through the same memory cell. The cells built so far on SKY130 are the SI memory cell (doc/memory_cell.md), the squarer (doc/squarer.md), the output cell (doc/output.md), the phase generator (doc/phases.md), the input steering (doc/steering.md) and the bias cell (doc/bias.md), and the top cell that wires them is measured at schematic level over the 5x5 input grid and for its supply (doc/multiplier.md); its layout is a later step.
 
 ## On a fresh machine
 
@@ -33,6 +33,8 @@ The process kits are found through `$PDK_ROOT` (sky130A, ihp-sg13g2).
 | `classquare study --kit sky130 --cell squarer` (`make study`) | doc/sky130/squarer_study.md, the squarer's recorded attempts and TPE against random search (about 30 minutes on eight cores) |
 | `classquare size --kit sky130 --cell multiplier` | designs/sky130/multiplier.toml and doc/sky130/multiplier_report.md: the input order and VOUT at the centre of the summing node's window, which it prints |
 | `classquare supply --kit sky130 --extracted build/signoff/multiplier_sky130/netlists` | the supply bench on the schematic and on the cells' extracted netlists of a signoff run at the three locked corners, designs/sky130/supply_measured.toml (the generator's branch and what extraction adds), doc/sky130/supply_report.md (the tool's table against the bench) and the test cases in tests/cases/supply; after `make signoff` (4 minutes on six cores) |
+| `classquare benches --kit sky130` | benches/grid.sp and benches/grid_slow.sp, the multiplier's grid benches at the 400 and 100 kHz clocks, from classquare/grid.py (their integration settings are in doc/ci_time.md) |
+| `classquare headroom --kit sky130` | the supply bench on the schematic at ff, -40 C and 3.6 V against the tool's table and node voltages, doc/sky130/headroom_report.md and tests/cases/supply/ff_cold_3.6v.txt; after `make netlists` (about 2 minutes on two cores); it exits with an error while a branch or node misses |
 | `classquare render --kit sky130 [--cell CELL]` (`make netlists`) | build/sky130/netlist/CELL.spice and the views that its benches and sizing include |
 | `classquare draw --kit sky130 [--cell CELL]` (`make layout`) | build/sky130/layout/CELL.tcl and .mag, build/sky130/gds/CELL.gds |
 | `classquare schedule --kit sky130 --cell phases` | the phase generator's edges over 26 multiplications at output steps of 1, 5 and 20 ns, compared with the 1 ns run (8 minutes on three cores at commit 9bfff98), after `make netlists` |

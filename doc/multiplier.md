@@ -1,13 +1,13 @@
 # Multiplier (SKY130)
 
-The multiplier is the four-phase quarter-square switched-current multiplier: one squarer used in four phases and two memory cells that add and subtract its outputs, so that the output in the last phase is f(x+y) - f(x) - f(y) + f(0) = 2 c2 x y for any squarer law f(i) = c0 + c1 i + c2 i^2 (Accurate Switched-Current Multiplier, chapter 6). The top cell wires the bias, phases, steering, squarer and output cells and two instances of memory_cell. It has no device of its own, no ideal element and no m= on a subcircuit. This page covers the top cell at schematic level and its supply; the grid benches and the layout of the whole block are later steps (signoff/pending).
+The multiplier is the four-phase quarter-square switched-current multiplier: one squarer used in four phases and two memory cells that add and subtract its outputs, so that the output in the last phase is f(x+y) - f(x) - f(y) + f(0) = 2 c2 x y for any squarer law f(i) = c0 + c1 i + c2 i^2 (Accurate Switched-Current Multiplier, chapter 6). The top cell wires the bias, phases, steering, squarer and output cells and two instances of memory_cell. It has no device of its own, no ideal element and no m= on a subcircuit. This page covers the top cell at schematic level: its supply, its products over the 5x5 input grid and the bias-device fault. The layout of the whole block is a later step (signoff/pending).
 
 ## Ports
 
 | Port | Direction | Range | Notes |
 |---|---|---|---|
 | IX, IY | current into the block | -2 to +2 uA | positive into the block; from sources with at least 1 V of compliance around the squarer's input node |
-| IOUT | current out of the block | the product, either sign; about 240 nA at Ix = Iy = 2 uA | positive out of the block into a load held at VOUT, so that the fitted a of a Ix Iy + b is positive |
+| IOUT | current out of the block | the product, either sign; 314 to 344 nA at Ix = Iy = 2 uA over the locked corners on the schematic | positive out of the block into a load held at VOUT, so that the fitted a of a Ix Iy + b is positive |
 | VDD, VSS | supply | 3.3 V (3.0 to 3.6 V) | |
 | IBIAS | current out of the block | 0.25 uA, sunk by the external source | the only reference |
 | CLK | input | 400 kHz, 3.3 V swing, 45 to 55 % duty | one phase is one period |
@@ -92,6 +92,10 @@ Before this issue the same bench read 14.67, 15.18 and 14.08 uA on the schematic
 
 io is bounded below by the weaker device's 15 % at 4 uA (1.63 uA), so at r3 = 1 and k = 1/2 the squarer has no more to give; k = 1/3 holds the full scale at 200 nA only near io = 1.85 uA, where the table is higher. The extracted figure at ss and 125 C is therefore 0.24 uA over the budget and 0.76 uA under the specification's 15 uA, and it stands in signoff/pending (multiplier_sky130:spec:supply_budget). The squarer's sizing now depends on the committed bias cell and measured branches: `classquare size --cell squarer --cap 14.5` reproduces the committed file from the tree it was made on, and was not run again after the bias cell was sized for it.
 
+### Headroom at ff, -40 C and 3.6 V
+
+`classquare headroom --kit sky130` runs the supply bench on the schematic at ff, -40 C and 3.6 V and holds the tool's table and the nodes on which the summing node's window rests (classquare/cells/multiplier.py: the squarer's input node IN and its output cascode's source dp, and memory cell 1's cascode source d and source-reference cascode source dp, in the output phase) to it, at the table's worst point, (-2, -2) uA, and at (+2, +2) uA, the other corner of the grid where the inputs share a sign: each branch within 10 % and each node within 50 mV. doc/sky130/headroom_report.md, made by that command on the tree committed as COMMIT_GRID, gives every figure. Every node is within 14 mV of the bench and every branch within 2 % but the steering holder's: its standing branch reads 12 % low at both points (0.199 against 0.226 uA) and its dump source 24 % low at (+2, +2) (0.108 against 0.142 uA), 34 nA. The holder's model reads its standing currents low at ff and -40 C at 3.3 V too (0.196 against 0.221 uA), inside the 0.1 uA of the supply comparison but not inside 10 %. The check stands in signoff/pending (classquare:supply_headroom_check) and tests/test_supply.py keeps it as a listed miss.
+
 ### Mismatch
 
 `signoff sim signoff/multiplier_sky130.toml supply --schematic --samples 30` (tt, the kit's mismatch models, fixed seeds; run once outside CI on the tree committed as d385321) gave idd_ua from 10.91 to 14.73 uA, 0.84 uA sigma about 12.73 uA nominal. The sigma of each branch at (-2, -2) over the same samples, with its least and largest:
@@ -108,8 +112,104 @@ io is bounded below by the weaker device's 15 % at 4 uA (1.63 uA), so at r3 = 1 
 | replica | 0.34 | 0.51 | 0.034 |
 | generator | 0.178 | 0.183 | 0.001 |
 
-REFP2's line, a sixth of its load's size on four feed units, spreads most, then BIASQ's through io. With what extraction adds (about 1.0 uA), the largest sample would be near 15.7 uA on the extracted block, over the 15 uA of the own row supply_current_mismatch, which the grid bench will judge (signoff/pending).
+REFP2's line, a sixth of its load's size on four feed units, spreads most, then BIASQ's through io. With what extraction adds (about 1.0 uA), the largest sample would be near 15.7 uA on the extracted block, over the 15 uA of the own row supply_current_mismatch. The grid bench now judges that row on the schematic: 10.93 to 14.74 uA over the same 30 samples (Grid, below), met there, and it stands in signoff/pending until the extracted block is run.
+
+## Phases
+
+In order 4 the currents into SUM are, with f the squarer's k output (positive into SUM) and every memory current positive into its cell (architecture, nets of the top cell):
+
+| Phase | Squarer input | Dump node takes | Cell 1 | Cell 2 | IOUT |
+|---|---|---|---|---|---|
+| 1 | Ix | Iy | writes f(x) | off SUM | 0 |
+| 2 | 0 | Ix + Iy | holds f(x) | writes f(0) - f(x) | 0 |
+| 3 | Iy | Ix | writes f(y) + f(x) - f(0) | holds f(0) - f(x) | 0 |
+| 4 | Ix + Iy | nothing | holds f(x) + f(y) - f(0) | off SUM | f(x+y) - f(x) - f(y) + f(0), out of SUM into VOUT, with VALID high |
+
+## Grid
+
+### The bench
+
+benches/grid.sp and benches/grid_slow.sp are written by `classquare benches --kit sky130` from classquare/grid.py. Each holds RESET_N low over the clock's first period and then runs 26 multiplications: the 25 points of the 5x5 grid, Ix from -2 to +2 uA in the outer loop and Iy in the inner, and then the first point, (-2, -2) uA, once more. IX and IY are positive into the block and IOUT out of it, into VOUT through the ammeter, so the fitted a of a Ix Iy + b is positive. Each input changes over the 10 ns that end 20 ns into its multiplication's first phase, and holds until the next. IBIAS is an ideal 0.25 uA and CLK runs at 45 % duty, the generator's shortest first sub-phase; grid.sp at 400 kHz, grid_slow.sp at 100 kHz.
+
+The bench reads a product only where VALID flags it. It counts VALID's rising edges over the whole run and takes the first product in the output phase that ends at the first CLK edge after VALID's first rise. Unless there are exactly 26 edges, the first in the first multiplication's output phase and the last in the 26th's, it prints no product and no figure, so every row on it fails. Each product is IOUT's mean over the last tenth of its output phase. It prints:
+
+| Figure | Meaning |
+|---|---|
+| idd_ua | VDD's current averaged over each of the 25 multiplications, the largest |
+| rate_ksps | VALID's rising edges in the 100 clock periods from the first, over those periods |
+| nl_pct | the largest residual of the least-squares fit a Ix Iy + b over the 25 products, over the largest a Ix Iy |
+| offset_na | the largest product where Ix or Iy is zero |
+| fit_a_na, fit_b_na | the fit's a (nA/uA^2) and b |
+| full_scale_na | a times 4 uA^2, the product's size at Ix = Iy = 2 uA; the own row multiplier_full_scale holds it at 200 nA or more, so a product of the wrong sign or half its size fails |
+| history_na | the first product against the same point multiplied again after the other 24; the own row grid_history holds it at 0.5 nA |
+| product_X_Y_na | the 25 products, and product_again_m2_m2_na |
+
+classquare/refit.py recomputes nl_pct, offset_na and full_scale_na from the 25 printed products in numpy; tests/test_grid.py holds it to the bench's figures (0.01 percentage point, 0.1 nA) on a recorded run at tt (tests/cases/grid/tt_schematic.txt), and runs the bench on a stand-in multiplier whose products are known: a Ix Iy + b + c Ix Iy (Ix + Iy), whose figures are worked by hand (nl = 100 x 16 c / 4 a, offset b, full scale 4 a), a product of the wrong sign or half its size, a first product 0.6 nA apart, and VALID every three periods, which reads no product. The integration settings (20 ns output step, gear, reltol 5e-5, chgtol 3e-16 C) were chosen against a run at a 1 ns step and reltol 1e-5, and doc/ci_time.md gives every setting tried.
+
+### Results on the schematic
+
+From `make signoff` on the tree committed as COMMIT_GRID, with the multiplier held to its schematic (ROW/schematic items):
+
+| Row | Limit | tt | ss at 125 C | ff at -40 C | 30 samples at tt |
+|---|---|---|---|---|---|
+| supply_current (grid.idd_ua) | at most 15 uA | 12.75 | 13.25 | 12.31 | 10.93 to 14.74 (own row supply_current_mismatch) |
+| rate | at least 100 kS/s | 100 | 100 | 100 | 100 |
+| nonlinearity | at most 1.0 % | 0.582 | 0.192 | 0.551 | 0.27 to 1.84, three samples over 1 %, missed |
+| offset | at most 20 nA | 1.53 | 1.96 | 1.77 | 1.10 to 2.69 |
+| multiplier_full_scale (own) | at least 200 nA | 329.4 | 313.6 | 344.2 | 276 to 398 |
+| grid_history (own) | at most 0.5 nA | 0.051 | 0.447 | 0.035 | up to 0.85 (not a row over samples) |
+| nonlinearity_slow (grid_slow, stretch) | at most 0.3 % | 0.434 | 0.274 | 0.320 | not run |
+
+Every row is met on the schematic at the three locked corners; nonlinearity_mismatch is missed in three of the 30 samples (below). The squarer's settling inside the multiplier's sub-phases, which its own step bench could not judge (stretch row squarer_settling), is therefore judged by these rows at the generator's own edges. The stretch row nonlinearity_slow is missed at tt and ff, -40 C: at 100 kHz the non-linearity falls only from 0.58 to 0.43 % at tt, so most of it is the squarer's law and the memory cells' errors, not settling. grid_slow's supply is 12.58, 13.06 and 12.15 uA and its offset 1.35, 2.22 and 0.97 nA.
+
+The products at tt with each one's residual from the fit (a = 82.34 nA/uA^2, b = -0.61 nA), in nA:
+
+| Ix \ Iy (uA) | -2 | -1 | 0 | +1 | +2 |
+|---|---|---|---|---|---|
+| -2 | 328.01 (-0.74) | 163.96 (-0.10) | -1.43 (-0.82) | -166.06 (-0.77) | -330.66 (-0.69) |
+| -1 | 163.84 (-0.22) | 82.51 (+0.78) | -0.24 (+0.38) | -82.36 (+0.59) | -164.83 (+0.47) |
+| 0 | -0.18 (+0.43) | -1.53 (-0.92) | -1.53 (-0.92) | -1.52 (-0.90) | -1.44 (-0.83) |
+| +1 | -166.09 (-0.80) | -81.37 (+1.58) | 0.35 (+0.96) | 82.98 (+1.26) | 165.98 (+1.92) |
+| +2 | -328.67 (+1.30) | -166.09 (-0.80) | -1.41 (-0.80) | 164.09 (+0.03) | 328.36 (-0.38) |
+
+The first point multiplied again at the end read 328.06 nA, 0.05 nA from the first.
+
+### Mismatch: the non-linearity miss
+
+Over the 30 samples the non-linearity follows the squarer's io: the correlation of nl_pct with full_scale_na is 0.74, and the three samples over 1 % (15, 24 and 20: 1.84, 1.23 and 1.03 %) have the three largest full scales (398, 384 and 377 nA against 329 nA nominal) and the three least supplies (10.9 to 11.8 uA). Full scale goes as 1/io, so their io is about 1.37 to 1.44 uA against 1.65 uA. The sizing for the supply (above) put io at 1.65 uA, just over the 1.63 uA at which the weaker squarer device keeps 15 % of its current at 4 uA, so a sample with io 15 % low runs that device into weak inversion at (+2, +2) and (-2, -2), the two points whose residuals grow (-7.3 and -5.9 nA in sample 15). io's spread comes from BIASQ's leg and mb (5.1 % sigma, doc/sky130/bias_report.md) and from the replica against M1 and M2. A squarer whose screen holds the 15 % at io's low spread needs a larger io and so more supply, against the 14.0 uA budget that is already missed by 0.24 uA on the extracted cells; that trade was not tried in this issue, and the row stands in signoff/pending.
+
+### The summing node's rail and the offset
+
+classquare:output_mem2_rail asked what MEM2 at a rail costs, where cell 2's gate is open and MEM2 is set by cell 2 alone. The grid's products at (-2, 0) and (+2, 0) are -1.43 and -1.41 nA at tt, -1.75 and -1.96 nA at ss and 125 C and -0.17 and -0.08 nA at ff and -40 C, and -2.69 to +0.48 nA over the 30 samples, no larger than at the other points where an input is zero ((0, -2) and (0, +2): -0.18 and -1.44 nA at tt). The item was removed: its cost is inside what the offset rows measure, and they judge it again on the extracted block.
+
+### Crossings
+
+The grid was run once outside CI at the architecture's crossings with `signoff sim benches/crossings_sky130.toml grid --schematic --samples 0` (the commands are in that file's first lines) on the tree committed as COMMIT_GRID. ss at -40 C and ff at 125 C keep the passives of their locked corners; ss_hot_rc_low and ff_cold_rc_high set each transistor corner against the opposite passive corner. Every run counted 26 VALID edges.
+
+| Case | idd_ua | nl_pct (at most 1.0) | offset_na | full_scale_na | history_na |
+|---|---|---|---|---|---|
+| ss, -40 C, 3.3 V | 12.58 | 0.574 | 1.09 | 327.7 | 0.003 |
+| ff, 125 C, 3.3 V, 45 % duty | 12.96 | **1.054** | 3.11 | 335.1 | 0.179 |
+| ff, 125 C, 3.3 V, 55 % duty | 12.96 | **1.050** | 3.21 | 335.1 | 0.015 |
+| ff, 125 C, 3.3 V, grid_slow (100 kHz) | 12.77 | **1.063** | 3.03 | 335.0 | 0.001 |
+| ff, 125 C, 3.0 V | 12.85 | **1.016** | 3.37 | 337.5 | 0.234 |
+| ss, 125 C, low res and cap | 13.24 | 0.389 | 2.69 | 313.5 | 0.214 |
+| ff, -40 C, high res and cap | 12.32 | 0.486 | 1.07 | 344.6 | 0.000 |
+| tt, 3.0 V | 12.64 | 0.594 | 1.76 | 332.1 | 0.055 |
+| tt, 3.6 V | 12.86 | 0.555 | 1.26 | 327.0 | 0.056 |
+| ss, 125 C, 3.0 V | 13.13 | 0.437 | 2.07 | 316.0 | 0.472 |
+| ss, 125 C, 3.6 V | 13.36 | 0.220 | 1.85 | 311.5 | 0.368 |
+| ff, -40 C, 3.0 V | 12.19 | 0.408 | 1.64 | 347.4 | 0.048 |
+| ff, -40 C, 3.6 V | 12.43 | 0.800 | 2.31 | 341.5 | 0.052 |
+
+Every case holds the supply, rate, offset and full-scale rows. ff at 125 C misses the non-linearity row by 1.6 to 6.3 %. At 45 % duty there the extracted generator's first sub-phase is 81 ns shorter than the memory cell's need at its worst corner (doc/phases.md), so the same case was run at 55 % duty and at 100 kHz: 1.050 and 1.063 %, no better. The miss is therefore not the short sub-phase but an error that does not settle away. Its residuals are even in Ix and in Iy: about -0.55 (Ix^2 + Iy^2) nA about the fit, +2.2 nA at (0, 0) and -2.2 to -3.5 nA at the four corners. That is what a transmission error of the memory cells proportional to what they store leaves, because cell 1 carries f(x) + f(y) - f(0) into the output phase: -0.55 nA/uA^2 against the law's c2 of about 42 nA/uA^2 is about 1.3 %. The memory cell's own rows are judged at the locked corners only, and its bench was not run at ff and 125 C here. The miss stands in signoff/pending (classquare:crossings), and the first-sub-phase shortfall costs nothing that the grid sees.
+
+## The bias-device fault
+
+tests/faults/bias_device_doubled.patch doubles the W of the squarer bias device mb (1.6 to 3.2 um) in designs/sky130/squarer.toml; its first lines say that it is a deliberate test bug. The [[fault]] entry in signoff/multiplier_sky130.toml applies it to a copy of the project, runs `make netlists` there, and requires spec:supply_current to fail. The BIASQ diode is sized in designs/sky130/bias.toml, not from mb, so mb's current doubles and the squarer's io with it (design review, finding 25). In `make signoff` on the tree committed as COMMIT_GRID the faulted grid read 15.84, 16.68 and 15.08 uA at tt, ss and 125 C, and ff and -40 C, against 12.75, 13.25 and 12.31 uA, and the fault was caught. The design was not changed for it.
 
 ## Tests
 
-tests/test_supply.py holds the table against the bench's figures at both compared cases (tests/cases/supply, written by `classquare supply`), the dump node's branch and the replica's against hand calculations, a doubled branch and the inputs' sign ignored or swapped (which moves the worst point to (+2, +2)) failing the comparison, the worst point with unequal totals in both orders, each tolerance just inside and just past its limit, the budget at its limit, and a garbled or missing multiplier sizing file, a garbled measured file and the kit name nokit failing with an error that names them. tests/test_squarer.py holds the sizing's cap at its limit and a sizing just past it rejected by the screen.
+tests/test_supply.py holds the table against the bench's figures at both compared cases (tests/cases/supply, written by `classquare supply`), the dump node's branch and the replica's against hand calculations, a doubled branch and the inputs' sign ignored or swapped (which moves the worst point to (+2, +2)) failing the comparison, the worst point with unequal totals in both orders, each tolerance just inside and just past its limit, the budget at its limit, and a garbled or missing multiplier sizing file, a garbled measured file and the kit name nokit failing with an error that names them. For the headroom check it holds a branch just either side of 10 %, a node just either side of 50 mV, the points in both orders, a missing node or point, and the recorded bench at ff, -40 C and 3.6 V (tests/cases/supply/ff_cold_3.6v.txt, written by `classquare headroom`), whose nodes pass and whose three holder branches are a listed miss. tests/test_squarer.py holds the sizing's cap at its limit and a sizing just past it rejected by the screen.
+
+tests/test_grid.py holds the committed grid benches equal to their generator, the bench's arithmetic on the stand-in multiplier (figures against the hand calculation, a wrong-signed and a halved product under the full-scale row, a first product 0.6 nA apart over the history row, VALID every three periods reading no product), the refit with unequal residuals and offsets in both orders, just past each of its tolerances and with a missing or garbled product, the settings' agreement with the reference just either side of each bound, in both orders and with a missing figure, and the command that writes the benches, with the kit name nokit and outside the project.
