@@ -94,7 +94,7 @@ io is bounded below by the weaker device's 15 % at 4 uA (1.63 uA), so at r3 = 1 
 
 ### Headroom at ff, -40 C and 3.6 V
 
-`classquare headroom --kit sky130` runs the supply bench on the schematic at ff, -40 C and 3.6 V and holds the tool's table and the nodes on which the summing node's window rests (classquare/cells/multiplier.py: the squarer's input node IN and its output cascode's source dp, and memory cell 1's cascode source d and source-reference cascode source dp, in the output phase) to it, at the table's worst point, (-2, -2) uA, and at (+2, +2) uA, the other corner of the grid where the inputs share a sign: each branch within 10 % and each node within 50 mV. doc/sky130/headroom_report.md, made by that command on the tree committed as COMMIT_GRID, gives every figure. Every node is within 14 mV of the bench and every branch within 2 % but the steering holder's: its standing branch reads 12 % low at both points (0.199 against 0.226 uA) and its dump source 24 % low at (+2, +2) (0.108 against 0.142 uA), 34 nA. The holder's model reads its standing currents low at ff and -40 C at 3.3 V too (0.196 against 0.221 uA), inside the 0.1 uA of the supply comparison but not inside 10 %. The check stands in signoff/pending (classquare:supply_headroom_check) and tests/test_supply.py keeps it as a listed miss.
+`classquare headroom --kit sky130` runs the supply bench on the schematic at ff, -40 C and 3.6 V and holds the tool's table and the nodes on which the summing node's window rests (classquare/cells/multiplier.py: the squarer's input node IN and its output cascode's source dp, and memory cell 1's cascode source d and source-reference cascode source dp, in the output phase) to it, at the table's worst point, (-2, -2) uA, and at (+2, +2) uA, the other corner of the grid where the inputs share a sign: each branch within 10 % and each node within 50 mV. doc/sky130/headroom_report.md, made by that command on the tree committed as cd8351e, gives every figure. Every node is within 14 mV of the bench and every branch within 2 % but the steering holder's: its standing branch reads 12 % low at both points (0.199 against 0.226 uA) and its dump source 24 % low at (+2, +2) (0.108 against 0.142 uA), 34 nA. The holder's model reads its standing currents low at ff and -40 C at 3.3 V too (0.196 against 0.221 uA), inside the 0.1 uA of the supply comparison but not inside 10 %. The check stands in signoff/pending (classquare:supply_headroom_check) and tests/test_supply.py keeps it as a listed miss.
 
 ### Mismatch
 
@@ -148,7 +148,7 @@ classquare/refit.py recomputes nl_pct, offset_na and full_scale_na from the 25 p
 
 ### Results on the schematic
 
-From `make signoff` on the tree committed as COMMIT_GRID, with the multiplier held to its schematic (ROW/schematic items):
+From `make signoff` on the tree committed as cd8351e, with the multiplier held to its schematic (ROW/schematic items). The run was made before that commit's documents, the benches' time-outs in the configuration and the supply bench's node lines were written; the grid benches, netlists and sizings are the committed ones.
 
 | Row | Limit | tt | ss at 125 C | ff at -40 C | 30 samples at tt |
 |---|---|---|---|---|---|
@@ -184,7 +184,7 @@ classquare:output_mem2_rail asked what MEM2 at a rail costs, where cell 2's gate
 
 ### Crossings
 
-The grid was run once outside CI at the architecture's crossings with `signoff sim benches/crossings_sky130.toml grid --schematic --samples 0` (the commands are in that file's first lines) on the tree committed as COMMIT_GRID. ss at -40 C and ff at 125 C keep the passives of their locked corners; ss_hot_rc_low and ff_cold_rc_high set each transistor corner against the opposite passive corner. Every run counted 26 VALID edges.
+The grid was run once outside CI at the architecture's crossings with `signoff sim benches/crossings_sky130.toml grid --schematic --samples 0` (the commands are in that file's first lines) on the tree committed as cd8351e. ss at -40 C and ff at 125 C keep the passives of their locked corners; ss_hot_rc_low and ff_cold_rc_high set each transistor corner against the opposite passive corner. Every run counted 26 VALID edges.
 
 | Case | idd_ua | nl_pct (at most 1.0) | offset_na | full_scale_na | history_na |
 |---|---|---|---|---|---|
@@ -206,7 +206,7 @@ Every case holds the supply, rate, offset and full-scale rows. ff at 125 C misse
 
 ## The bias-device fault
 
-tests/faults/bias_device_doubled.patch doubles the W of the squarer bias device mb (1.6 to 3.2 um) in designs/sky130/squarer.toml; its first lines say that it is a deliberate test bug. The [[fault]] entry in signoff/multiplier_sky130.toml applies it to a copy of the project, runs `make netlists` there, and requires spec:supply_current to fail. The BIASQ diode is sized in designs/sky130/bias.toml, not from mb, so mb's current doubles and the squarer's io with it (design review, finding 25). In `make signoff` on the tree committed as COMMIT_GRID the faulted grid read 15.84, 16.68 and 15.08 uA at tt, ss and 125 C, and ff and -40 C, against 12.75, 13.25 and 12.31 uA, and the fault was caught. The design was not changed for it.
+tests/faults/bias_device_doubled.patch doubles the W of the squarer bias device mb (1.6 to 3.2 um) in designs/sky130/squarer.toml; its first lines say that it is a deliberate test bug. The [[fault]] entry in signoff/multiplier_sky130.toml applies it to a copy of the project, runs `make netlists` there, and requires spec:supply_current to fail. The BIASQ diode is sized in designs/sky130/bias.toml, not from mb, so mb's current doubles and the squarer's io with it (design review, finding 25). In `make signoff` on the tree committed as cd8351e the faulted grid read 15.84, 16.68 and 15.08 uA at tt, ss and 125 C, and ff and -40 C, against 12.75, 13.25 and 12.31 uA, and the fault was caught. The design was not changed for it.
 
 ## Tests
 
