@@ -174,7 +174,7 @@ class Corner:
         rows.update(self.squarer_branches(x, y))
         # cell 2 is off SUM in phases 1 and 4, where nothing but its own memory transistor and sink reference take
         # its source reference's current, so mrp then carries the reference plus what the cell stored in phase 2,
-        # f(0) - f(x), which is negative or zero
+        # f(0) - f(x): negative or zero at r3 = 1, and of either sign where the law has a linear term (r3 other than 1)
         stored = self.squared(0)[1] - self.squared(x)[1]
         cell2 = self.memory[2] + stored * OFF_SUM_PHASES / len(PHASES)
         rows.update({"cell1": self.memory[1] * 1e6, "cell2": cell2 * 1e6, "bias": self.bias * 1e6,

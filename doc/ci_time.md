@@ -1,20 +1,26 @@
 # CI time
 
-.ci/run installs the Python libraries into a virtual environment, runs the tests and runs `signoff run signoff/multiplier_sky130.toml` on the netlists and layouts that it has just built. The table gives what it measured in a clean clone with an empty HOME, held to two cores with `taskset -c 0,1` (commit f26a29c).
+.ci/run installs the Python libraries into a virtual environment, builds the netlists and layouts, and then runs the tests (`make test`) and `signoff run signoff/multiplier_sky130.toml` side by side, because the signoff run's grid benches keep every core busy for most of its time while the tests run ngspice a few runs at a time. The table gives what it measured in a clean clone of commit f96f25e with an empty HOME, on an eight-core machine with nothing else running, under `/usr/bin/time`:
 
-| Step | Runs | Seconds |
-|---|---|---|
-| venv, netlists and pytest (369 tests and 6 listed misses) | | 1,475 for pytest |
-| venv, layouts (six Magic runs) and the signoff run, the whole less pytest | | 412 |
-| signoff: drc, lvs and pex of memory_cell, squarer, output, steering, phases and bias | | about 20 |
-| signoff: the benches on the extracted cells | 68 | 367 |
-| whole of .ci/run, the two steps together | | 1,887 |
+| Step | Seconds |
+|---|---|
+| venv, netlists and layouts (six Magic runs) | 65 |
+| pytest (471 tests and 8 listed misses), beside the signoff run | 2,534 |
+| signoff run, beside the tests: drc, lvs and pex 16 s, the benches 2,545 s, the bias-device fault 408 s | 2,954 |
+| whole of .ci/run | 3,019 (50 min 19 s) |
+| CPU time of the whole, user and system | 20,716 |
 
-The tests took 740 s at commit ed8cc3d. The bias cell's issue added about 735 s of them: the memory reference budget's transient of the assembled cells, two runs of 145,000 Newton iterations and about 90 s each (one step below cell 2's chosen reference, a listed miss), the bias bench at two corners and with a raised leg, the squarer bench with its sizing's io at three values, and the phase tests, which now run the generator on the bias cell. The bias bench is an operating point, run 15 times; its time was not measured alone and is taken as about 1 s a run below. The phase bench now includes the bias cell, and its six runs are still most of the signoff run's bench time.
+The signoff run's benches are 33 grid runs (tt, ss_hot, ff_cold and 30 samples), three grid_slow runs, the supply bench at three corners and the cell benches; the fault reruns the grid at the three corners on the patched copy. Alone on eight cores the tests took 2,278 s (37 min 58 s, 3,110 CPU seconds, at 136 % of one core) in a run beside the crossings' grid runs on the tree of commit cd8351e, and about 1,900 s before this issue's tests were added.
 
-One run of the phase bench on the extracted generator at tt and 45 % duty takes 77 s of one core and 153,874 Newton iterations (`rusage totiter` added to the deck that signoff ran in that CI run, under `taskset -c 7`, commit ed8cc3d). It was about 14 s before the generator's repair (82 s for its six runs under `taskset -c 6,7`, commit f9b317c). Its largest step of 0.4 ns, which lets the edge count see a pulse of 0.5 ns, sets most of that cost: with ngspice's default chgtol in place of 1e-16 C the same run took 131,344 iterations and 67 s. The phase bench is the longest of the cell benches, and its six runs are most of the signoff run's bench time. The memory bench took 13 s for its 33 runs (`signoff sim signoff/multiplier_sky130.toml memory` under `taskset -c 6,7`, commit d5c5f22). The other benches are unchanged since commit f9b317c, where the same command gave steering 5.8 s (3 runs), squarer_step 3.5 s, squarer 2.4 s and output 1.4 s.
+Under `taskset -c 0,1` .ci/run was not run: at the CPU time above it would take at least 10,358 s (173 minutes) on two cores, nearly three times the 60 minutes. What was tried is in "The grid benches" below: no integration setting looser than the chosen one kept the products within 0.05 nA of the reference, so the remaining lever is the generator's switching per clock period (design review, finding 31), which is not redesigned yet (signoff/pending, classquare:grid_cost). The eight-core figure holds the 60 minutes with about 10 minutes to spare.
 
-The slowest tests are the phase generator's schedule at 1, 5 and 20 ns output steps over six multiplications (97 s, three ngspice runs at once) and the phase bench on the schematic at tt (50 s), from `pytest --durations` on eight cores at commit 9eee640.
+The previous table, with the tests and the signoff run one after the other under `taskset -c 0,1` at commit f26a29c, gave 1,475 s for pytest and 412 s for the rest, before the bias cell, the supply bench and the grid benches.
+
+The tests took 740 s at commit ed8cc3d. The bias cell's issue added about 735 s of them: the memory reference budget's transient of the assembled cells, two runs of 145,000 Newton iterations and about 90 s each (one step below cell 2's chosen reference, a listed miss), the bias bench at two corners and with a raised leg, the squarer bench with its sizing's io at three values, and the phase tests, which now run the generator on the bias cell. The bias bench is an operating point, run 15 times; its time was not measured alone and is taken as about 1 s a run below. The phase bench now includes the bias cell, and its six runs are still most of the cell benches' time.
+
+One run of the phase bench on the extracted generator at tt and 45 % duty takes 77 s of one core and 153,874 Newton iterations (`rusage totiter` added to the deck that signoff ran in that CI run, under `taskset -c 7`, commit ed8cc3d). It was about 14 s before the generator's repair (82 s for its six runs under `taskset -c 6,7`, commit f9b317c). Its largest step of 0.4 ns, which lets the edge count see a pulse of 0.5 ns, sets most of that cost: with ngspice's default chgtol in place of 1e-16 C the same run took 131,344 iterations and 67 s. The memory bench took 13 s for its 33 runs (`signoff sim signoff/multiplier_sky130.toml memory` under `taskset -c 6,7`, commit d5c5f22). The other benches are unchanged since commit f9b317c, where the same command gave steering 5.8 s (3 runs), squarer_step 3.5 s, squarer 2.4 s and output 1.4 s.
+
+The slowest tests are the squarer's sizing reproduced (235 s), the phase generator's schedule at 1, 5 and 20 ns output steps over six multiplications (123 s, three ngspice runs at once) and the reference budget one step below its figure (105 s), from `pytest --durations` on eight cores on the tree of commit cd8351e.
 
 One memory bench run on the extracted cell takes 0.54 s of one core (commit 96d998a), because signoff loads only the model sections that the netlist uses.
 

@@ -176,7 +176,7 @@ The first point multiplied again at the end read 328.06 nA, 0.05 nA from the fir
 
 ### Mismatch: the non-linearity miss
 
-Over the 30 samples the non-linearity follows the squarer's io: the correlation of nl_pct with full_scale_na is 0.74, and the three samples over 1 % (15, 24 and 20: 1.84, 1.23 and 1.03 %) have the three largest full scales (398, 384 and 377 nA against 329 nA nominal) and the three least supplies (10.9 to 11.8 uA). Full scale goes as 1/io, so their io is about 1.37 to 1.44 uA against 1.65 uA. The sizing for the supply (above) put io at 1.65 uA, just over the 1.63 uA at which the weaker squarer device keeps 15 % of its current at 4 uA, so a sample with io 15 % low runs that device into weak inversion at (+2, +2) and (-2, -2), the two points whose residuals grow (-7.3 and -5.9 nA in sample 15). io's spread comes from BIASQ's leg and mb (5.1 % sigma, doc/sky130/bias_report.md) and from the replica against M1 and M2. A squarer whose screen holds the 15 % at io's low spread needs a larger io and so more supply, against the 14.0 uA budget that is already missed by 0.24 uA on the extracted cells; that trade was not tried in this issue, and the row stands in signoff/pending.
+Over the 30 samples the non-linearity follows the squarer's io: the correlation of nl_pct with full_scale_na is 0.74, and the three samples over 1 % (15, 24 and 20: 1.84, 1.23 and 1.03 %) have the three largest full scales (398, 384 and 377 nA against 329 nA nominal) and the three least supplies (10.9 to 11.8 uA). Full scale goes as 1/io, so their io is about 1.37 to 1.44 uA against 1.65 uA. The sizing for the supply (above) put io at 1.65 uA, just over the 1.63 uA at which the weaker squarer device keeps 15 % of its current at 4 uA, so a sample with io 13 to 17 % low runs that device into weak inversion at (+2, +2) and (-2, -2), the two points whose residuals grow (-7.3 and -5.9 nA in sample 15). io's spread comes from BIASQ's leg and mb (5.1 % sigma, doc/sky130/bias_report.md) and from the replica against M1 and M2. A squarer whose screen holds the 15 % at io's low spread needs a larger io and so more supply, against the 14.0 uA budget that is already missed by 0.24 uA on the extracted cells; that trade was not tried in this issue, and the row stands in signoff/pending.
 
 ### The summing node's rail and the offset
 
