@@ -56,6 +56,8 @@ The settings were chosen against a reference run of benches/grid.sp at a 1 ns st
 
 The errors do not shrink steadily with the step: at 10 and 100 ns a few products moved by 2.6 to 2.8 nA while their neighbours stayed within 0.06 nA. A memory cell's gate holds 1 pF at about 1 V, and a charge error of 0.1 fC at the moment S1 opens is 0.1 mV on the gate, a few nA of held current at its gm. Looser tolerances let such errors through at some edges and not at others, so the choice was made on the tolerance that bounds them everywhere: reltol 5e-5 met the three bounds with the least margin 0.013 nA; 5 ns at reltol 1e-4 met them too, with less margin on the offset. Neither looser reltol nor a larger step saves enough to matter: the generator's edges, not the output step, set the count of time points (design review, finding 31).
 
+grid_slow takes the same settings. Its own reference, benches/grid_slow.sp at a 1 ns step and reltol 1e-5 at tt on the schematic, took 2,916,226 Newton iterations and 2,796 s beside other runs. Against it the chosen settings (654,547 iterations) keep the offset within 0.0006 nA and a within 0.015 %, but not the products: ten of the 26 differ by more than 0.05 nA, the largest 0.54 nA at (-1, 0), and nl_pct reads 0.434 % against the reference's 0.472 %. At 100 kHz the phases are four times longer, and the 20 ns step lets more error through. No other setting was run for grid_slow, so its settings are not chosen yet (signoff/pending, classquare:grid_slow_settings); the stretch row nonlinearity_slow, which gates nothing, is missed under both.
+
 ### Cost against the target
 
 The architecture's target is 40 s a grid run on one core on the extracted block. On the schematic the chosen settings take 575,547 Newton iterations and 341 s with other runs beside it; the first grid run, at the supply bench's settings and 497,651 iterations, took 309 s of one core (`/usr/bin/time`, with only the reference run beside it on eight cores). That is eight times the target; the generator's share was measured at 178,000 of the 199,000 iterations of ten multiplications (design review, finding 31). The settings cannot reach the target: every looser setting that saved time moved products by nA. What is left is the generator's switching cost per period, which is a change to the generator (finding 31's first lever: the kill window's and counter's slow transitions) and was not made in this issue. The grid runs therefore stay at their measured cost, and the CI's time is given below with them.

@@ -144,7 +144,7 @@ The bench reads a product only where VALID flags it. It counts VALID's rising ed
 | history_na | the first product against the same point multiplied again after the other 24; the own row grid_history holds it at 0.5 nA |
 | product_X_Y_na | the 25 products, and product_again_m2_m2_na |
 
-classquare/refit.py recomputes nl_pct, offset_na and full_scale_na from the 25 printed products in numpy; tests/test_grid.py holds it to the bench's figures (0.01 percentage point, 0.1 nA) on a recorded run at tt (tests/cases/grid/tt_schematic.txt), and runs the bench on a stand-in multiplier whose products are known: a Ix Iy + b + c Ix Iy (Ix + Iy), whose figures are worked by hand (nl = 100 x 16 c / 4 a, offset b, full scale 4 a), a product of the wrong sign or half its size, a first product 0.6 nA apart, and VALID every three periods, which reads no product. The integration settings (20 ns output step, gear, reltol 5e-5, chgtol 3e-16 C) were chosen against a run at a 1 ns step and reltol 1e-5, and doc/ci_time.md gives every setting tried.
+classquare/refit.py recomputes nl_pct, offset_na and full_scale_na from the 25 printed products in numpy; tests/test_grid.py holds it to the bench's figures (0.01 percentage point, 0.1 nA) on a recorded run at tt (tests/cases/grid/tt_schematic.txt), and runs the bench on a stand-in multiplier whose products are known: a Ix Iy + b + c Ix Iy (Ix + Iy), whose figures are worked by hand (nl = 100 x 16 c / 4 a, offset b, full scale 4 a), a product of the wrong sign or half its size, a first product 0.6 nA apart, and VALID every three periods, which reads no product. The integration settings (20 ns output step, gear, reltol 5e-5, chgtol 3e-16 C) were chosen for grid.sp against a run at a 1 ns step and reltol 1e-5, and doc/ci_time.md gives every setting tried. grid_slow.sp takes the same settings, which are up to 0.54 nA from its own 1 ns reference on single products, so its figures carry that much (classquare:grid_slow_settings).
 
 ### Results on the schematic
 
