@@ -138,7 +138,7 @@ The bench reads a product only where VALID flags it. It counts VALID's rising ed
 | idd_ua | VDD's current averaged over each of the 25 multiplications, the largest |
 | rate_ksps | VALID's rising edges in the 100 clock periods from the first, over those periods |
 | nl_pct | the largest residual of the least-squares fit a Ix Iy + b over the 25 products, over the largest a Ix Iy |
-| offset_na | the largest product where Ix or Iy is zero |
+| offset_na | the largest magnitude of a product where Ix or Iy is zero |
 | fit_a_na, fit_b_na | the fit's a (nA/uA^2) and b |
 | full_scale_na | a times 4 uA^2, the product's size at Ix = Iy = 2 uA; the own row multiplier_full_scale holds it at 200 nA or more, so a product of the wrong sign or half its size fails |
 | history_na | the first product against the same point multiplied again after the other 24; the own row grid_history holds it at 0.5 nA |
