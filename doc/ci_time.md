@@ -12,7 +12,7 @@
 
 The signoff run's benches are 33 grid runs (tt, ss_hot, ff_cold and 30 samples), three grid_slow runs, the supply bench at three corners and the cell benches; the fault reruns the grid at the three corners on the patched copy. Alone on eight cores the tests took 2,278 s (37 min 58 s, 3,110 CPU seconds, at 136 % of one core) in a run beside the crossings' grid runs on the tree of commit cd8351e, and about 1,900 s before this issue's tests were added.
 
-Under `taskset -c 0,1` .ci/run was not run: at the CPU time above it would take at least 10,358 s (173 minutes) on two cores, nearly three times the 60 minutes. What was tried is in "The grid benches" below: no integration setting looser than the chosen one kept the products within 0.05 nA of the reference, so the remaining lever is the generator's switching per clock period (design review, finding 31), which is not redesigned yet (signoff/pending, classquare:grid_cost). The eight-core figure holds the 60 minutes with about 10 minutes to spare.
+Under `taskset -c 0,1` .ci/run was not run: at the CPU time above it would take at least 10,358 s (173 minutes) on two cores, nearly three times the 60 minutes. What was tried is in "The grid benches" below: no integration setting looser than the chosen one kept the products within 0.05 nA of the reference, so the remaining lever is the generator's switching per clock period (design review, finding 31), which is not redesigned yet (signoff/pending, classquare:grid_cost). A second clean-clone run, of commit a12d14e, took 3,207 s (53 min 27 s: tests 2,722 s, signoff 3,146 s of which the fault took 437 s, 22,219 CPU seconds), so on eight cores .ci/run holds the 60 minutes with 6.5 to 10 minutes to spare.
 
 The previous table, with the tests and the signoff run one after the other under `taskset -c 0,1` at commit f26a29c, gave 1,475 s for pytest and 412 s for the rest, before the bias cell, the supply bench and the grid benches.
 
