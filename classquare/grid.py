@@ -9,8 +9,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import ClassquareError
+from .refit import GRID
 
-GRID = (-2, -1, 0, 1, 2)
 POINTS = tuple((x, y) for x in GRID for y in GRID)
 # the first point, multiplied once more after the 25
 AGAIN = POINTS[0]

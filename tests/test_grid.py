@@ -124,6 +124,19 @@ def test_valid_every_three_periods_reads_no_product(tmp_path, kit):
     assert "no product is read" in log
 
 
+def test_valid_a_phase_early_reads_no_product(tmp_path, kit):
+    # 26 edges, one a multiplication, but each in the third phase: the first flagged phase then ends a period early
+    require("ngspice")
+    bench = grid.BENCHES["grid"]
+    text = stand_in().replace(f"pulse(0 3.3 {bench.start_us(0) + (grid.PHASES - 1) * bench.period_us + 0.03}u",
+                              f"pulse(0 3.3 {bench.start_us(0) + (grid.PHASES - 2) * bench.period_us + 0.03}u")
+    assert text != stand_in()
+    log, found = run(kit, tmp_path, text)
+    assert found["valid_edges"] == 26 and found["first_end_periods"] == 4
+    assert "nl_pct" not in found and "rate_ksps" not in found
+    assert "no product is read" in log
+
+
 # the refit of the grid's figures
 
 

@@ -131,7 +131,7 @@ In order 4 the currents into SUM are, with f the squarer's k output (positive in
 
 benches/grid.sp and benches/grid_slow.sp are written by `classquare benches --kit sky130` from classquare/grid.py. Each holds RESET_N low over the clock's first period and then runs 26 multiplications: the 25 points of the 5x5 grid, Ix from -2 to +2 uA in the outer loop and Iy in the inner, and then the first point, (-2, -2) uA, once more. IX and IY are positive into the block and IOUT out of it, into VOUT through the ammeter, so the fitted a of a Ix Iy + b is positive. Each input changes over the 10 ns that end 20 ns into its multiplication's first phase, and holds until the next. IBIAS is an ideal 0.25 uA and CLK runs at 45 % duty, the generator's shortest first sub-phase; grid.sp at 400 kHz, grid_slow.sp at 100 kHz.
 
-The bench reads a product only where VALID flags it. It counts VALID's rising edges over the whole run and takes the first product in the output phase that ends at the first CLK edge after VALID's first rise. Unless there are exactly 26 edges, the first in the first multiplication's output phase and the last in the 26th's, it prints no product and no figure, so every row on it fails. Each product is IOUT's mean over the last tenth of its output phase. It prints:
+The bench reads a product only where VALID flags it. It counts VALID's rising edges over the whole run and takes the first product in the output phase that ends at the first CLK edge after VALID's first rise. Unless there are exactly 26 edges, the first in the first multiplication's output phase and the last in the 26th's, it prints no product and no figure, so every row on it fails. The rate therefore reads 100 kS/s whenever it is printed: a multiplier that took more or fewer periods a product would move VALID's edges, print nothing and fail the rate row by its missing figure, which tests/test_grid.py shows with VALID every three periods and with VALID a phase early. Each product is IOUT's mean over the last tenth of its output phase. It prints:
 
 | Figure | Meaning |
 |---|---|
