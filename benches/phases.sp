@@ -76,15 +76,6 @@ meas tran g2_off when v(g2)=$&th fall=1 td=20.4u
 meas tran xs_on when v(xs)=$&th rise=1 td=20.4u
 meas tran s1a_on5 when v(s1a)=$&th rise=1 td=22.9u
 
-* the end of each kill window and the counter's decode for cell 1 (w1b), which settles last in every step
-meas tran kill_1 when v(xdut.kill)=$&th fall=1 td=12.9u
-meas tran kill_2 when v(xdut.kill)=$&th fall=1 td=15.4u
-meas tran kill_3 when v(xdut.kill)=$&th fall=1 td=17.9u
-meas tran kill_4 when v(xdut.kill)=$&th fall=1 td=20.4u
-meas tran decode_1 when v(xdut.w1b)=$&th cross=1 td=12.9u
-meas tran decode_2 when v(xdut.w1b)=$&th cross=1 td=15.4u
-meas tran decode_3 when v(xdut.w1b)=$&th cross=1 td=17.9u
-meas tran decode_4 when v(xdut.w1b)=$&th cross=1 td=20.4u
 
 * VALID's rising edges of the two multiplications
 meas tran valid_first when v(valid)=$&th rise=1 td=2.1u
@@ -113,8 +104,6 @@ let lead_margin_ns = (lead_us - lead_need_us)*1e3
 * cell 2's gate switches while cell 1 holds: the least time from a G2 edge to S1A's edges around it
 let g2_ns = min(min(g2_on - s1a_off1, s1a_on3 - g2_on), min(g2_off - s1a_off3, s1a_on5 - g2_off))*1e9
 
-* the least time from the decode settling to the kill window's end
-let kill_margin_ns = min(min(kill_1 - decode_1, kill_2 - decode_2), min(kill_3 - decode_3, kill_4 - decode_4))*1e9
 
 let valid_phases = floor((valid_second - valid_first)/cycle + 0.5)*(valid_early lt th)
 let idd_ua = -iavg*1e6
@@ -160,8 +149,10 @@ let largest_step_ns = vecmax(time[1,points-1] - time[0,points-2])*1e9
 
 print gap_out_in gap_a_b gap_b_a gap_a_out lag_ns steer_ns gap_ns
 print first_us first_need_us first_margin_ns lead_us lead_need_us lead_margin_ns
-print g2_ns kill_margin_ns valid_phases idd_ua reset_open
+print g2_ns valid_phases idd_ua reset_open
 print cross_s1a cross_s2a cross_s1b cross_s2b cross_g2 cross_g2b cross_oe cross_oeb cross_xs cross_xsb cross_ys cross_ysb cross_valid
 print extra_crossings extra_pulses largest_step_ns
+* every node voltage, for the rail check of classquare.rails
+write rails.raw allv
 .endc
 .end

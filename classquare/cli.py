@@ -118,15 +118,19 @@ def command_draw(args, kit):
         print(f"wrote {path}")
 
 
+def require_netlists(netlists, views, hint):
+    for view in views:
+        if not (netlists / f"{view}.spice").is_file():
+            raise ClassquareError(f"{netlists / view}.spice is missing; {hint}")
+
+
 def command_schedule(args, kit):
     from .cells import phases
 
     if args.cell != "phases":
         raise ClassquareError(f"there is no schedule of {args.cell}; the schedule is the phase generator's")
     netlists = Path(args.build) / kit.name / "netlist"
-    for view in phases.VIEWS:
-        if not (netlists / f"{view}.spice").is_file():
-            raise ClassquareError(f"{netlists / view}.spice is missing; run `classquare render --kit {kit.name} --cell phases --build {args.build}` first")
+    require_netlists(netlists, phases.VIEWS, f"run `classquare render --kit {kit.name} --cell phases --build {args.build}` first")
     steps = args.steps.split(",")
     found = phases.schedules(kit, kit.corner(args.corner), netlists.resolve(), args.multiplications, steps,
                              Path(args.build) / "schedule" / kit.name, args.options or phases.SCHEDULE_OPTIONS)
@@ -140,6 +144,23 @@ def command_schedule(args, kit):
         print(f"{step}: {sum(len(crossings) for crossings in lines.values())} crossings, {iterations} Newton iterations, {shift}")
     if unmatched:
         raise ClassquareError(f"the schedule at {', '.join(unmatched)} differs from the one at {steps[0]}")
+
+
+def command_profile(args, kit):
+    from . import profile
+
+    corner = kit.corner(args.corner)
+    if (args.raw is None) != (args.log is None):
+        raise ClassquareError("--raw and --log go together: the raw file and the log of one profiled run")
+    clock = profile.clock(args.cell)
+    if args.raw:
+        found = profile.read(args.raw, args.log, clock, corner.vdd / 2)
+    else:
+        netlists = Path(args.build) / kit.name / "netlist"
+        require_netlists(netlists, profile.NETLISTS[args.cell], "run `make netlists` first")
+        found = profile.profile(kit, args.cell, corner, netlists, Path(args.build) / "profile" / kit.name / args.cell,
+                                args.multiplications, args.step, args.options)
+    print(profile.summary(found, args.markdown), end="")
 
 
 def command_benches(args, kit):
@@ -160,6 +181,7 @@ COMMANDS = {
     "draw": (command_draw, "write the cell's Magic script and run Magic to make its layout"),
     "benches": (command_benches, "write the multiplier's grid benches (benches/grid.sp and grid_slow.sp)"),
     "schedule": (command_schedule, "run the phase generator at several output steps and compare its edges"),
+    "profile": (command_profile, "count a bench's time points and Newton iterations by window of the clock period"),
 }
 
 
@@ -169,7 +191,11 @@ def main(argv=None):
     for name, (_, text) in COMMANDS.items():
         one = commands.add_parser(name, help=text)
         one.add_argument("--kit", required=True, help="process kit: " + ", ".join(kits.names()))
-        one.add_argument("--cell", default="memory_cell", choices=sorted(sizing.CELLS))
+        if name == "profile":
+            one.add_argument("--cell", required=True, help="phases (the generator alone) or cells (the multiplier on "
+                             "the generator's recorded lines)")
+        else:
+            one.add_argument("--cell", default="memory_cell", choices=sorted(sizing.CELLS))
         one.add_argument("--build", default="build", help="build folder")
         if name == "size":
             one.add_argument("--trials", type=int, help="optuna trials (squarer; default the committed count)")
@@ -184,6 +210,15 @@ def main(argv=None):
             one.add_argument("--steps", default="1n,5n,20n", help="output steps, the first the reference")
             one.add_argument("--corner", default="tt", help="corner of the kit data")
             one.add_argument("--options", default=None, help="ngspice options in place of the bench's")
+        if name == "profile":
+            one.add_argument("--multiplications", type=int, default=None,
+                             help="multiplications after reset (phases only; default the grid bench's)")
+            one.add_argument("--corner", default="tt", help="corner of the kit data")
+            one.add_argument("--step", default=None, help="output step in place of the grid bench's")
+            one.add_argument("--options", default=None, help="ngspice options in place of the grid bench's")
+            one.add_argument("--markdown", action="store_true", help="print the table in Markdown")
+            one.add_argument("--raw", default=None, help="raw file of an earlier profiled run, to tabulate without running")
+            one.add_argument("--log", default=None, help="log of that run")
     args = parser.parse_args(argv)
     try:
         kit = kits.load(args.kit)

@@ -13,14 +13,19 @@ def bench(kit, name, corner, netlists, vdd=None, replace=None, root=Path(".")):
     path = Path(root) / "benches" / f"{name}.sp"
     if not path.is_file():
         raise ClassquareError(f"bench {path} does not exist")
-    lines = path.read_text().split("\n")
+    return runnable(kit, path.read_text(), corner, netlists, vdd, replace, root, path)
+
+
+def runnable(kit, text, corner, netlists, vdd=None, replace=None, root=Path("."), path="the deck"):
+    """A bench's text made runnable as bench() does, for a deck that is not under benches/ (path names it in errors)."""
+    lines = text.split("\n")
     body = "\n".join(lines[1:]).replace(NETLISTS.format(kit=kit.name), str(Path(netlists).resolve()))
     body = body.replace("$ROOT", str(Path(root).resolve()))
-    for include, text in (replace or {}).items():
+    for include, stand_in in (replace or {}).items():
         line = f".include {include}"
         if line not in body:
             raise ClassquareError(f"bench {path} has no line '{line}'")
-        body = body.replace(line, text)
+        body = body.replace(line, stand_in)
     if vdd is not None:
         if ".param vdd=3.3" not in body:
             raise ClassquareError(f"bench {path} sets no '.param vdd=3.3' for the supply to replace")

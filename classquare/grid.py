@@ -41,10 +41,10 @@ class Settings:
     tolerances; the defaults were chosen for benches/grid.sp against a run at a 1 ns step and reltol 1e-5, and
     benches/grid_slow.sp takes them too (doc/ci_time.md)."""
 
-    step_ns: float = 20
+    step_ns: float = 5
     method: str = "gear"
-    reltol: float = 5e-5
-    chgtol: float = 3e-16
+    reltol: float = 1e-4
+    chgtol: float = 1e-16
 
     def option(self):
         return f".option method={self.method} reltol={self.reltol:g} chgtol={self.chgtol:g}"
@@ -106,7 +106,7 @@ def deck(kit, bench):
         f".include $ROOT/build/{kit}/netlist/multiplier.spice",
         f".include $ROOT/build/{kit}/netlist/multiplier_parameters.spice",
         "* the integration settings, chosen for benches/grid.sp against a reference run at a 1 ns step and reltol 1e-5;",
-        "* benches/grid_slow.sp takes them too, though they miss its own reference on some products (doc/ci_time.md)",
+        "* benches/grid_slow.sp takes them too, and doc/ci_time.md gives how each bench meets its own reference",
         bench.settings.option(),
         f".param vdd=3.3 period={period:g}u edge=10n duty=0.45",
         ".csparam th={vdd/2}",

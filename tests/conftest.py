@@ -57,6 +57,9 @@ def bench_deck(kit, corner, netlist_folder, stand_in=None, bench="memory", cell=
     """A bench under benches/ with the models added and its includes pointed at the given netlists, as signoff runs it."""
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n")
     body = "\n".join(lines[1:]).replace("$ROOT/build/sky130/netlist", str(netlist_folder))
+    # the phases bench writes every node for the rail check, some 40 MB a run even around a stand-in, and no test
+    # reads that file from here
+    body = re.sub(r"(?m)^write rails\.raw .*\n", "", body)
     if stand_in:
         body = body.replace(f".include {netlist_folder}/{cell}.spice", stand_in)
     if vdd is not None:

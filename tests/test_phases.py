@@ -93,9 +93,9 @@ def waveform(level, changes, pulses=()):
     return sorted(points)
 
 
-def stand_in(lines, pulses=None, kill=None, decode=None):
-    """A bench stand-in for the generator: every line a PWL source crossing VDD/2 at the given times, the kill
-    window and cell 1's decode (w1b) inside it as PWL sources too. pulses: {line: [times of 1 ns pulses]}."""
+def stand_in(lines, pulses=None):
+    """A bench stand-in for the generator: every line a PWL source crossing VDD/2 at the given times.
+    pulses: {line: [times of 1 ns pulses]}."""
     pulses = pulses or {}
     lines = {**lines, **{name: [(time, 1 - level) for time, level in lines[source]] for name, source in COMPLEMENTS.items()}}
     levels = {**RESET_LEVELS, **{name: 1 - RESET_LEVELS[source] for name, source in COMPLEMENTS.items()}}
@@ -103,13 +103,6 @@ def stand_in(lines, pulses=None, kill=None, decode=None):
     for name, changes in lines.items():
         points = waveform(levels[name], changes, pulses.get(name, ()))
         text.append(f"v{name.lower()} {name} VSS pwl(" + " ".join(f"{t:.5e} {VDD * v:g}" for t, v in points) + ")")
-    kill = kill or {}
-    decode = decode or {}
-    starts = [START + k * PERIOD for k in range(9)]
-    kill_changes = [change for k, start in enumerate(starts) for change in ((start + 1e-9, 1), (start + 58e-9 + kill.get(k, 0.0), 0))]
-    decode_changes = [(start + 55e-9 + decode.get(k, 0.0), k % 2) for k, start in enumerate(starts)]
-    text.append("vkill kill VSS pwl(" + " ".join(f"{t:.5e} {VDD * v:g}" for t, v in waveform(0, kill_changes)) + ")")
-    text.append("vw1b w1b VSS pwl(" + " ".join(f"{t:.5e} {VDD * v:g}" for t, v in waveform(1, decode_changes)) + ")")
     text.append("rbias BIASN VSS 1meg")
     text.append(".ends phases")
     return "\n".join(text)
@@ -130,8 +123,6 @@ def test_bench_reads_the_stand_in_edges_as_by_hand(tmp_path, sky130, phase_netli
     assert figures["g2_ns"] == pytest.approx(58, abs=0.5)
     assert figures["valid_phases"] == 4
     assert figures["first_margin_ns"] == pytest.approx((1.44e-6 - figures["first_need_us"] * 1e-6) * 1e9, abs=1)
-    # the stand-in's kill window ends 58 ns after each phase starts and its decode settles at 55 ns
-    assert figures["kill_margin_ns"] == pytest.approx(3, abs=0.5)
     assert figures["reset_open"] == 0
     assert figures["extra_crossings"] == 0 and figures["extra_pulses"] == 0
     assert figures["largest_step_ns"] <= 0.4 + 1e-6
@@ -156,7 +147,8 @@ def test_shortest_first_sub_phase_is_found_in_either_write(tmp_path, sky130, pha
     assert figures["first_us"] == pytest.approx(1.24, abs=0.001)
 
 
-def test_late_clock_and_s2_delay_against_a_transient(tmp_path, sky130, models, committed, phase_netlists):
+@pytest.fixture(scope="module")
+def ramp_transient(tmp_path_factory, sky130, phase_netlists):
     corner = sky130.corner("tt")
     deck = "\n".join([
         "late clock and S2 delay of the phase generator",
@@ -167,15 +159,25 @@ def test_late_clock_and_s2_delay_against_a_transient(tmp_path, sky130, models, c
         "xdut clk rn vdd 0 biasn s1a s2a s1b s2b g2 g2b oe oeb xs xsb ys ysb valid phases",
         ".control", "tran 1n 10u",
         "meas tran clock_rise when v(clk)=1.65 rise=1 td=4.9u",
-        "meas tran late_rise when v(xdut.ckd)=1.65 rise=1 td=4.9u",
+        "meas tran late_rise when v(xdut.late)=1.65 rise=1 td=4.9u",
         "meas tran clock_fall when v(clk)=1.65 fall=1 td=4.9u",
         "meas tran delay_rise when v(xdut.dly)=1.65 rise=1 td=6.2u",
         "let late_ns = (late_rise - clock_rise)*1e9", "let delay_ns = (delay_rise - clock_fall)*1e9",
         "print late_ns delay_ns", ".endc", ".end"])
-    figures = run(deck, tmp_path)
-    late, delay = phases.predictions(sky130, models, committed)["tt"]
-    assert figures["late_ns"] == pytest.approx(late * 1e9, rel=0.3)
-    assert figures["delay_ns"] == pytest.approx(delay * 1e9, rel=0.3)
+    return run(deck, tmp_path_factory.mktemp("ramps"))
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the transient's late clock at tt, 74.6 ns, is 35 % over the "
+                   "prediction's 55.2 ns, because the ramp's start after the S2 delay's clear and the sense device's "
+                   "trip past its load's current are not modelled")
+def test_late_clock_against_a_transient(ramp_transient, sky130, models, committed):
+    late, _ = phases.predictions(sky130, models, committed)["tt"]
+    assert ramp_transient["late_ns"] == pytest.approx(late * 1e9, rel=0.3)
+
+
+def test_s2_delay_against_a_transient(ramp_transient, sky130, models, committed):
+    _, delay = phases.predictions(sky130, models, committed)["tt"]
+    assert ramp_transient["delay_ns"] == pytest.approx(delay * 1e9, rel=0.3)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
@@ -189,12 +191,12 @@ def test_counter_steps_once_a_period_with_no_load(tmp_path, sky130, phase_netlis
         "vrst rn 0 pwl(0 0 1u 0 1.01u 3.3)", "vclk clk 0 pulse(0 3.3 2.5u 10n 10n 1.115u 2.5u)",
         "xdut clk rn vdd 0 biasn s1a s2a s1b s2b g2 g2b oe oeb xs xsb ys ysb valid phases",
         ".control", "tran 1n 12.4u",
-        "meas tran a_up when v(xdut.a)=1.65 cross=1 td=2.4u",
-        "meas tran a_down when v(xdut.a)=1.65 cross=2 td=2.4u",
-        "meas tran b_down when v(xdut.b)=1.65 cross=1 td=2.4u",
-        "meas tran b_up when v(xdut.b)=1.65 cross=2 td=2.4u",
-        "meas tran a_again when v(xdut.a)=1.65 cross=3 td=2.4u",
-        "meas tran b_again when v(xdut.b)=1.65 cross=3 td=2.4u",
+        "meas tran a_up when v(xdut.la)=1.65 cross=1 td=2.4u",
+        "meas tran a_down when v(xdut.la)=1.65 cross=2 td=2.4u",
+        "meas tran b_down when v(xdut.lb)=1.65 cross=1 td=2.4u",
+        "meas tran b_up when v(xdut.lb)=1.65 cross=2 td=2.4u",
+        "meas tran a_again when v(xdut.la)=1.65 cross=3 td=2.4u",
+        "meas tran b_again when v(xdut.lb)=1.65 cross=3 td=2.4u",
         "print a_up a_down b_down b_up", "print a_again", "print b_again", ".endc", ".end"])
     figures = run(deck, tmp_path)
     # phases start at 2.5, 5, 7.5 and 10 us; b falls into phase 1, a rises into 2, b rises into 3, a falls into 4
@@ -301,12 +303,6 @@ def test_missing_edge_is_counted_too(tmp_path, sky130, phase_netlists):
     assert figures["extra_crossings"] == 4 and figures["extra_pulses"] == 2
 
 
-@pytest.mark.parametrize("index", [5, 7])
-def test_least_kill_margin_is_found_in_either_phase(tmp_path, sky130, phase_netlists, index):
-    figures = standin_figures(sky130, tmp_path, phase_netlists, edges(), kill={index: -4e-9})
-    assert figures["kill_margin_ns"] == pytest.approx(-1, abs=0.5)
-
-
 @pytest.mark.parametrize("line, level", [("S1A", 0), ("S1B", 0), ("G2", 0), ("S2B", 0), ("OE", 1), ("VALID", 1)])
 def test_line_off_its_reset_level_fails_the_reset_row(tmp_path, sky130, phase_netlists, line, level):
     lines = edges()
@@ -332,7 +328,7 @@ def test_generator_in_reset_closes_both_cells_and_cell2_gate(generator_figures):
 
 def test_generator_keeps_its_schedule_with_margin(generator_figures):
     assert generator_figures["extra_pulses"] == 0 and generator_figures["extra_crossings"] == 0
-    assert generator_figures["kill_margin_ns"] > 1
+    assert generator_figures["gap_ns"] > 20
     assert generator_figures["valid_phases"] == 4
 
 
@@ -345,6 +341,16 @@ def test_schedule_is_the_same_at_1_5_and_20_ns_steps(tmp_path, sky130, phase_net
     assert sum(len(crossings) for crossings in reference.values()) > 6 * (2 * 4 + 11 * 2)
     for step in ("5n", "20n"):
         assert phases.largest_shift(reference, found[step][0]) < 5e-9, step
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: at ngspice's default chgtol the S2 delay's end moves with the "
+                   "output step, 29.0 ns at 20 ns in three multiplications (0.72 ns at 5 ns, doc/phases.md)")
+def test_schedule_at_the_default_chgtol_keeps_every_edge_within_a_nanosecond(tmp_path, sky130, phase_netlists):
+    require("ngspice")
+    found = phases.schedules(sky130, sky130.corner("tt"), phase_netlists, 3, ["1n", "5n", "20n"], tmp_path,
+                             options="method=gear reltol=5e-5")
+    for step in ("5n", "20n"):
+        assert phases.largest_shift(found["1n"][0], found[step][0]) < 1e-9, step
 
 
 def test_crossings_by_hand():

@@ -37,22 +37,22 @@ LINES = {
     "VALID": None,
 }
 
-# logic at the least size, since every fF switched costs supply; the CLK input and the ramp receivers are longer
-# to limit the current through them while their inputs move slowly. The kill delay's stages are long on the edge
-# that ends the kill window, so that the window ends nanoseconds after the counter's decode at every corner.
-FIXED = {"ln": (0.42, 0.5), "lp": (0.42, 0.5), "cn": (0.42, 2.0), "cp": (0.42, 2.0), "wn": (0.42, 0.5), "wp": (0.42, 0.5),
-         "kn": (0.42, 4.0), "kp": (0.42, 4.0)}
-SENSE = (0.42, 0.5)
+# logic at the least size, since every fF switched costs supply; the CLK input is longer to limit the current
+# through it while CLK moves slowly
+FIXED = {"ln": (0.42, 0.5), "lp": (0.42, 0.5), "cn": (0.42, 2.0), "cp": (0.42, 2.0), "wn": (0.42, 16.0), "wp": (0.42, 0.5)}
 SINK_WIDTH = 0.42
-LATE_LENGTHS = (1.0, 4.0, 8.0, 16.0)
+SINK_VDS = 1.5
+RAMP_SIDE = 2.0
+# (length, count in series) of the late clock's sink, from the shortest delay
+LATE_SINKS = ((0.5, 1), (1.0, 1), (1.0, 2), (4.0, 1), (4.0, 2), (8.0, 1))
 # the late clock must leave the gap twice over at the fastest corner
 LATE_LEAST = 2 * GAP
-DELAY_LENGTH = 16.0
+DELAY_LENGTHS = (4.0, 8.0, 12.0, 16.0)
 DELAY_COUNTS = (1, 2, 3)
-CAPACITOR_SIDES = (2.0, 2.5, 3.0, 3.5, 4.0)
-# the S2 delay's prediction must sit this far inside its window at every corner
-DELAY_MARGIN = 1.3
-SINK_VDS = 1.5
+CAPACITOR_SIDES = (2.0, 2.5, 3.0)
+# the S2 delay is set for a long first sub-phase: 0.35 to 0.45 us at every corner leaves the memory cells' needs
+# room at both duties
+DELAY_TARGET = (0.35e-6, 0.45e-6)
 
 
 def order_literals(option):
@@ -83,21 +83,24 @@ def derived(chosen):
 
     x, y = order_literals(int(chosen.bias["order"]))
     loads = line_loads(kits.load(chosen.kit))
-    return {"order": {"x": x, "y": y}, "loads": {port.lower(): f"{value * 1e15:.2f}f" for port, value in loads.items()}}
+    complement = {"a": "ab", "ab": "a", "b": "bb", "bb": "b"}
+    return {"order": {"x": x, "y": y, "xb": complement[x], "yb": complement[y]}, "loads": {port.lower(): f"{value * 1e15:.2f}f" for port, value in loads.items()}}
 
 
-def ramp_capacitance(kit, capacitor_side, corner):
+def sense_capacitance(kit):
     rule = kit.devices["pmos"]
-    sense = equations.switched_gate_capacitance(*SENSE, rule["tox_nm"], rule["overlap_ff_per_um"] * 1e-15)
-    return kit.mim_capacitance(capacitor_side, capacitor_side, corner) + sense
+    return equations.switched_gate_capacitance(*FIXED["wp"], rule["tox_nm"], rule["overlap_ff_per_um"] * 1e-15)
 
 
 def ramp(kit, models, corner, length, count, capacitor_side):
-    """Predicted delay of a ramp: its capacitance taken down by the sense device's VSG at the sink's current."""
+    """Predicted delay of a ramp: its capacitance taken down by the sense device's VSG at its load's current, at the
+    sink's current."""
     bias = diode(models.transistor("nmos", *BIAS_DEVICE, corner), IRAMP)
     current = models.transistor("nmos", SINK_WIDTH, length, corner).current(bias, 0.0, SINK_VDS) / count
-    swing = models.transistor("pmos", *SENSE, corner).vgs(current, 0.0, 1.0)
-    return equations.ramp_delay(ramp_capacitance(kit, capacitor_side, corner), swing, current), current, swing
+    load = models.transistor("nmos", *FIXED["wn"], corner).current(bias, 0.0, corner.vdd / 2)
+    swing = models.transistor("pmos", *FIXED["wp"], corner).vgs(load, 0.0, corner.vdd / 2)
+    capacitance = kit.mim_capacitance(capacitor_side, capacitor_side, corner) + sense_capacitance(kit)
+    return equations.ramp_delay(capacitance, swing, current), current, swing
 
 
 def window(first_need, lead_need, late):
@@ -111,47 +114,47 @@ def needs(kit, models):
     return memory_cell.needs(memory_cell.analyse(kit, models, chosen))
 
 
-def build(kit, late_length, delay_count, capacitor_side, bias):
+def build(kit, late, delay, capacitor_side, bias):
+    """A sizing from the late clock's and the S2 delay's sinks, each (length, count in series)."""
     rules = CELLS[CELL]["devices"]
-    shapes = {**FIXED, "st": (SINK_WIDTH, late_length), "sd": (SINK_WIDTH, DELAY_LENGTH)}
-    devices = {name: Device(name, kind, *shapes[name], role, delay_count if name == "sd" else 1)
-               for name, (kind, role) in rules.items()}
+    shapes = {**FIXED, "st": (SINK_WIDTH, late[0]), "sd": (SINK_WIDTH, delay[0])}
+    counts = {"st": late[1], "sd": delay[1]}
+    devices = {name: Device(name, kind, *shapes[name], role, counts.get(name, 1)) for name, (kind, role) in rules.items()}
     capacitors = {name: Capacitor(name, side, side, CELLS[CELL]["capacitors"][name])
-                  for name, side in (("ct", CAPACITOR_SIDES[0]), ("cd", capacitor_side))}
+                  for name, side in (("ct", RAMP_SIDE), ("cd", capacitor_side))}
     return Sizing(kit.name, CELL, devices, capacitors, bias)
 
 
 def size(kit, models=None):
     models = models or device.load(kit)
     first_need, lead_need = needs(kit, models)
-    side = CAPACITOR_SIDES[0]
 
     # late clock: the shortest delay that keeps twice the gap at the fastest corner
-    for length in LATE_LENGTHS:
-        lates = [ramp(kit, models, corner, length, 1, side)[0] for corner in kit.corners]
+    for length, late_count in LATE_SINKS:
+        lates = [ramp(kit, models, corner, length, late_count, RAMP_SIDE)[0] for corner in kit.corners]
         if min(lates) >= LATE_LEAST:
             break
     else:
         raise ClassquareError(f"{CELL}: no late-clock sink keeps {LATE_LEAST * 1e9:.0f} ns at every corner")
     least, greatest = window(first_need, lead_need, max(lates))
 
-    # S2 delay: the sink count and ramp capacitor that sit furthest inside the window at every corner, then the
+    # S2 delay: the sink and ramp capacitor whose delays over the corners sit furthest inside the target, then the
     # least capacitance, because the ramp is recharged every period
     best = None
     for capacitor_side in CAPACITOR_SIDES:
-        for count in DELAY_COUNTS:
-            delays = [ramp(kit, models, corner, DELAY_LENGTH, count, capacitor_side)[0] for corner in kit.corners]
-            inside = min(min(delays) / least, greatest / max(delays))
-            if best is None or inside > best[0] + 1e-9:
-                best = (inside, count, capacitor_side)
-    inside, count, capacitor_side = best
-    if inside < DELAY_MARGIN:
-        raise ClassquareError(f"{CELL}: no S2 delay sits a factor {DELAY_MARGIN:g} inside {least * 1e9:.0f} to "
-                              f"{greatest * 1e9:.0f} ns at every corner")
+        for delay_length in DELAY_LENGTHS:
+            for count in DELAY_COUNTS:
+                delays = [ramp(kit, models, corner, delay_length, count, capacitor_side)[0] for corner in kit.corners]
+                inside = min(min(delays) - DELAY_TARGET[0], DELAY_TARGET[1] - max(delays))
+                if best is None or inside > best[0] + 1e-12:
+                    best = (inside, delay_length, count, capacitor_side, delays)
+    inside, delay_length, count, capacitor_side, delays = best
+    if min(delays) < least or max(delays) > greatest:
+        raise ClassquareError(f"{CELL}: no S2 delay lies within {least * 1e9:.0f} to {greatest * 1e9:.0f} ns at every corner")
 
     bias = {"order": float(ORDER), "iramp_ua": IRAMP * 1e6, "first_need_us": math.ceil(first_need * 1e9) / 1e3,
             "lead_need_us": math.ceil(lead_need * 1e9) / 1e3}
-    chosen = build(kit, length, count, capacitor_side, bias)
+    chosen = build(kit, (length, late_count), (delay_length, count), capacitor_side, bias)
     chosen.header = "\n".join([
         f"generated by `classquare size --kit {kit.name} --cell phases`; do not edit",
         f"delays from hand equations on the fitted device model in designs/{kit.name}/devices.toml, needs from designs/{kit.name}/memory_cell.toml",
@@ -175,12 +178,14 @@ def report(kit, chosen, models=None):
              f"memory_cell.toml and devices.toml -->",
              f"# phases on {kit.name}: design report", "",
              "The late clock and the S2 delay are ramps: a MIM capacitor precharged to VDD is taken down by a sink on BIASN, "
-             "and the ramp trips when the sense PMOS turns on. Each delay is the ramp's capacitance times the sense device's "
-             "VSG at the sink's current, over that current, on the fitted device model with the corner's MIM density.", "",
+             "and the ramp trips when its sense PMOS carries more than its load on BIASN. Each delay is the ramp's capacitance "
+             "times the sense device's VSG at the load's current, over the sink's current, on the fitted device model with "
+             "the corner's MIM density.", "",
              f"The memory cell needs {first_need * 1e9:.0f} ns from S1 closing to S2 opening and {lead_need * 1e9:.0f} ns of "
              f"S2's lead over S1 (doc/{kit.name}/memory_cell_report.md). At {DUTY[0] * 100:.0f} to {DUTY[1] * 100:.0f} % duty "
              f"the S2 delay after CLK falls must therefore lie between {least * 1e9:.0f} and {greatest * 1e9:.0f} ns, "
-             f"and the sizing holds it a factor {DELAY_MARGIN:g} inside.", "", "## Delays", ""]
+             f"and the sizing places it as far inside {DELAY_TARGET[0] * 1e9:.0f} to {DELAY_TARGET[1] * 1e9:.0f} ns as it can, "
+             f"for a long first sub-phase.", "", "## Delays", ""]
     rows = [[corner, f"{late * 1e9:.1f}", f"{delay * 1e9:.0f}"] for corner, (late, delay) in predicted.items()]
     lines += table(["Corner", "Late clock (ns)", "S2 delay (ns)"], rows)
     lines += ["", "## Loads", "", f"Each line drives the gates below plus {WIRE * 1e15:g} fF of wiring, an estimate.", ""]

@@ -10,7 +10,7 @@ FIRST = "tl"
 
 # the ramps' own nodes and the bias line are high impedance, so every other signal keeps a track or a column away
 RAMPS = ("tl", "dl")
-QUIET = tuple(f"{ramp}_{node}" for ramp in RAMPS for node in ("r", "x", "q")) + ("BIASN",)
+QUIET = tuple(f"{ramp}_{node}" for ramp in RAMPS for node in ("r", "x")) + ("BIASN",)
 
 
 def group(name):

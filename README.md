@@ -38,6 +38,8 @@ The process kits are found through `$PDK_ROOT` (sky130A, ihp-sg13g2).
 | `classquare render --kit sky130 [--cell CELL]` (`make netlists`) | build/sky130/netlist/CELL.spice and the views that its benches and sizing include |
 | `classquare draw --kit sky130 [--cell CELL]` (`make layout`) | build/sky130/layout/CELL.tcl and .mag, build/sky130/gds/CELL.gds |
 | `classquare schedule --kit sky130 --cell phases` | the phase generator's edges over 26 multiplications at output steps of 1, 5 and 20 ns, compared with the 1 ns run (8 minutes on three cores at commit 9bfff98), after `make netlists` |
+| `classquare profile --kit sky130 --cell phases` or `--cell cells` | the Newton iterations and time points a clock period of the generator alone, or of the other cells driven by the generator's recorded lines, over the grid bench's 26 multiplications at its settings, by window within the period, with the nodes that cross VDD/2 in each (`--markdown` for doc/phases.md); after `make netlists` (about 6 minutes and 1 minute of one core) |
+| `python -m classquare.rails RAW` | the largest excursion of any of the phase generator's nodes past VDD or VSS in a phase bench's rails.raw, in mV; signoff runs it after each phase bench |
 | `make signoff` | build/signoff/multiplier_sky130/report.json |
 
 A wrong kit name, a garbled or missing sizing file and a missing tool stop a command with an error that names them, and leave what was built before in place.

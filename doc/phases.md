@@ -4,17 +4,17 @@ The phase generator runs the multiplier from one 400 kHz clock. One phase is one
 
 ## Circuit
 
-A two-bit Johnson counter (flip-flops fa and fb, states 00, 10, 11, 01 for phases 1 to 4) steps on a late clock. The late clock is CLK delayed by a ramp: a MIM capacitor precharged to VDD is taken down by a sink on BIASN when CLK rises, and the ramp trips when its sense PMOS turns on. A dynamic node behind the sense device turns on a hold device that pulls the ramp down, so the receiver's input moves fast and draws little current. The S2 delay is the same ramp with a smaller sink, started when CLK falls in the three write phases. It idles in phase 4 to save its recharge. Each ramp stops where it trips, because a device in series opens once the receiver has switched, so the precharge restores only the swing and not the whole supply.
+Two two-bit Johnson counters (states 00, 10, 11, 01 for phases 1 to 4) hold the phase. The early count (latches fea and feb) is open from CLK's rising edge until the late clock, and takes the next state of the late count. The late count (fla and flb) is open from the late clock until the S2 delay runs out, and takes the early count. So the early count leads the late count by one phase from CLK rising to the late clock and equals it for the rest of the period. The late count opens only once the early count has shut (p is the NOR of w and the inverted late clock), so a new state can't race through both. Every latch is static, a transmission gate into a storage node held by a gate and an inverter in a loop, and RESET_N forces all of them to phase 4 through that gate.
 
-The flip-flops' slaves open on pre (CLK high and the late clock high), and their masters on open, which rises only once CLK is low and pre has fallen. The two windows never meet, so a skew between a clock and its complement can't let a new state race through both latches.
+A memory switch or the output gate is closed only while both counts select it. S1A is closed in phases 1 and 3 of both counts, S1B in phase 2 and the output gate in phase 4. When CLK rises, the early count moves, and the switch that was closed opens at once. The late count follows at the late clock, and the switch of the new phase then closes. Each count changes one bit per step, and at either moment only one of the two counts moves, so no switch can pulse while the count moves. The gap between S1 opening and the next switch closing is the late clock's delay, with no race between logic paths. Cell 2's gate (G2, high in phases 2 and 3) and the steering lines come from the late count alone, so they change at the late clock, after S1 has opened.
 
-Cell 1 writes in phases 1 and 3, cell 2 in phase 2, and the output is read in phase 4. A kill window holds every memory switch and the output gate open from CLK's rising edge until the counter's new state has been decoded, so S1 opens as CLK rises and the next switch closes only after the late clock and the decode. The window ends four inverters after the late clock, and each of those stages is slow (a 0.42/4 um device) on the edge that ends the window and fast on the other. The window therefore ends 2.3 to 5.1 ns after the decode has settled on the schematic and 4.4 to 9.7 ns after it on the extracted layout (Results), and it tracks the decode over the corners, because both are delays of the same logic. Cell 1's decode (w1b) settles last in every step, so the margin is measured from it. Cell 2's gate and the steering come from the counter, which moves on the late clock, so they change only after S1 has opened.
+The late clock and the S2 delay are ramps. A MIM capacitor precharged to VDD is taken down by a sink on BIASN, and the ramp trips when its sense PMOS carries more than a weak load on BIASN (0.42/16 um). A hold device then takes the ramp to VSS, so the trip is fast and the sense device draws only its load's current. Each output is cleared as its ramp's precharge starts. Because each delay is a capacitance, a voltage and a current set by BIASN, it tracks the bias and not the logic's speed. The late clock starts when CLK rises. The S2 delay starts when CLK falls, in every phase, and its end also resets the late clock, so that nothing but the clock buffer and the S2 ramp's start switches on CLK's falling edge.
 
-S2 opens the S2 delay after CLK falls, but only while its own cell's S1 is closed, and it then holds itself open until the late clock, which is after S1 has opened. It is a set-reset gate (S1 sets, the end of the S2 delay enables, the late clock resets), so no S2 follows the counter's decode while the count moves. An earlier S2 took the decode directly and relied on the late clock ending the S2 delay before the decode changed, one gate against five. Because each delay is a capacitance, a voltage and a current set by BIASN, it tracks the bias and not the logic's speed.
+S2 opens when the S2 delay runs out in a phase in which its own cell writes, and closes with the late clock. Each S2 is a set-reset gate (an AOI gate and a NOR in a loop): the S2 delay and the late count's decode set it, and the late clock's p resets it. The S2 delay's own reset on CLK's rising edge therefore never reaches S2, and S2 closes only after S1 has opened.
 
-RESET_N holds the counter in phase 4. From reset until the first kill window after RESET_N rises, a start latch (idle) closes S1 of both memory cells and cell 2's gate, holds both S2 closed and the S2 delay idle, and holds the output gate and VALID low. Both cells then sit on SUM as diodes with their gates settled, so the three writes of the first product start from settled gates and VALID flags that product. Left open, the gates fell to about 0.27 V and the first product read about 3 nA wrong (design review, finding 24). The first kill window after RESET_N rises opens the switches as at any phase's start and starts phase 1. RESET_N must rise while CLK is low.
+RESET_N holds both counts in phase 4. A third latch pair (fei and fli) holds both cells' S1 and cell 2's gate closed and the output gate and VALID low from reset until the counts first move after RESET_N rises. Both cells then sit on SUM as diodes with their gates settled, so the three writes of the first product start from settled gates and VALID flags that product. Left open, the gates fell to about 0.27 V and the first product read about 3 nA wrong (design review, finding 24). RESET_N must rise while CLK is low.
 
-The input order is a parameter of the sizing (`order`, the option of the thesis's Table 4, default 4: Ix, 0, Iy, Ix+Iy). It chooses which counter bit drives XS and YS. The memory switches and the gates have the same schedule in every order.
+The input order is a parameter of the sizing (`order`, the option of the thesis's Table 4, default 4: Ix, 0, Iy, Ix+Iy). It chooses which bit of the late count drives XS and YS. The memory switches and the gates have the same schedule in every order.
 
 ## Ports
 
@@ -34,16 +34,16 @@ The input order is a parameter of the sizing (`order`, the option of the thesis'
 
 ## Timing
 
-Edges are given from the CLK rising edge that starts the phase, at VDD/2, as read at tt and 45 % duty from `signoff sim signoff/multiplier_sky130.toml phases --schematic` at commit 894d95b. The late clock comes 61 ns after the edge there and the kill window ends 65 ns after it, 3.4 ns after cell 1's decode has settled.
+Edges are given from the CLK rising edge that starts the phase, at VDD/2, as read at tt and 45 % duty from `signoff sim signoff/multiplier_sky130.toml phases --schematic --corner tt` on the rebuilt generator (the tree committed with this text). The late clock comes about 105 ns after the edge there.
 
-| Phase | At the rising edge (+2 ns) | After the late clock (+61 ns) | After the kill window (+65 ns) | After CLK falls (+1.125 us) and the S2 delay |
-|---|---|---|---|---|
-| 1 (Ix) | OE, VALID fall | YS falls | S1A rises | S2A falls at +1.405 us |
-| 2 (0) | S1A falls | S2A rises, G2 rises, XS falls | S1B rises | S2B falls at +1.404 us |
-| 3 (Iy) | S1B falls | S2B rises, YS rises | S1A rises | S2A falls at +1.404 us |
-| 4 (Ix+Iy) | S1A falls | S2A rises, G2 falls, XS rises | OE and VALID rise | none, the S2 delay idles |
+| Phase | At the rising edge (+1.5 ns) | At the late clock (+106 ns) | After CLK falls (+1.125 us) and the S2 delay |
+|---|---|---|---|
+| 1 (Ix) | OE, VALID fall | YS falls, S1A rises | S2A falls at +1.450 us |
+| 2 (0) | S1A falls | S2A rises, G2 rises, XS falls, S1B rises | S2B falls at +1.449 us |
+| 3 (Iy) | S1B falls | S2B rises, YS rises, S1A rises | S2A falls at +1.449 us |
+| 4 (Ix+Iy) | S1A falls | S2A rises, G2 falls, XS rises, OE and VALID rise | none; the S2 delay runs but opens neither S2 |
 
-No line crosses VDD/2 at any other time. The memory cell needs seven time constants of C1 and C2 from S1 closing to S2 opening, and five of C1 in S2's lead over S1, at its worst corner and smallest current (1.20 us and 0.468 us, doc/sky130/memory_cell_report.md). The design report gives the window that these leave for the S2 delay over the duty range.
+No line crosses VDD/2 at any other time. The lines that change at the late clock do so within 1 ns of each other, the switch that closes last. Each memory instance must settle in seven time constants of C1 and C2 from S1 closing to S2 opening, and in five of C1 in S2's lead over S1, at its worst corner and least current: cell 1 in 1,188 and 463 ns, cell 2 at its 1.70 uA net reference in 1,277 and 498 ns (doc/sky130/bias_report.md). The phase rows hold the memory cell bench's 1.20 and 0.468 us, and the S2 delay of 0.32 to 0.45 us over the corners gives a first sub-phase of about 1.34 us at 45 % duty and an S2 lead of about 0.8 us at 55 %, which covers both instances.
 
 ## Bench
 
@@ -58,10 +58,12 @@ benches/phases.sp holds RESET_N low over one whole clock period, releases it whi
 | valid_phases | clock periods between VALID's rising edges, 0 if VALID rose before the first multiplication's phase 4 | exactly 4 |
 | extra_pulses, extra_crossings | crossings that the schedule of one multiplication does not have, summed over the lines (a missing crossing counts too), and pulses, half that rounded up | extra_pulses exactly 0 |
 | reset_open | lines away from their reset level at any time while RESET_N is low (S1A, S2A, S1B, S2B and G2 high, OE and VALID low) | exactly 0 |
-| kill_margin_ns | least time from cell 1's decode (w1b) crossing VDD/2 to the end of the kill window, over the four steps | printed |
 | idd_ua | the generator's VDD current over the second multiplication | at most 0.2 uA |
+| rail_mv | largest excursion of any node of the generator above its VDD or below VSS over the whole run, printed by classquare.rails | at most 100 mV |
 
 In one multiplication S1A and S2A each cross VDD/2 four times and every other line twice, in every input order, because each steering line is high for two consecutive phases. The count is taken between 12.95 and 22.95 us, where every line starts and ends at its phase 4 level. The largest step is 0.4 ns, so a pulse 0.5 ns wide at VDD/2 holds at least one time point, and the bench prints its largest step (largest_step_ns). The bench sets chgtol to 1e-16 C, for the reason given under Simulation below. Every row is run at 45 and 55 % duty at the three locked corners. The bench reads edges as written for order 4.
+
+The bench also writes every node voltage to rails.raw in its run folder (`write rails.raw allv`), because Magic names the extracted nets arbitrarily and ngspice 45 takes no wildcard in `write`. The file holds three body nodes of every transistor in the kit's models as well, so a run writes several hundred MB; it stays in the run folder and is never committed. After each run signoff calls `.venv/bin/python -m classquare.rails`, which reads the generator's port nets and the nets of its own subcircuit (xdut.NAME), the internal nodes of its gates' stacks included, and leaves out the nodes inside a kit device (xdut.X.a) and a model's internal nodes (m.xdut.X...#body). It prints rail_mv, the largest of v(node) - v(vddg) and -v(node) over every node and time point in mV, and the worst node and time on a comment line. The supply net lies on its own rail, so rail_mv is 0 when no node passes a rail. A missing, empty or unreadable file, or one without the generator's nets, stops the script with an error that names the file. The post runs the project's venv by its path because CI does not put it on PATH.
 
 ## Results
 
@@ -81,6 +83,8 @@ The figures below are from `signoff sim signoff/multiplier_sky130.toml phases --
 With BIASN from the bias cell in place of the stand-in diode, on the extracted generator and the extracted bias cell (`signoff sim signoff/multiplier_sky130.toml phases` over the three corners and both duties, with the bias sizing and templates of commit 43b288e), the least figures are phases_gap 72.7 ns, phases_first_subphase 99.5 ns (ss_hot, 45 %), phases_s2_lead 347.2 ns and phases_cell2_gate 73.3 ns, every count is 4 and every edge and reset count 0, and phases_supply reads 0.703 to 0.721 uA, as with the stand-in.
 
 The kill window ends 2.3 ns (ff_cold) to 5.1 ns (ss_hot) after cell 1's decode.
+
+The rail row was first run at commit 4f4660e with `signoff sim signoff/multiplier_sky130.toml phases --schematic --samples 0 --corner tt -j 2`. It is missed at both duties with 731.5 mV, on pre4 above VDD (16.63 us at 45 % and 11.88 us at 55 %, while pre3 rises). The next are pre3 at 597 mV below VSS and xs2a_1 at 526 mV above VDD.
 
 On the extracted layout (`make signoff` at commit c11fc6d, which runs `signoff run signoff/multiplier_sky130.toml`) every row but the supply is met:
 
@@ -105,9 +109,31 @@ The crossings had a first look on the extracted generator at commit c2f7e5b, wit
 
 ## Simulation
 
-The generator's schedule was compared at output steps of 1, 5 and 20 ns with `classquare schedule --kit sky130 --cell phases` (26 multiplications after reset, tt, 45 % duty, the bench's options) at commit 9bfff98. Every line crossed VDD/2 the same 787 times at each step, in the same senses, and every edge at 5 and 20 ns lay within 0.33 and 0.70 ns of the 1 ns run. ngspice took 995,330, 604,755 and 534,429 Newton iterations.
+The generator is simulated in every period of every block bench, so its cost in Newton iterations is a design figure. `classquare profile --kit sky130 --cell phases` runs the generator alone over the grid bench's 26 multiplications after reset at the grid bench's settings (20 ns output step, gear, reltol 5e-5, chgtol 3e-16 C, tt, 45 % duty) and splits ngspice's time points and Newton iterations by window within the clock period. It stops ngspice at every time point to read the running iteration count, which leaves the count and the time points unchanged (47,264 iterations and 10,327 time points with and without the stops, in a run of two multiplications). The windows are 200 ns from CLK's rising edge (rise), the rest of the high time (high), 200 ns from the falling edge (fall) and the rest (low). `classquare profile --kit sky130 --cell cells` runs the grid bench with the generator replaced by PWL sources on its thirteen lines, recorded from the generator alone, which is the cost of the other cells on their own. Each figure is an average over the 104 periods after reset.
 
-ngspice's default chgtol of 1e-14 C is more than the whole swing of a logic node here (about 2 fF, so 6 fC) and of a ramp's capacitor (about 8 fC), so the step control never looks at them. With it, larger steps change the schedule: `classquare schedule --kit sky130 --cell phases --multiplications 6 --options "method=gear reltol=1e-4"` at commit 9eee640 gave another count of crossings on S1A at 5 ns and edges 31 ns off at 20 ns. In a deck that is not committed, on the generator before its repair, a 20 ns step flipped the closed master latch of counter bit a with no input of the latch moving, and the counter lost its place. The same command with chgtol=3e-16 gave the same crossings at every step within 0.78 ns, and with chgtol=1e-15 the 20 ns run was 31.8 ns off. The benches that hold the generator therefore set chgtol to 1e-16 C (0.1 fC), about a sixtieth of the smallest swing. The race that the repair removed (the kill window against the decode) made the pulse at every step, and the set-reset S2 removed a second ordering of one gate against five.
+| Window | First design: time points | Iterations | Share | Rebuilt: time points | Iterations | Share |
+|---|---|---|---|---|---|---|
+| rise | 520.8 | 2,486 | 49.7 % | 408.8 | 1,919 | 52.9 % |
+| high | 65.3 | 181 | 3.6 % | 65.7 | 185 | 5.1 % |
+| fall | 301.6 | 1,478 | 29.5 % | 75.7 | 321 | 8.9 % |
+| low | 205.7 | 859 | 17.2 % | 275.9 | 1,203 | 33.2 % |
+| a period | 1,093.4 | 5,004 | | 826.1 | 3,629 | |
+| whole run | 115,235 | 527,446 | | 87,148 | 382,879 | |
+
+The first design's figures are from the committed generator at commit 4f4660e, the rebuilt one's from the tree committed with this text. In the first design 87 nodes crossed VDD/2 a period, most of them in the rise window (the counter's slaves, the decode, the kill window's chain and the steering) and at CLK's fall (the kill window's four stages, the masters and the late clock's reset). In the rebuilt generator 70 cross a period: 2 each for the clocks w, wb, p, pb, late and lateb, the two ramps and their outputs, one bit of each count, the decodes and the outputs, and about 20 of them the internal nodes of the gates' stacks. At CLK's fall only the clock buffer and the S2 ramp's start switch. The cost is close to 52 iterations a crossing in both designs, whatever the node, so it falls only with the number of crossings.
+
+The other cells driven by the first design's recorded lines took 156,544 iterations and 48,125 time points (1,489 iterations a period, three quarters of them in the rise window), and the whole grid run 575,547. Because the cells switch at the generator's edges, the grid run costs little more than the generator alone.
+
+| Figure | Target | At most | First design | Rebuilt |
+|---|---|---|---|---|
+| Newton iterations, the generator alone over the grid's 26 multiplications at its settings | 100,000 | 250,000 | 527,446 | 382,879, missed |
+| Newton iterations, benches/grid.sp at tt on the schematic | 150,000 | 300,000 | 575,547 | 433,788, missed |
+
+Both are missed (signoff/pending, classquare:generator_cost). At the grid's tolerances a crossing costs about 52 iterations, and the generator needs four events a period (CLK's two edges, the late clock and the S2 delay's end), each with its clocks, a latch, a decode and an output. A calibration circuit with two events a period (../shared/probes/generator_floor.py) took 205,615, so the 250,000 would need at most about 46 crossings a period. What was tried is in signoff/pending.
+
+### The schedule against the output step
+
+`classquare schedule --kit sky130 --cell phases` runs the generator through a number of multiplications at several output steps and compares every line's crossings with the first step's. With the schedule's options (gear, reltol 1e-4, chgtol 1e-16 C), three multiplications at 1, 5 and 20 ns gave the same 97 crossings in the same senses, every edge within 0.16 and 0.70 ns of the 1 ns run. At ngspice's default chgtol of 1e-14 C (`--options "method=gear reltol=5e-5"`) the crossings still match in count and sense, and at 5 ns every edge lies within 0.72 ns, but at 20 ns the S2 delay's end moves by 29.0 ns (tests/test_phases.py keeps this as a listed miss). The S2 ramp falls about 2.4 mV a ns, and at the default chgtol the sense device's small nodes are not resolved, so the trip is found only to within a step. The counter kept its place at every step. On drafts of the rebuild, the grid bench at reltol 1e-4 and chgtol 3e-15 lost the count once (VALID rose 25 times) and read products nA off at chgtol 3e-15 and at the default, so the benches that hold the generator keep a chgtol of 3e-16 C or less.
 
 ## Layout
 
