@@ -269,5 +269,35 @@ Finding 26 of the first review's second round and finding 31 of the review after
      - A grid run costs far more than the CI plan's 40 s, and most of its time points are the generator's.
      - serious
      - The grid benches keep chgtol at 3e-16 C and record Newton iterations; the generator's simulated cost per clock period becomes a figure that it is designed for.
-     - benches/grid.sp and grid_slow.sp print ngspice's iteration counts, and doc/ci_time.md records them for the reference and every candidate setting. The generator has not been redesigned for its cost per period yet (classquare:grid_cost in signoff/pending).
+     - benches/grid.sp and grid_slow.sp print ngspice's iteration counts, and doc/ci_time.md records them for the reference and every candidate setting. The generator was rebuilt for its cost per period (next section).
 
+
+The generator's rebuild
+-----------------------
+
+The review of the generator item restated the CI budget on two cores (finding 37) and each memory instance's settling need (finding 40), and finding 31 was taken up by the rebuild. `classquare profile` splits a run's time points and Newton iterations by window within the clock period, and doc/phases.md gives both designs' profiles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The generator is most of a grid run's cost, in two windows of about 2 ns a period, and its kill window's long stages overshoot the rails.
+     - serious
+     - The generator is rebuilt without a kill window: an early and a late count of static latches, a switch closed only while both select it, ramps sensed against a weak load.
+     - `classquare profile --kit sky130 --cell phases` on both designs (doc/phases.md): 527,446 Newton iterations over the grid's 26 multiplications for the first design, 382,879 for the rebuild at the grid's former settings, 87 and 70 crossings a period. The targets (100,000 and 250,000) are missed and stand in signoff/pending (classquare:generator_cost). The rail row phases_rail_mv is built and missed (signoff/pending).
+   * - 37
+     - CI could not close on two cores: 20,716 CPU seconds at 4f4660e, about 173 minutes.
+     - serious
+     - One two-core budget for the finished plan, a grid target of 150,000 Newton iterations at tt with 300,000 the most for SKY130 alone, and the grid's tolerances counted as a lever.
+     - The grid's settings were chosen again for the rebuilt generator against a 1 ns, reltol 1e-5 reference (doc/ci_time.md): 5 ns, gear, reltol 1e-4, chgtol 1e-16 C, 487,146 Newton iterations, every product within 0.040 nA. No looser setting kept the products within 0.05 nA. The grid is over 300,000 (classquare:grid_cost), and .ci/run's two-core time is given in doc/ci_time.md.
+   * - 40
+     - The settling need was stated two ways, and removing the S2 delay would have cost cell 2's reference 0.35 to 0.77 uA of supply.
+     - serious
+     - Each instance's need is stated at its own reference; the S2 delay stays and is set for a longer first sub-phase.
+     - The S2 delay is sized for 0.35 to 0.45 us (doc/sky130/phases_report.md). The phase bench on the extracted rebuild, at the three corners and at the crossings (ss and ff at -40 and 125 C, 3.0 and 3.6 V, both duties), keeps the first sub-phase 16.5 ns over the memory bench's 1.20 us at its least (ff, 125 C, 45 %), where the first design was 51 ns short, and the S2 lead 52.5 ns over 0.468 us at its least (ss, -40 C, 55 %). The rows hold the memory bench's need, not each instance's (signoff/pending, classquare:phase_needs).

@@ -144,39 +144,41 @@ The bench reads a product only where VALID flags it. It counts VALID's rising ed
 | history_na | the first product against the same point multiplied again after the other 24; the own row grid_history holds it at 0.5 nA |
 | product_X_Y_na | the 25 products, and product_again_m2_m2_na |
 
-classquare/refit.py recomputes nl_pct, offset_na and full_scale_na from the 25 printed products in numpy; tests/test_grid.py holds it to the bench's figures (0.01 percentage point, 0.1 nA) on a recorded run at tt (tests/cases/grid/tt_schematic.txt), and runs the bench on a stand-in multiplier whose products are known: a Ix Iy + b + c Ix Iy (Ix + Iy), whose figures are worked by hand (nl = 100 x 16 c / 4 a, offset b, full scale 4 a), a product of the wrong sign or half its size, a first product 0.6 nA apart, and VALID every three periods, which reads no product. The integration settings (20 ns output step, gear, reltol 5e-5, chgtol 3e-16 C) were chosen for grid.sp against a run at a 1 ns step and reltol 1e-5, and doc/ci_time.md gives every setting tried. grid_slow.sp takes the same settings, which are up to 0.54 nA from its own 1 ns reference on single products, so its figures carry that much (classquare:grid_slow_settings).
+classquare/refit.py recomputes nl_pct, offset_na and full_scale_na from the 25 printed products in numpy; tests/test_grid.py holds it to the bench's figures (0.01 percentage point, 0.1 nA) on a recorded run at tt (tests/cases/grid/tt_schematic.txt), and runs the bench on a stand-in multiplier whose products are known: a Ix Iy + b + c Ix Iy (Ix + Iy), whose figures are worked by hand (nl = 100 x 16 c / 4 a, offset b, full scale 4 a), a product of the wrong sign or half its size, a first product 0.6 nA apart, and VALID every three periods, which reads no product. The integration settings (5 ns output step, gear, reltol 1e-4, chgtol 1e-16 C) were chosen for grid.sp against a run at a 1 ns step and reltol 1e-5 with the rebuilt generator, and doc/ci_time.md gives every setting tried. grid_slow.sp takes the same settings, which keep its products within 0.025 nA of its own 1 ns reference (doc/ci_time.md).
 
 ### Results on the schematic
 
-From `make signoff` on the tree committed as cd8351e, with the multiplier held to its schematic (ROW/schematic items). The run was made before that commit's documents, the benches' time-outs in the configuration and the supply bench's node lines were written; the grid benches, netlists and sizings are the committed ones.
+From `make signoff` in the clean-clone CI run of commit 976583b, with the rebuilt phase generator (doc/phases.md) and the grid's settings chosen again for it, and the multiplier held to its schematic (ROW/schematic items). The first generator's figures, from `make signoff` on the tree committed as cd8351e, are given after each.
 
 | Row | Limit | tt | ss at 125 C | ff at -40 C | 30 samples at tt |
 |---|---|---|---|---|---|
-| supply_current (grid.idd_ua) | at most 15 uA | 12.75 | 13.25 | 12.31 | 10.93 to 14.74 (own row supply_current_mismatch) |
+| supply_current (grid.idd_ua) | at most 15 uA | 12.82 (12.75) | 13.33 (13.25) | 12.38 (12.31) | 11.07 to 14.41 (own row supply_current_mismatch; 10.93 to 14.74) |
 | rate | at least 100 kS/s | 100 | 100 | 100 | 100 |
-| nonlinearity | at most 1.0 % | 0.582 | 0.192 | 0.551 | 0.27 to 1.84, three samples over 1 %, missed |
-| offset | at most 20 nA | 1.53 | 1.96 | 1.77 | 1.10 to 2.69 |
-| multiplier_full_scale (own) | at least 200 nA | 329.4 | 313.6 | 344.2 | 276 to 398 |
-| grid_history (own) | at most 0.5 nA | 0.051 | 0.447 | 0.035 | up to 0.85 (not a row over samples) |
-| nonlinearity_slow (grid_slow, stretch) | at most 0.3 % | 0.434 | 0.274 | 0.320 | not run |
+| nonlinearity | at most 1.0 % | 0.302 (0.582) | 0.729 (0.192) | 0.452 (0.551) | 0.22 to 2.76, two samples over 1 %, missed (0.27 to 1.84, three over) |
+| offset | at most 20 nA | 4.21 (1.53) | 4.11 (1.96) | 4.08 (1.77) | 2.90 to 5.69 (1.10 to 2.69) |
+| multiplier_full_scale (own) | at least 200 nA | 329.6 (329.4) | 313.4 (313.6) | 344.6 (344.2) | 279 to 421 |
+| grid_history (own) | at most 0.5 nA | 0.070 (0.051) | 0.381 (0.447) | 0.027 (0.035) | up to 0.447, in sample 1 (0.85; not a row over samples) |
+| nonlinearity_slow (grid_slow, stretch) | at most 0.3 % | 0.268 (0.434) | 0.204 (0.274) | 0.441 (0.320) | not run |
 
-Every row is met on the schematic at the three locked corners; nonlinearity_mismatch is missed in three of the 30 samples (below). The squarer's settling inside the multiplier's sub-phases, which its own step bench could not judge (stretch row squarer_settling), is therefore judged by these rows at the generator's own edges. The stretch row nonlinearity_slow is missed at tt and ff, -40 C: at 100 kHz the non-linearity falls only from 0.58 to 0.43 % at tt, so most of it is the squarer's law and the memory cells' errors, not settling. grid_slow's supply is 12.58, 13.06 and 12.15 uA and its offset 1.35, 2.22 and 0.97 nA.
+Every row is met on the schematic at the three locked corners; nonlinearity_mismatch is missed in two of the 30 samples (below). The squarer's settling inside the multiplier's sub-phases, which its own step bench could not judge (stretch row squarer_settling), is judged by these rows at the generator's own edges. grid_slow's supply is 12.62, 13.11 and 12.19 uA and its offset 2.70, 2.35 and 3.18 nA.
 
-The products at tt with each one's residual from the fit (a = 82.34 nA/uA^2, b = -0.61 nA), in nA:
+With the rebuilt generator the residuals about the fit are smaller at tt, but the fit's b moved from -0.61 to -3.78 nA, so the offset rose to about 4 nA at every corner, and the non-linearity at ss and 125 C rose from 0.19 to 0.73 %. Both are inside their rows. Grid runs at tt on decks that were not committed point at the S2 ramp, which in the rebuild runs in the output phase too, because its end resets the late clock: cell 2's gate or the output gate moved about 4 ns after the late clock left the offset at 4.21 and 4.23 nA, while an earlier draft whose S2 delay idled in phase 4 read 2.67 nA (signoff/pending, classquare:generator_offset).
+
+The products at tt with each one's residual from the fit (a = 82.40 nA/uA^2, b = -3.78 nA), in nA:
 
 | Ix \ Iy (uA) | -2 | -1 | 0 | +1 | +2 |
 |---|---|---|---|---|---|
-| -2 | 328.01 (-0.74) | 163.96 (-0.10) | -1.43 (-0.82) | -166.06 (-0.77) | -330.66 (-0.69) |
-| -1 | 163.84 (-0.22) | 82.51 (+0.78) | -0.24 (+0.38) | -82.36 (+0.59) | -164.83 (+0.47) |
-| 0 | -0.18 (+0.43) | -1.53 (-0.92) | -1.53 (-0.92) | -1.52 (-0.90) | -1.44 (-0.83) |
-| +1 | -166.09 (-0.80) | -81.37 (+1.58) | 0.35 (+0.96) | 82.98 (+1.26) | 165.98 (+1.92) |
-| +2 | -328.67 (+1.30) | -166.09 (-0.80) | -1.41 (-0.80) | 164.09 (+0.03) | 328.36 (-0.38) |
+| -2 | 324.81 (-0.99) | 161.08 (+0.07) | -4.21 (-0.42) | -168.94 (-0.36) | -333.87 (-0.49) |
+| -1 | 161.25 (+0.24) | 79.13 (+0.52) | -3.22 (+0.56) | -85.49 (+0.69) | -168.28 (+0.30) |
+| 0 | -3.10 (+0.68) | -3.45 (+0.33) | -3.36 (+0.42) | -3.44 (+0.35) | -3.64 (+0.15) |
+| +1 | -169.12 (-0.54) | -86.13 (+0.05) | -3.85 (-0.06) | 78.59 (-0.02) | 161.29 (+0.28) |
+| +2 | -333.73 (-0.36) | -169.01 (-0.43) | -4.21 (-0.43) | 161.17 (+0.16) | 325.12 (-0.69) |
 
-The first point multiplied again at the end read 328.06 nA, 0.05 nA from the first.
+The first point multiplied again at the end read 324.88 nA, 0.07 nA from the first.
 
 ### Mismatch: the non-linearity miss
 
-Over the 30 samples the non-linearity follows the squarer's io: the correlation of nl_pct with full_scale_na is 0.74, and the three samples over 1 % (15, 24 and 20: 1.84, 1.23 and 1.03 %) have the three largest full scales (398, 384 and 377 nA against 329 nA nominal) and the three least supplies (10.9 to 11.8 uA). Full scale goes as 1/io, so their io is about 1.37 to 1.44 uA against 1.65 uA. The sizing for the supply (above) put io at 1.65 uA, just over the 1.63 uA at which the weaker squarer device keeps 15 % of its current at 4 uA, so a sample with io 13 to 17 % low runs that device into weak inversion at (+2, +2) and (-2, -2), the two points whose residuals grow (-7.3 and -5.9 nA in sample 15). io's spread comes from BIASQ's leg and mb (5.1 % sigma, doc/sky130/bias_report.md) and from the replica against M1 and M2. A squarer whose screen holds the 15 % at io's low spread needs a larger io and so more supply, against the 14.0 uA budget that is already missed by 0.24 uA on the extracted cells; that trade was not tried in this issue, and the row stands in signoff/pending.
+Over the 30 samples the non-linearity follows the squarer's io: the correlation of nl_pct with full_scale_na is 0.74, and with the first generator the three samples over 1 % (15, 24 and 20: 1.84, 1.23 and 1.03 %) had the three largest full scales (398, 384 and 377 nA against 329 nA nominal) and the three least supplies (10.9 to 11.8 uA). Full scale goes as 1/io, so their io is about 1.37 to 1.44 uA against 1.65 uA. The sizing for the supply (above) put io at 1.65 uA, just over the 1.63 uA at which the weaker squarer device keeps 15 % of its current at 4 uA, so a sample with io 13 to 17 % low runs that device into weak inversion at (+2, +2) and (-2, -2), the two points whose residuals grow (-7.3 and -5.9 nA in sample 15). io's spread comes from BIASQ's leg and mb (5.1 % sigma, doc/sky130/bias_report.md) and from the replica against M1 and M2. A squarer whose screen holds the 15 % at io's low spread needs a larger io and so more supply, against the 14.0 uA budget that is already missed by 0.24 uA on the extracted cells; that trade was not tried in this issue, and the row stands in signoff/pending. With the rebuilt generator the same two samples miss most (15 and 24 at 2.76 and 1.52 %, 976583b).
 
 ### The summing node's rail and the offset
 

@@ -34,7 +34,7 @@ The input order is a parameter of the sizing (`order`, the option of the thesis'
 
 ## Timing
 
-Edges are given from the CLK rising edge that starts the phase, at VDD/2, as read at tt and 45 % duty from `signoff sim signoff/multiplier_sky130.toml phases --schematic --corner tt` on the rebuilt generator (the tree committed with this text). The late clock comes about 105 ns after the edge there.
+Edges are given from the CLK rising edge that starts the phase, at VDD/2, as read at tt and 45 % duty from `signoff sim signoff/multiplier_sky130.toml phases --schematic --corner tt` on the tree committed as 976583b. The late clock comes about 105 ns after the edge there.
 
 | Phase | At the rising edge (+1.5 ns) | At the late clock (+106 ns) | After CLK falls (+1.125 us) and the S2 delay |
 |---|---|---|---|
@@ -43,7 +43,7 @@ Edges are given from the CLK rising edge that starts the phase, at VDD/2, as rea
 | 3 (Iy) | S1B falls | S2B rises, YS rises, S1A rises | S2A falls at +1.449 us |
 | 4 (Ix+Iy) | S1A falls | S2A rises, G2 falls, XS rises, OE and VALID rise | none; the S2 delay runs but opens neither S2 |
 
-No line crosses VDD/2 at any other time. The lines that change at the late clock do so within 1 ns of each other, the switch that closes last. Each memory instance must settle in seven time constants of C1 and C2 from S1 closing to S2 opening, and in five of C1 in S2's lead over S1, at its worst corner and least current: cell 1 in 1,188 and 463 ns, cell 2 at its 1.70 uA net reference in 1,277 and 498 ns (doc/sky130/bias_report.md). The phase rows hold the memory cell bench's 1.20 and 0.468 us, and the S2 delay of 0.32 to 0.45 us over the corners gives a first sub-phase of about 1.34 us at 45 % duty and an S2 lead of about 0.8 us at 55 %, which covers both instances.
+No line crosses VDD/2 at any other time. The lines that change at the late clock change within 1 ns of each other. Each memory instance must settle in seven time constants of C1 and C2 from S1 closing to S2 opening, and in five of C1 in S2's lead over S1, at its worst corner and least current: cell 1 in 1,188 and 463 ns, cell 2 at its 1.70 uA net reference in 1,277 and 498 ns (doc/sky130/bias_report.md). The phase rows hold the memory cell bench's 1.20 and 0.468 us, and the S2 delay (0.32 to 0.45 us over the corners, predicted; 0.325 us at tt in the run above) gives a first sub-phase of about 1.34 us at 45 % duty and an S2 lead of about 0.8 us at 55 %, which covers both instances.
 
 ## Bench
 
@@ -67,49 +67,29 @@ The bench also writes every node voltage to rails.raw in its run folder (`write 
 
 ## Results
 
-The figures below are from `signoff sim signoff/multiplier_sky130.toml phases --schematic` at commit 894d95b, over the three corners and both duties.
+On the extracted layout (`make signoff` in the clean-clone CI run of commit 976583b, which runs `signoff run signoff/multiplier_sky130.toml`):
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| phases_gap | at least 20 ns | 42.6 ns | ff_cold, 55 % |
-| phases_first_subphase | at least 0 | 104 ns | ff_cold, 45 % |
-| phases_s2_lead | at least 0 | 379 ns | tt, 55 % |
-| phases_cell2_gate | at least 20 ns | 42.9 ns | ff_cold, 45 % |
+| phases_gap | at least 20 ns | 67.6 ns | ff_cold, 45 % |
+| phases_first_subphase | at least 0 | 146 ns | ff_cold, 45 % |
+| phases_s2_lead | at least 0 | 314 ns | ss_hot, 55 % |
+| phases_cell2_gate | at least 20 ns | 70.1 ns | ff_cold, 45 % |
 | phases_count | exactly 4 | 4 | every run |
 | phases_edges | exactly 0 | 0 | every run |
 | phases_reset | exactly 0 | 0 | every run |
-| phases_supply | at most 0.2 uA | 0.213 uA, missed | ss_hot, 45 % (0.206 to 0.213 uA) |
+| phases_supply | at most 0.2 uA | 0.794 uA, missed | ss_hot, 55 % (0.755 to 0.794 uA) |
+| phases_rail_mv | at most 100 mV | 577 mV, missed | ff_cold, 55 % (446 to 577 mV) |
 
-With BIASN from the bias cell in place of the stand-in diode, on the extracted generator and the extracted bias cell (`signoff sim signoff/multiplier_sky130.toml phases` over the three corners and both duties, with the bias sizing and templates of commit 43b288e), the least figures are phases_gap 72.7 ns, phases_first_subphase 99.5 ns (ss_hot, 45 %), phases_s2_lead 347.2 ns and phases_cell2_gate 73.3 ns, every count is 4 and every edge and reset count 0, and phases_supply reads 0.703 to 0.721 uA, as with the stand-in.
+The two misses stand in signoff/pending. The rail figure's worst nodes are the internal nodes of the gates' series stacks: a stack node left at a rail when the device between it and the rail turns off takes that device's channel charge and its gate's coupling with no path to discharge, and goes past the rail until a drain junction clamps it. On the schematic at tt (`signoff sim signoff/multiplier_sky130.toml phases --schematic --corner tt`) the rebuild draws 0.34 uA and its rail figure is 522 mV.
 
-The kill window ends 2.3 ns (ff_cold) to 5.1 ns (ss_hot) after cell 1's decode.
+The crossings were run on the extracted rebuild with `signoff sim signoff/multiplier_sky130.toml phases --corner ss_hot,ff_cold --at temp=-40,125` and `signoff sim signoff/multiplier_sky130.toml phases --at vdd=3.0,3.6`, both duties each, on the tree committed as 976583b. No line crossed VDD/2 outside its schedule and every line held its reset level in all 20 runs. Every timing row held: the least gap was 43.4 ns (ff, 125 C, 45 %), the least first sub-phase 16.5 ns over its need (ff, 125 C, 45 %, where the first design was 51 ns short), the least S2 lead 52.5 ns over its need (ss, -40 C, 55 %) and the least gate margin 46.8 ns. The supply read 0.67 to 0.89 uA and the rail figure 393 to 646 mV.
 
-The rail row was first run at commit 4f4660e with `signoff sim signoff/multiplier_sky130.toml phases --schematic --samples 0 --corner tt -j 2`. It is missed at both duties with 731.5 mV, on pre4 above VDD (16.63 us at 45 % and 11.88 us at 55 %, while pre3 rises). The next are pre3 at 597 mV below VSS and xs2a_1 at 526 mV above VDD.
-
-On the extracted layout (`make signoff` at commit c11fc6d, which runs `signoff run signoff/multiplier_sky130.toml`) every row but the supply is met:
-
-| Row | Worst | Where |
-|---|---|---|
-| phases_gap | 61.9 ns | ff_cold, 55 % |
-| phases_first_subphase | 101 ns | ff_cold, 45 % (103 ns at ss_hot, 45 %) |
-| phases_s2_lead | 355 ns | tt, 55 % |
-| phases_cell2_gate | 62.5 ns | ff_cold, 55 % |
-| phases_count | 4 | every run |
-| phases_edges | 0 | every run |
-| phases_reset | 0 | every run |
-| phases_supply | 0.722 uA | ss_hot, 45 % (0.703 to 0.722 uA) |
-
-There the kill window ends 4.4 ns (ff_cold) to 9.7 ns (ss_hot) after the decode, because the wiring slows the slow stages more than the counter. The extracted cell carries 433 fF of wiring, much of it on nets that switch every period (pre 26 fF, kill 25 fF, open 15 fF), which is what lifts the supply from 0.21 uA to 0.72 uA. The S2 delay's ramp node dl_r carries 6.0 fF of it, and S2 opens 1.42 us after the edge at ss and 125 C, against 1.40 us on the schematic.
-
-The repair costs supply. On the schematic the generator drew 0.179 to 0.185 uA before it and 0.206 to 0.213 uA after, mostly the gate capacitance of the four 0.42/4 um devices in the kill window's delay, which switch every period. On the extracted cell it drew 0.656 to 0.671 uA before and 0.703 to 0.722 uA after, with 27 fF more wiring. About two thirds of the generator's current is its own switching every period (the two clocks, the ramps, the kill window and the flip-flops' clock lines), not its loads. The attempts on the supply row are listed in signoff/pending.
-
-Before the repair, the generator pulsed S1A across VDD/2 for about 0.7 ns at the start of phase 2, and the multiplier probe (shared/probes/multiplier_probe.py, schematic, tt) read the product at (-2, -2) as 124 to 143 nA and -92 to -100 nA where an input is zero, because cell 1 held about 100 nA more than it wrote. After it, the probe without its filter (run at commit 894d95b after `make netlists`) reads 242.4 to 242.8 nA at the four corners of its 3x3 grid and 0.10 to 0.19 nA where an input is zero, and cell 1 holds within 1 nA of what it wrote in every multiplication. Its first product, (-2, -2) straight after reset, reads 242.50 nA and the same point again 242.51 nA.
-
-The crossings had a first look on the extracted generator at commit c2f7e5b, with `signoff sim signoff/multiplier_sky130.toml phases --corner ss_hot,ff_cold --at temp=-40,125` and `signoff sim signoff/multiplier_sky130.toml phases --at vdd=3.0,3.6`, both duties each. No line crossed VDD/2 outside its schedule and every line held its reset level in all 20 runs, and at 3.0 and 3.6 V the kill window ended 3.9 ns (ff, 3.6 V) to 11.1 ns (ss, 3.0 V) after the decode. Every row but two held. At ff and 125 C with 45 % duty the first sub-phase was 51 ns short of the memory cell's need (phases_first_subphase at -51 ns), and the supply reached 0.79 uA there and 0.81 uA at ss and 3.6 V. Both stay in signoff/pending under classquare:crossings. The least S2 lead was 42 ns (ss, -40 C, 55 %).
+The first design (a master-slave Johnson counter on a late clock, a kill window of four slow stages holding every memory switch open until the decode had settled, and ramps sensed by a PMOS with a dynamic node) met every timing row too, at 0.703 to 0.722 uA extracted (`make signoff` at commit c11fc6d). Its kill window's stages went 0.73 V past a rail on the schematic (pre4, at commit 4f4660e).
 
 ## Simulation
 
-The generator is simulated in every period of every block bench, so its cost in Newton iterations is a design figure. `classquare profile --kit sky130 --cell phases` runs the generator alone over the grid bench's 26 multiplications after reset at the grid bench's settings (20 ns output step, gear, reltol 5e-5, chgtol 3e-16 C, tt, 45 % duty) and splits ngspice's time points and Newton iterations by window within the clock period. It stops ngspice at every time point to read the running iteration count, which leaves the count and the time points unchanged (47,264 iterations and 10,327 time points with and without the stops, in a run of two multiplications). The windows are 200 ns from CLK's rising edge (rise), the rest of the high time (high), 200 ns from the falling edge (fall) and the rest (low). `classquare profile --kit sky130 --cell cells` runs the grid bench with the generator replaced by PWL sources on its thirteen lines, recorded from the generator alone, which is the cost of the other cells on their own. Each figure is an average over the 104 periods after reset.
+The generator is simulated in every period of every block bench, so its cost in Newton iterations is a design figure. `classquare profile --kit sky130 --cell phases` runs the generator alone over the grid bench's 26 multiplications after reset at the grid bench's settings (tt, 45 % duty) and splits ngspice's time points and Newton iterations by window within the clock period. It stops ngspice at every time point to read the running iteration count, which leaves the count and the time points unchanged (47,264 iterations and 10,327 time points with and without the stops, in a run of two multiplications). The windows are 200 ns from CLK's rising edge (rise), the rest of the high time (high), 200 ns from the falling edge (fall) and the rest (low). `classquare profile --kit sky130 --cell cells` runs the grid bench with the generator replaced by PWL sources on its thirteen lines, recorded from the generator alone, which is the cost of the other cells on their own. Each figure is an average over the 104 periods after reset. The table was made at the first design's grid settings (20 ns output step, gear, reltol 5e-5, chgtol 3e-16 C), so that both designs are compared at the same ones.
 
 | Window | First design: time points | Iterations | Share | Rebuilt: time points | Iterations | Share |
 |---|---|---|---|---|---|---|
@@ -120,14 +100,16 @@ The generator is simulated in every period of every block bench, so its cost in 
 | a period | 1,093.4 | 5,004 | | 826.1 | 3,629 | |
 | whole run | 115,235 | 527,446 | | 87,148 | 382,879 | |
 
-The first design's figures are from the committed generator at commit 4f4660e, the rebuilt one's from the tree committed with this text. In the first design 87 nodes crossed VDD/2 a period, most of them in the rise window (the counter's slaves, the decode, the kill window's chain and the steering) and at CLK's fall (the kill window's four stages, the masters and the late clock's reset). In the rebuilt generator 70 cross a period: 2 each for the clocks w, wb, p, pb, late and lateb, the two ramps and their outputs, one bit of each count, the decodes and the outputs, and about 20 of them the internal nodes of the gates' stacks. At CLK's fall only the clock buffer and the S2 ramp's start switch. The cost is close to 52 iterations a crossing in both designs, whatever the node, so it falls only with the number of crossings.
+The first design's figures are from the committed generator at commit 4f4660e, the rebuilt one's from the tree committed as 976583b. In the first design 87 nodes crossed VDD/2 a period, most of them in the rise window (the counter's slaves, the decode, the kill window's chain and the steering) and at CLK's fall (the kill window's four stages, the masters and the late clock's reset). In the rebuilt generator 70 cross a period: 2 each for the clocks w, wb, p, pb, late and lateb, the two ramps and their outputs, one bit of each count, the decodes and the outputs, and about 20 of them the internal nodes of the gates' stacks. At CLK's fall only the clock buffer and the S2 ramp's start switch. The cost is 57 iterations a crossing in the first design and 52 in the rebuilt one, whatever the node, so it falls mostly with the number of crossings.
 
-The other cells driven by the first design's recorded lines took 156,544 iterations and 48,125 time points (1,489 iterations a period, three quarters of them in the rise window), and the whole grid run 575,547. Because the cells switch at the generator's edges, the grid run costs little more than the generator alone.
+The other cells driven by the first design's recorded lines took 156,544 iterations and 48,125 time points (1,489 iterations a period, three quarters of them in the rise window), and the whole grid run 575,547; on the rebuilt generator's lines they took 153,192. Because the cells switch at the generator's edges, the grid run costs little more than the generator alone.
 
-| Figure | Target | At most | First design | Rebuilt |
-|---|---|---|---|---|
-| Newton iterations, the generator alone over the grid's 26 multiplications at its settings | 100,000 | 250,000 | 527,446 | 382,879, missed |
-| Newton iterations, benches/grid.sp at tt on the schematic | 150,000 | 300,000 | 575,547 | 433,788, missed |
+The grid's settings were then chosen again for the rebuilt generator (5 ns output step, gear, reltol 1e-4, chgtol 1e-16 C, doc/ci_time.md), because the first design's no longer kept every product within 0.05 nA of the 1 ns reference. At those settings the same two profiles give 435,330 iterations for the generator alone and 221,476 for the other cells.
+
+| Figure | Target | At most | First design, first settings | Rebuilt, first settings | Rebuilt, chosen settings |
+|---|---|---|---|---|---|
+| Newton iterations, the generator alone over the grid's 26 multiplications | 100,000 | 250,000 | 527,446 | 382,879 | 435,330, missed |
+| Newton iterations, benches/grid.sp at tt on the schematic | 150,000 | 300,000 | 575,547 | 433,788 | 487,146, missed |
 
 Both are missed (signoff/pending, classquare:generator_cost). At the grid's tolerances a crossing costs about 52 iterations, and the generator needs four events a period (CLK's two edges, the late clock and the S2 delay's end), each with its clocks, a latch, a decode and an output. A calibration circuit with two events a period (../shared/probes/generator_floor.py) took 205,615, so the 250,000 would need at most about 46 crossings a period. What was tried is in signoff/pending.
 
@@ -137,17 +119,17 @@ Both are missed (signoff/pending, classquare:generator_cost). At the grid's tole
 
 ## Layout
 
-classquare/layout/phases.py draws the cell on the shared row code (classquare/layout/rows.py). The gates are chained by the nets that they share, starting from the late clock's ramp, and split into three, five or seven pairs of rows. Each ramp is kept with its receiver as one group, and both ramps hold the top pair, under their MIM capacitors on the VSS rail. The count, single-gate moves and the order of the pairs below are chosen by an estimate of the wiring. Columns of signal nets stand among the rows near their tracks, each capacitor just left of its own net's column, which shares its x with no other column, and only the rails' columns stand beyond the rows. The ramp nodes (tl_r, tl_x, tl_q, dl_r, dl_x, dl_q) and BIASN keep a free track and a free column slot from every other signal.
+classquare/layout/phases.py draws the cell's 202 transistors and two MIM capacitors on the shared row code (classquare/layout/rows.py). The gates are chained by the nets that they share, starting from the late clock's ramp, and split into three, five or seven pairs of rows. Each ramp is kept with its sense device as one group, and both ramps hold the top pair, under their MIM capacitors on the VSS rail. The count, single-gate moves and the order of the pairs below are chosen by an estimate of the wiring. Columns of signal nets stand among the rows near their tracks, each capacitor just left of its own net's column, which shares its x with no other column, and only the rails' columns stand beyond the rows. The ramp nodes (tl_r, tl_x, dl_r, dl_x) and BIASN keep a free track and a free column slot from every other signal.
 
-The table is from the extraction of `make signoff` at commit c11fc6d. The extracted wiring can be read with `python -m classquare.wiring build/signoff/multiplier_sky130/netlists/phases.spice tl_r dl_r BIASN`, which gives the total and each net's capacitance by the net at its far side.
+The table is from the extraction of `signoff sim signoff/multiplier_sky130.toml phases --corner tt` on the tree committed as 976583b. The extracted wiring can be read with `python -m classquare.wiring NETLIST tl_r dl_r BIASN`, which gives the total and each net's capacitance by the net at its far side.
 
 | Net | Wiring | Largest coupling to a switching net |
 |---|---|---|
-| all | 433 fF | |
-| tl_r | 5.2 fF, 2.8 fF of it to VSS | ck, 0.8 fF |
-| dl_r | 6.0 fF, 2.9 fF of it to VSS | dlyb, 0.5 fF |
-| dl_q | 6.1 fF | pre, 1.0 fF |
-| BIASN | 11.2 fF, 7.8 fF of it to VSS | dl_x, 0.9 fF |
+| all | 520 fF | |
+| tl_r | 4.8 fF, 2.7 fF of it to VSS | dlyb, 0.9 fF |
+| dl_r | 5.3 fF, 3.2 fF of it to VSS | dly, 0.7 fF |
+| BIASN | 24.9 fF, 17.9 fF of it to VSS | dl_x, 2.4 fF |
+| flb_b | 36.2 fF | la, 3.8 fF |
+| p | 28.5 fF | pb, 3.6 fF |
 
-The top pair is as long as both ramps with their receivers (about 46 um, 16 um of it the S2 ramp's sink), which sets the cell's width. Much of the remaining wiring is the metal1 between each device and its track, the counter outputs' tracks and columns across the cell, and the ports' tracks out to the cell's sides.
-
+The late count's storage nodes and their complements carry 27 to 40 fF each, because they drive the decoding gates of most outputs across the cell, and they are much of the wiring that lifts the supply from 0.34 uA on the schematic to 0.77 uA extracted (doc/out_of_reach/phases_supply_4.md).

@@ -27,6 +27,6 @@ count's clocks p and pb carry 32 and 20 fF and switch twice a period.
 
 ## Conclusion
 
-The rebuilt generator draws 0.34 uA on the schematic, 258 fF of the measure above, and 0.765 uA extracted at tt,
+The rebuilt generator draws 0.34 uA on the schematic, 258 fF of the measure above, and 0.755 to 0.794 uA extracted over the locked corners and both duties (`make signoff` in the clean-clone CI run of commit 976583b),
 against 0.703 to 0.722 uA for the first design, so the rebuild saves nothing here. Its decoding nets are longer than
 the first design's. The row is printed as unmet with the rebuilt generator's figures; its limit stays.
