@@ -11,7 +11,7 @@
 
 The signoff run's benches are 33 grid runs (tt, ss_hot, ff_cold and 30 samples), three grid_slow runs, the supply bench at three corners and the cell benches; the fault reruns the grid at the three corners on the patched copy. The grid's settings were chosen again for the rebuilt generator (below): its iterations a run fell from 575,547 to 487,146 at tt, but grid_slow's runs at the 5 ns step now take 778,332 to 804,500 iterations each (654,547 before), so the whole run's CPU time is about what it was with the first generator (20,716 CPU seconds at commit f96f25e).
 
-TWOCORE
+Under `taskset -c 0,1` a clean clone of the same commit with an empty HOME was started on the same machine and stopped after 88 minutes, because at that pace it could not end within the 120 minutes (and the session had no time left for it). By then the venv, netlists and layouts were built, the tests had passed about two thirds of their 527 cases, and 13 of the signoff run's 33 grid runs had finished; 20 grid runs, the three grid_slow runs, the cell benches and the fault's three grid reruns were still to come. At the eight-core run's 20,617 CPU seconds the two-core run would take about 172 minutes, against the 120 minutes within which a submission can land. The parts that cost most are the grid runs (487,146 Newton iterations each at tt) and grid_slow's (about 800,000); the generator's and the grid's iteration targets that would close the two-core budget are missed (below, and signoff/pending, classquare:grid_cost).
 
 The previous table, with the tests and the signoff run one after the other under `taskset -c 0,1` at commit f26a29c, gave 1,475 s for pytest and 412 s for the rest, before the bias cell, the supply bench and the grid benches.
 
