@@ -2,8 +2,9 @@
 by `classquare benches` from this module, and the comparison of a run's figures with a reference run's.
 
 A bench runs RESET_N, then the 25 points of the 5x5 grid (Ix outer, Iy inner, -2 to +2 uA) one multiplication each,
-then the first point once more. Each product is IOUT's mean over the last tenth of the output phase that VALID flags;
-the inputs change over the 10 ns that end 20 ns into each multiplication's first phase, and hold until the next one's.
+then the first point once more. Each product is IOUT's mean over the 250 ns that end 0.5 us before its output phase ends
+(in grid_slow.sp, the 1 us that ends 2 us before). The inputs change over the 10 ns that end 20 ns into each
+multiplication's first phase, and hold until the next one's.
 classquare/refit.py recomputes the bench's figures from its 25 products."""
 from dataclasses import dataclass
 from pathlib import Path

@@ -301,3 +301,8 @@ The review of the generator item restated the CI budget on two cores (finding 37
      - serious
      - Each instance's need is stated at its own reference; the S2 delay stays and is set for a longer first sub-phase.
      - The S2 delay is sized for 0.35 to 0.45 us (doc/sky130/phases_report.md). The phase bench on the extracted rebuild, at the three corners and at the crossings (ss and ff at -40 and 125 C, 3.0 and 3.6 V, both duties), keeps the first sub-phase 16.5 ns over the memory bench's 1.20 us at its least (ff, 125 C, 45 %), where the first design was 51 ns short, and the S2 lead 52.5 ns over 0.468 us at its least (ss, -40 C, 55 %). The rows hold the memory bench's need, not each instance's (signoff/pending, classquare:phase_needs).
+   * - 42
+     - On the extracted cells the generator's loads on BIASN move IOUT at CLK's fall and at the S2 delay's end, while VALID is high.
+     - serious
+     - Not mended. The ports tables say where to read IOUT.
+     - signoff/pending (nonlinearity)

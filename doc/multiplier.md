@@ -12,7 +12,7 @@ The multiplier is the four-phase quarter-square switched-current multiplier: one
 | IBIAS | current out of the block | 0.25 uA, sunk by the external source | the only reference |
 | CLK | input | 400 kHz, 3.3 V swing, 45 to 55 % duty | one phase is one period |
 | RESET_N | input | 3.3 V logic | low: both memory cells sit on SUM as diodes; the first multiplication starts at the first rising edge of CLK after it rises |
-| VALID | output | 3.3 V logic | high while IOUT holds a product whose three writes started from settled gates |
+| VALID | output | 3.3 V logic | high in the output phase; IOUT settles after the output gate closes and is moved by tens of nA at CLK's fall and at the S2 delay's end, so the product is read as the grid bench reads it (Grid) |
 
 ## Top cell
 
@@ -131,7 +131,7 @@ In order 4 the currents into SUM are, with f the squarer's k output (positive in
 
 benches/grid.sp and benches/grid_slow.sp are written by `classquare benches --kit sky130` from classquare/grid.py. Each holds RESET_N low over the clock's first period and then runs 26 multiplications: the 25 points of the 5x5 grid, Ix from -2 to +2 uA in the outer loop and Iy in the inner, and then the first point, (-2, -2) uA, once more. IX and IY are positive into the block and IOUT out of it, into VOUT through the ammeter, so the fitted a of a Ix Iy + b is positive. Each input changes over the 10 ns that end 20 ns into its multiplication's first phase, and holds until the next. IBIAS is an ideal 0.25 uA and CLK runs at 45 % duty, the generator's shortest first sub-phase; grid.sp at 400 kHz, grid_slow.sp at 100 kHz.
 
-The bench reads a product only where VALID flags it. It counts VALID's rising edges over the whole run and takes the first product in the output phase that ends at the first CLK edge after VALID's first rise. Unless there are exactly 26 edges, the first in the first multiplication's output phase and the last in the 26th's, it prints no product and no figure, so every row on it fails. The rate therefore reads 100 kS/s whenever it is printed: a multiplier that took more or fewer periods a product would move VALID's edges, print nothing and fail the rate row by its missing figure, which tests/test_grid.py shows with VALID every three periods and with VALID a phase early. Each product is IOUT's mean over the last tenth of its output phase. It prints:
+The bench reads a product only where VALID flags it. It counts VALID's rising edges over the whole run and takes the first product in the output phase that ends at the first CLK edge after VALID's first rise. Unless there are exactly 26 edges, the first in the first multiplication's output phase and the last in the 26th's, it prints no product and no figure, so every row on it fails. The rate therefore reads 100 kS/s whenever it is printed: a multiplier that took more or fewer periods a product would move VALID's edges, print nothing and fail the rate row by its missing figure, which tests/test_grid.py shows with VALID every three periods and with VALID a phase early. Each product is IOUT's mean over the 250 ns that end 0.5 us before its output phase ends (in grid_slow.sp, the 1 us that ends 2 us before). It prints:
 
 | Figure | Meaning |
 |---|---|
@@ -148,7 +148,7 @@ classquare/refit.py recomputes nl_pct, offset_na and full_scale_na from the 25 p
 
 ### Results on the schematic
 
-From `make signoff` in the clean-clone CI run of commit 976583b, with the rebuilt phase generator (doc/phases.md) and the grid's settings chosen again for it, and the multiplier held to its schematic (ROW/schematic items). The first generator's figures, from `make signoff` on the tree committed as cd8351e, are given after each.
+From `make signoff` in the clean-clone CI run of commit 976583b, with the rebuilt phase generator (doc/phases.md) and the grid's settings chosen again for it, and the multiplier held to its schematic (ROW/schematic items). The first generator's figures, from `make signoff` on the tree committed as cd8351e, are given after each. The figures come from transient runs without device noise; the random noise of a product is not simulated.
 
 | Row | Limit | tt | ss at 125 C | ff at -40 C | 30 samples at tt |
 |---|---|---|---|---|---|
@@ -160,7 +160,7 @@ From `make signoff` in the clean-clone CI run of commit 976583b, with the rebuil
 | grid_history (own) | at most 0.5 nA | 0.070 (0.051) | 0.381 (0.447) | 0.027 (0.035) | up to 0.447, in sample 1 (0.85; not a row over samples) |
 | nonlinearity_slow (grid_slow, stretch) | at most 0.3 % | 0.268 (0.434) | 0.204 (0.274) | 0.441 (0.320) | not run |
 
-Every row is met on the schematic at the three locked corners; nonlinearity_mismatch is missed in two of the 30 samples (below). The squarer's settling inside the multiplier's sub-phases, which its own step bench could not judge (stretch row squarer_settling), is judged by these rows at the generator's own edges. grid_slow's supply is 12.62, 13.11 and 12.19 uA and its offset 2.70, 2.35 and 3.18 nA.
+Every row is met on the schematic at the three locked corners; nonlinearity_mismatch is missed in two of the 30 samples (below). On the cells' extracted netlists the non-linearity row is missed at tt and at ss at 125 C. The squarer's settling inside the multiplier's sub-phases, which its own step bench could not judge (stretch row squarer_settling), is judged by these rows at the generator's own edges. grid_slow's supply is 12.62, 13.11 and 12.19 uA and its offset 2.70, 2.35 and 3.18 nA.
 
 With the rebuilt generator the residuals about the fit are smaller at tt, but the fit's b moved from -0.61 to -3.78 nA, so the offset rose to about 4 nA at every corner, and the non-linearity at ss and 125 C rose from 0.19 to 0.73 %. Both are inside their rows. Grid runs at tt on decks that were not committed point at the S2 ramp, which in the rebuild runs in the output phase too, because its end resets the late clock: cell 2's gate or the output gate moved about 4 ns after the late clock left the offset at 4.21 and 4.23 nA, while an earlier draft whose S2 delay idled in phase 4 read 2.67 nA (signoff/pending, classquare:generator_offset).
 

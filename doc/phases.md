@@ -30,7 +30,7 @@ The input order is a parameter of the sizing (`order`, the option of the thesis'
 | OE, OEB | output | the output gate, high in phase 4 |
 | XS, XSB | output | IX into the squarer (XS high) or into the dump, phases 1 and 4 in order 4 |
 | YS, YSB | output | IY into the squarer (YS high) or into the dump, phases 3 and 4 in order 4 |
-| VALID | output | high while IOUT holds the product, in phase 4 |
+| VALID | output | high in phase 4, the output phase; IOUT is not steady over all of it (doc/multiplier.md, Ports) |
 
 ## Timing
 
