@@ -305,4 +305,4 @@ The review of the generator item restated the CI budget on two cores (finding 37
      - On the extracted cells the generator's loads on BIASN move IOUT at CLK's fall and at the S2 delay's end, while VALID is high.
      - serious
      - Not mended. The ports tables say where to read IOUT.
-     - signoff/pending (nonlinearity)
+     - None yet (signoff/pending, nonlinearity)
